@@ -1,0 +1,168 @@
+"""CLUNE lane bench."""
+
+import sys
+
+import numpy as np
+
+from clune import lane, measure, spice
+from clune import detector
+
+TABLE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+BITS = 328
+PRE_BITS = 48
+SETTLE = 6e-9
+STROBE_PROBES = (16, 48)
+UNWANTED_BUDGET = 22e-3
+
+
+def node_peaks(waves, bits, vdd, t0, t1):
+    """Weakest wanted peaks and largest unwanted excursions at the data RX node."""
+    t = waves["time"]
+    pad = waves["v(pad_data)"]
+    node = waves["v(rx_data)"]
+    baseline = float(np.median(node[(t > t0) & (t < t1)]))
+    rises = measure.crossings(t, pad, vdd / 2, direction=1)
+    falls = measure.crossings(t, pad, vdd / 2, direction=-1)
+    rises, falls = rises[(rises > t0) & (rises < t1)], falls[(falls > t0) & (falls < t1)]
+    edges = np.sort(np.concatenate([rises, falls]))
+    if len(rises) < 4 or len(falls) < 4:
+        raise spice.SimulationError("too few data edges at the TX plate to read the RX node")
+
+    # quiet UIs: grid points a whole UI away from every edge
+    grid = edges[0] + lane.UI * np.arange(int((edges[-1] - edges[0]) / lane.UI))
+    quiet = np.array([g for g in grid if np.min(np.abs(edges - g)) > lane.UI / 2])
+    window = 0.6 * lane.UI
+    rise_peaks = measure.pulse_peaks(t, node, baseline, rises, window)
+    fall_peaks = measure.pulse_peaks(t, node, baseline, falls, window)
+    unwanted = measure.pulse_peaks(t, node, baseline, quiet, window) if len(quiet) else np.zeros(1)
+    return {
+        "rise_min_mv": float(np.min(rise_peaks)) * 1e3,
+        "fall_min_mv": float(-np.max(fall_peaks)) * 1e3,
+        "unwanted_mv": float(np.max(np.abs(unwanted))) * 1e3,
+    }
+
+
+def strobe_offset(waves, vdd, t0, t1):
+    """Strobe position inside the data eye: positive means the strobe is late."""
+    t = waves["time"]
+    differential = waves["v(xrx.data_nrz)"] - waves["v(xrx.data_nrzb)"]
+    crossings = measure.crossings(t, differential, 0.0)
+    crossings = crossings[(crossings > t0) & (crossings < t1)]
+    edges = measure.crossings(t, waves["v(xrx.xback.strobe)"], vdd / 2, direction=1)
+    edges = edges[(edges > t0 + lane.UI) & (edges < t1 - lane.UI)]
+    if len(crossings) < 8 or len(edges) < 8:
+        raise spice.SimulationError("the pre-run restored too few data crossings or strobe edges")
+    setup = measure.window(crossings, edges, before=True)
+    hold = measure.window(crossings, edges, before=False)
+    return (setup - hold) / 2
+
+
+def strobe_delay(waves, vdd, t0, t1):
+    """Mean delay from the restored clock to the strobe, taken modulo the clock period."""
+    t = waves["time"]
+    source = measure.crossings(t, waves["v(xrx.clk_nrz)"], vdd / 2, direction=1)
+    strobe = measure.crossings(t, waves["v(xrx.xback.strobe)"], vdd / 2, direction=1)
+    source = source[(source > t0) & (source < t1)]
+    delays = [np.min(strobe[strobe > edge] - edge) for edge in source if np.any(strobe > edge)]
+    if not delays:
+        raise spice.SimulationError("no strobe edge followed the restored clock")
+    return float(np.median(delays))
+
+
+def choose_strobe(offsets, delays):
+    """Code that moves the strobe to the eye centre, by the delay slope between two probes."""
+    (code_a, code_b) = STROBE_PROBES
+    slope = (delays[code_b] - delays[code_a]) / (code_b - code_a)
+    if slope <= 0:
+        raise spice.SimulationError(f"strobe delay does not rise with code (slope {slope * 1e12:.2f} ps)")
+    best = None
+    for shift in (-offsets[code_a], -offsets[code_a] + lane.UI, -offsets[code_a] - lane.UI):
+        code = int(round(code_a + shift / slope))
+        if 0 <= code <= 63 and (best is None or abs(code - 32) < abs(best - 32)):
+            best = code
+    if best is None:
+        raise spice.SimulationError("no strobe code reaches the eye centre")
+    return best, slope
+
+
+def main():
+    corner = spice.corner_params()
+    vdd = corner["vdd"]
+    print(f"lane bench at {corner['corner']}: {vdd} V, {corner['temp']} C", flush=True)
+    print("codes come from measurement at this corner (detector thresholds and a timing pre-run), "
+          "not from the training logic, which is not built", flush=True)
+
+    # estimate the received step for the first threshold guess
+    cc, c = 21e-15 * corner["cc_scale"], 56e-15 * corner["c_scale"]
+    step = vdd * cc / (cc + c + 3e-15 * corner["c_scale"] + 4e-15)
+    guess = (0.74 * step + UNWANTED_BUDGET) / 2
+    print(f"step estimate {step * 1e3:.1f} mV, first threshold {guess * 1e3:.1f} mV", flush=True)
+    table = {kind: detector.thresholds(kind, TABLE_CODES) for kind in detector.KINDS}
+    for kind in detector.KINDS:
+        levels = " ".join(f"{level:.1f}" for level in table[kind])
+        print(f"  {kind} thresholds at codes {TABLE_CODES}: {levels} mV", flush=True)
+    rise_code = detector.nearest_code(TABLE_CODES, table["rise"], guess * 1e3)
+    fall_code = detector.nearest_code(TABLE_CODES, table["fall"], guess * 1e3)
+
+    # pre-runs: channel peaks and strobe position at two codes
+    offsets, delays, peaks = {}, {}, None
+    for strobe in STROBE_PROBES:
+        codes = lane.Codes(rise_code, fall_code, rise_code, fall_code, strobe)
+        waves, bits, stop = lane.simulate(codes, PRE_BITS, f"pre_strobe{strobe}")
+        t0, t1 = lane.serial_start() + 8 * lane.UI, stop - 2 * lane.UI
+        offsets[strobe] = strobe_offset(waves, vdd, t0, t1)
+        delays[strobe] = strobe_delay(waves, vdd, t0, t1)
+        print(f"  strobe {strobe}: line delay {delays[strobe] * 1e12:.1f} ps, "
+              f"strobe {offsets[strobe] * 1e12:+.1f} ps from eye centre", flush=True)
+        if peaks is None:
+            peaks = node_peaks(waves, bits, vdd, t0, t1)
+            print("  RX node: weakest rising {rise_min_mv:.1f} mV, weakest falling {fall_min_mv:.1f} mV, "
+                  "largest unwanted {unwanted_mv:.1f} mV".format(**peaks), flush=True)
+
+    # codes at the window centres and the eye centre
+    rise_target = (peaks["rise_min_mv"] + peaks["unwanted_mv"]) / 2
+    fall_target = (peaks["fall_min_mv"] + peaks["unwanted_mv"]) / 2
+    rise_code = detector.nearest_code(TABLE_CODES, table["rise"], rise_target)
+    fall_code = detector.nearest_code(TABLE_CODES, table["fall"], fall_target)
+    strobe_code, slope = choose_strobe(offsets, delays)
+    codes = lane.Codes(rise_code, fall_code, rise_code, fall_code, strobe_code)
+    print(f"codes: rise {rise_code} ({rise_target:.1f} mV), fall {fall_code} ({fall_target:.1f} mV), "
+          f"strobe {strobe_code} ({slope * 1e12:.2f} ps a code)", flush=True)
+
+    # the lane
+    waves, bits, stop = lane.simulate(codes, BITS, "lane")
+    received, reads = lane.recover(waves, vdd, SETTLE)
+    max_shift = len(bits) - len(received)
+    if max_shift < 8:
+        raise spice.SimulationError("fewer bits sent than the alignment needs")
+    shift, errors, compared = measure.align(bits, received, max_shift)
+    t0, t1 = reads[0] - lane.WORD, reads[-1]
+    widths, crossings = lane.eye(waves, vdd, t0, t1)
+    margins = lane.capture_margins(waves, vdd, t0, t1)
+    energy = lane.supply_energy(waves, vdd, t0, t1)
+    np.savez(spice.run_dir() / "eye.npz", t=waves["time"],
+             v=waves["v(xrx.data_nrz)"] - waves["v(xrx.data_nrzb)"],
+             edges=measure.crossings(waves["time"], waves["v(xrx.xback.strobe)"], vdd / 2, direction=1),
+             ui=lane.UI)
+
+    name, eye_ui = measure.worst(widths, "min")
+    print(f"alignment shift {shift} bits; worst eye family {name}", flush=True)
+    print(f"bits = {compared}")
+    print(f"errors = {errors}")
+    print(f"eye_ui = {eye_ui:.4f}")
+    print(f"eye_even_ui = {widths['even']:.4f}")
+    print(f"eye_odd_ui = {widths['odd']:.4f}")
+    print(f"energy_pj = {energy:.4f}")
+    for key, value in margins.items():
+        print(f"{key} = {value:.2f}")
+    print(f"code_data_rise = {rise_code}")
+    print(f"code_data_fall = {fall_code}")
+    print(f"code_strobe = {strobe_code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,139 @@
+"""Eye and pulse-response plots."""
+
+import argparse
+import sys
+import zipfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+SIZE = (6.4, 4.0)
+DPI = 100
+PS_PER_S = 1e12
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def _load(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no file {path}")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            missing = [name for name in names if name not in data.files]
+            if missing:
+                raise PlotError(f"{path} has no array {', '.join(missing)}")
+            return {name: data[name] for name in names}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise PlotError(f"cannot read {path}: {error}") from None
+
+
+def _trace(arrays, path):
+    try:
+        t = np.asarray(arrays["t"], dtype=float).ravel()
+        v = np.asarray(arrays["v"], dtype=float).ravel()
+    except ValueError:
+        raise PlotError(f"{path}: t and v must be numbers") from None
+    if len(t) != len(v) or len(t) < 2:
+        raise PlotError(f"{path}: t and v must be the same length, at least 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise PlotError(f"{path}: t or v holds a NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise PlotError(f"{path}: t must increase")
+    return t, v
+
+
+def _save(figure, out_png):
+    out_png = Path(out_png)
+    out_png.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(out_png, dpi=DPI)
+    plt.close(figure)
+    return out_png
+
+
+def eye(path_npz, out_png):
+    """Fold the sampler input on the UI around each strobe edge."""
+    arrays = _load(path_npz, ["t", "v", "edges", "ui"])
+    t, v = _trace(arrays, path_npz)
+    try:
+        edges = np.asarray(arrays["edges"], dtype=float).ravel()
+        ui = np.asarray(arrays["ui"], dtype=float).ravel()
+    except ValueError:
+        raise PlotError(f"{path_npz}: edges and ui must be numbers") from None
+    if ui.size != 1 or not ui[0] > 0:
+        raise PlotError(f"{path_npz}: ui must be one positive time")
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise PlotError(f"{path_npz}: edges must hold finite strobe times")
+    ui = float(ui[0])
+
+    # draw one trace per strobe edge, from one UI before to one after
+    figure, axes = plt.subplots(figsize=SIZE)
+    traces = 0
+    for edge in edges:
+        if edge - ui < t[0] or edge + ui > t[-1]:
+            continue
+        inside = (t >= edge - ui) & (t <= edge + ui)
+        axes.plot((t[inside] - edge) * PS_PER_S, v[inside], color="tab:blue", linewidth=0.6, alpha=0.4)
+        traces += 1
+    if traces == 0:
+        plt.close(figure)
+        raise PlotError(f"{path_npz}: no strobe edge has a full UI of waveform on each side")
+
+    # mark the strobe
+    axes.axvline(0.0, color="tab:red", linewidth=1.0, label="strobe")
+    axes.axhline(0.0, color="gray", linewidth=0.5)
+    axes.set_xlim(-ui * PS_PER_S, ui * PS_PER_S)
+    axes.set_title(f"Eye at the sampler input ({traces} UI)")
+    axes.set_xlabel("Time from strobe edge (ps)")
+    axes.set_ylabel("Differential voltage q - qb (V)")
+    axes.legend(loc="upper right")
+    axes.grid(True, linewidth=0.3)
+    return _save(figure, out_png)
+
+
+def pulse(path_npz, out_png):
+    """Plot the channel's pulse response at the RX node."""
+    arrays = _load(path_npz, ["t", "v", "title"])
+    t, v = _trace(arrays, path_npz)
+    title = str(np.asarray(arrays["title"]).ravel()[0]) if arrays["title"].size else ""
+    if not title:
+        raise PlotError(f"{path_npz}: title is empty")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(t * PS_PER_S, v * 1e3, color="tab:blue", linewidth=1.0)
+    axes.set_title(title)
+    axes.set_xlabel("Time (ps)")
+    axes.set_ylabel("RX node voltage (mV)")
+    axes.grid(True, linewidth=0.3)
+    return _save(figure, out_png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m clune.plots", description="CLUNE plots")
+    parser.add_argument("kind", choices=["eye", "pulse"])
+    parser.add_argument("source", help="npz file, or for an eye a run folder holding eye.npz")
+    parser.add_argument("out", help="PNG to write")
+    args = parser.parse_args(argv)
+
+    source = Path(args.source)
+    if args.kind == "eye" and source.is_dir():
+        source = source / "eye.npz"
+    try:
+        out = (eye if args.kind == "eye" else pulse)(source, args.out)
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    print(f"plots: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

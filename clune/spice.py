@@ -1,0 +1,116 @@
+"""ngspice runs for the CLUNE benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice prints these on a broken run, sometimes with exit code 0
+FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|aborted|timestep too small|singular matrix|"
+    r"no such (vector|file)|unknown (subckt|model|parameter)|could not find",
+    re.IGNORECASE,
+)
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_files():
+    """The corner header and cell netlist that signoff hands a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+
+
+def run_dir():
+    path = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner_params():
+    """Corner parameters as signoff sets them in the environment."""
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "0.7")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
+        "cc_scale": float(os.environ.get("SIGNOFF_CC_SCALE", "1")),
+        "c_scale": float(os.environ.get("SIGNOFF_C_SCALE", "1")),
+        "r_scale": float(os.environ.get("SIGNOFF_R_SCALE", "1")),
+    }
+
+
+def preamble(extra_params=None):
+    """Header and cells from signoff, then the project defaults."""
+    header, cells = signoff_files()
+    params = {"mm_sigma": 0, "wire_scale": 1, "wire_scale_det": 1}
+    params.update(extra_params or {})
+    lines = [f".include {header}", f".include {cells}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, name, folder=None, timeout=3600):
+    """Run one deck in batch mode; return the log text. Raise on any failure."""
+    folder = Path(folder or run_dir())
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    print(f"  ngspice {name} ...", flush=True)
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", "-o", str(log_path), str(deck_path)],
+            cwd=folder, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s") from None
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    bad = [line for line in log.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+    if proc.returncode != 0 or bad:
+        detail = "\n".join(bad[:10]) or proc.stderr[-2000:]
+        raise SimulationError(f"{name}: ngspice failed (exit {proc.returncode}), see {log_path}\n{detail}")
+    return log
+
+
+def measures(log, names):
+    """Pick 'name = value' lines from a log; every name asked for must be there."""
+    found = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"measures missing from the log: {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{path} holds no samples")
+    if len(header) != data.shape[1]:
+        raise SimulationError(f"{path}: {len(header)} names for {data.shape[1]} columns")
+    columns = {key.lower(): data[:, i] for i, key in enumerate(header)}
+    out = {"time": data[:, 0]}
+    for name in names:
+        key = name.lower()
+        if key not in columns:
+            raise SimulationError(f"{path} has no column {name}")
+        out[name] = columns[key]
+    return out

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The lane plan was reviewed twice before design work, by reviewers who had
+only the specification and the plan. Each finding below is a failing case
+that they worked through by hand, the fix that went into the plan or the
+design, and the test or run that covers it. A run named here is a bench of
+``signoff/clune.toml``; a part marked *not built* is listed in
+``signoff/pending`` and its rule is in its description.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 4-word FIFO between equal clocks drops 20 to 43 % of words, because
+       a slot is free again only about 7 word times after it was written.
+     - training fails at every corner
+     - 8 words, a writer that never stalls, reading from a fill of 4, and a
+       reset of the forwarded-clock logic and FIFO after the clock steps.
+     - logic bench case at each ``ref_clk`` phase (not built)
+   * - 2
+     - The TX mode lived on the TX tier with no path back from the RX, so the
+       marker was never sent and alignment timed out.
+     - training never aligns
+     - The TX inserts the marker every 32 words from its own reset.
+     - logic bench with separate, offset resets (not built)
+   * - 3
+     - Mid-range codes sit at 82 to 109 mV at ss, above the weakest data peak
+       of 85 mV.
+     - training fails at ss
+     - Data codes come from their own search (see second review, case 1) and
+       the coarse strobe scan takes the fewest errors.
+     - ``model`` bench at ss and a logic bench case (not built)
+   * - 4
+     - Walking the clock code from one reset value trips at rest on a
+       trimmable die and covers four codes in its time.
+     - first step fails on trimmable dies
+     - Coarse scan of the whole clock range and a sticky overlap flag in
+       each NRZ latch.
+     - ``nrz_latch`` overlap flag in the lane; logic bench cases (not built)
+   * - 5
+     - A bottom code of 30 mV at ss never shows the true lower window edge,
+       and a code linear in X puts the centre 20 mV under the weakest peak.
+     - margin row fails at ss
+     - Constant-ratio trim code reaching below 15 mV at ss and above 110 mV
+       at ff.
+     - ``detector`` bench (threshold range, step, monotonic); ``model``
+       margin row (not built)
+   * - 6
+     - A falling detector built as "input current below the reference over
+       X" has 12 to 18 times less drive than the rising one, so the pair's
+       delays differ by 22 to 33 ps.
+     - eye row fails at ss
+     - The falling detector is the PMOS complement, AC-coupled with a time
+       constant of at least 20 tau.
+     - ``detector`` bench delays at the weakest ss pulse; ``lane`` eye width
+   * - 7
+     - The even sampler output and the 2 GHz clock move a few tens of ps
+       after the same edge, so the even stream is captured as it changes.
+     - bit errors, corner-dependent bit order
+     - A retiming latch on the even stream, and every demux level captures
+       on the edge opposite its launch.
+     - ``lane`` capture margins at each demux level
+   * - 8
+     - A strobe drop from code 63 to 0 shortens pulses in the line below what
+       the dividers count, and words rotate silently.
+     - silent word rotation after BIST
+     - One code per word clock downwards, alternating BIST rows, alignment
+       after BIST.
+     - logic bench slew case (not built)
+   * - 9
+     - Marker ``16'h00FF`` reversed equals its own rotation, so a reversed
+       bit order aligns.
+     - every word wrong while trained
+     - Marker ``16'hFF48`` and a known-word check after training.
+     - logic bench reversed-order case (not built)
+   * - 10
+     - Words in flight when a code changes bias a binary search by up to 8
+       codes.
+     - searches biased
+     - Each trial discards 8 words before counting.
+     - logic bench cases with known edges (not built)
+   * - 11
+     - At ff the bottom code can detect a step below 30 mV, so the weak-step
+       time-out passes only by accident.
+     - weak time-out unreliable at ff
+     - A window narrower than the floor does not count.
+     - ``model`` weak case at every corner (not built)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Data detectors loaded with the clock pair's codes differ from them by
+       about 30 mV (one sigma) of mismatch, which at ss can lift a falling
+       threshold above the weakest peak, so the lane times out although a
+       good code pair exists.
+     - about half of all lanes fail training
+     - Every detector is searched on its own pulse count before any strobe
+       scan (``doc/training.rst``).
+     - logic bench with unequal detector offsets (not built)
+   * - 2
+     - The self-synchronising checker reads a data line stuck at 0 as
+       error-free, so a threshold above every peak passes.
+     - dead region reads as open eye
+     - Seven equal bits outside the marker mask count as an error.
+     - logic bench case whose channel holds the line at 0 (not built)
+   * - 3
+     - With a bottom code near 15 mV at ss, a detector offset above about
+       +32 mV leaves a window under the 16-code floor.
+     - about one lane in five fails training
+     - The trim reaches below the unwanted excursion by more than the
+       offset room, and the window floor is 12 codes.
+     - ``detector`` bench lowest code at ss; logic bench (not built)
+   * - 4
+     - A strobe range of exactly one UI cannot show both edges of a wide eye
+       at ff, so the fine search centres in a fragment.
+     - 10 ps of margin where 40 ps was available
+     - The line's range at ff covers one UI plus the widest strobe window,
+       and only a window with both edges counts.
+     - ``delay`` bench range at ff; logic bench (not built)
+   * - 5
+     - A coarse strobe scan on every 8th code steps 40 ps at ss and can miss
+       a 30 ps window.
+     - training times out on a good lane
+     - Coarse scan on every 4th code, strobe edges found before and after the
+       threshold search (1,784 word clocks in all).
+     - ``model`` bench at ss over insertion delays (not built)
+   * - 6
+     - A lane trained cold loses its edges when the stack warms up, because a
+       code's threshold rises 1.47 times from -20 to 100 degC.
+     - edges lost in operation
+     - Retraining after a temperature change of 25 degC, described in
+       ``doc/training.rst``.
+     - model case that trains cold and checks hot (not built)

@@ -1,0 +1,74 @@
+* CLUNE receive lane
+
+* strobe delay line
+.subckt strobe_line in s0 s1 s2 s3 s4 s5 out vdd vss
+xstage1 in    s0 s1 s2 s3 s4 s5 line1 vdd vss delay_stage
+xstage2 line1 s0 s1 s2 s3 s4 s5 line2 vdd vss delay_stage
+xstage3 line2 s0 s1 s2 s3 s4 s5 line3 vdd vss delay_stage
+xstage4 line3 s0 s1 s2 s3 s4 s5 line4 vdd vss delay_stage
+xstage5 line4 s0 s1 s2 s3 s4 s5 line5 vdd vss delay_stage
+xstage6 line5 s0 s1 s2 s3 s4 s5 line6 vdd vss delay_stage
+xstage7 line6 s0 s1 s2 s3 s4 s5 line7 vdd vss delay_stage
+xstage8 line7 s0 s1 s2 s3 s4 s5 out   vdd vss delay_stage
+.ends strobe_line
+
+* sampling, retiming and 1:8 demux
+* With b0 taken by the even sampler, the streams carry
+*   even  b0 b2 b4 b6     odd   b1 b3 b5 b7
+*   d2_0  b0 b4           d2_1  b1 b5
+*   d2_2  b2 b6           d2_3  b3 b7
+* and the word is w0..w7 = b0..b7. The divider phases after reset can shift
+* the word by an even number of bits, which word alignment removes.
+.subckt rx_back data_nrz data_nrzb clk_nrz s0 s1 s2 s3 s4 s5 rst
++ w0 w1 w2 w3 w4 w5 w6 w7 clk1g vdd vss
+
+* strobe and its complement
+xline clk_nrz s0 s1 s2 s3 s4 s5 strobe_delayed vdd vss strobe_line
+xstrobe strobe_delayed strobe strobe_b vdd vss clk_buffer
+
+* samplers on both strobe edges
+xsample_even data_nrz data_nrzb strobe   even_outp even_outn vdd vss strongarm
+xsample_odd  data_nrz data_nrzb strobe_b odd_outp  odd_outn  vdd vss strongarm
+xhold_even even_outn even_outp even_q even_qb vdd vss sr_latch
+xhold_odd  odd_outn  odd_outp  odd    odd_qb  vdd vss sr_latch
+
+* retime the even stream to the strobe falling edge
+xretime even_q strobe even vdd vss latch_d
+
+* word clocks
+xdiv2g strobe strobe_b rst clk2g clk2g_b vdd vss div2
+xdiv1g clk2g  clk2g_b  rst clk1g clk1g_b vdd vss div2
+
+* first demux level at 2 GHz
+xdemux_even even clk2g d2_0 d2_2 vdd vss demux2
+xdemux_odd  odd  clk2g d2_1 d2_3 vdd vss demux2
+
+* second demux level at 1 GHz
+xdemux_w0 d2_0 clk1g w0 w4 vdd vss demux2
+xdemux_w1 d2_1 clk1g w1 w5 vdd vss demux2
+xdemux_w2 d2_2 clk1g w2 w6 vdd vss demux2
+xdemux_w3 d2_3 clk1g w3 w7 vdd vss demux2
+.ends rx_back
+
+.subckt rx_lane rx_data rx_clk
++ tdr0 tdr1 tdr2 tdr3 tdr4 tdr5 tdf0 tdf1 tdf2 tdf3 tdf4 tdf5
++ tcr0 tcr1 tcr2 tcr3 tcr4 tcr5 tcf0 tcf1 tcf2 tcf3 tcf4 tcf5
++ s0 s1 s2 s3 s4 s5 rst clr w0 w1 w2 w3 w4 w5 w6 w7 clk1g
++ overlap_data overlap_clk vdd vss
+
+* data electrode front end
+xbias_data rx_data ibias_data vdd vss rx_bias
+xrise_data rx_data tdr0 tdr1 tdr2 tdr3 tdr4 tdr5 ibias_data set_data vdd vss det_rise
+xfall_data rx_data tdf0 tdf1 tdf2 tdf3 tdf4 tdf5 ibias_data reset_data vdd vss det_fall
+xnrz_data set_data reset_data clr data_nrz data_nrzb overlap_data vdd vss nrz_latch
+
+* clock electrode front end
+xbias_clk rx_clk ibias_clk vdd vss rx_bias
+xrise_clk rx_clk tcr0 tcr1 tcr2 tcr3 tcr4 tcr5 ibias_clk set_clk vdd vss det_rise
+xfall_clk rx_clk tcf0 tcf1 tcf2 tcf3 tcf4 tcf5 ibias_clk reset_clk vdd vss det_fall
+xnrz_clk set_clk reset_clk clr clk_nrz clk_nrzb overlap_clk vdd vss nrz_latch
+
+* back end
+xback data_nrz data_nrzb clk_nrz s0 s1 s2 s3 s4 s5 rst
++ w0 w1 w2 w3 w4 w5 w6 w7 clk1g vdd vss rx_back
+.ends rx_lane

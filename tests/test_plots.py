@@ -1,0 +1,79 @@
+"""Plot command tests."""
+
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from clune.prbs import prbs, pwl
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 125e-12
+
+
+def run_plots(*args):
+    return subprocess.run([sys.executable, "-m", "clune.plots", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+def write_eye(path, skip=None):
+    rows = pwl(prbs(7, 40), UI, 20e-12, -0.3, 0.3, delay=20e-12)
+    t = np.arange(0, 40 * UI, 1e-12)
+    arrays = {
+        "t": t,
+        "v": np.interp(t, rows[:, 0], rows[:, 1]),
+        "edges": 20e-12 + UI / 2 + UI * np.arange(40),
+        "ui": np.array(UI),
+    }
+    arrays.pop(skip, None)
+    np.savez(path, **arrays)
+
+
+def test_eye_from_run_folder(tmp_path):
+    print("eye plot from a run folder holding eye.npz")
+    write_eye(tmp_path / "eye.npz")
+    out = tmp_path / "img" / "eye.png"
+    result = run_plots("eye", tmp_path, out)
+    assert result.returncode == 0, result.stderr
+    assert png_size(out) == (640, 400)
+
+
+def test_pulse(tmp_path):
+    print("pulse plot from an npz with a title")
+    t = np.arange(0, 300e-12, 1e-12)
+    v = 0.35 + 0.1 * (t > 50e-12) * np.exp(-(t - 50e-12) / 30e-12)
+    np.savez(tmp_path / "pulse.npz", t=t, v=v, title=np.array("Pulse response at the RX node, tt"))
+    out = tmp_path / "pulse.png"
+    result = run_plots("pulse", tmp_path / "pulse.npz", out)
+    assert result.returncode == 0, result.stderr
+    assert png_size(out) == (640, 400)
+
+
+def test_missing_array_fails(tmp_path):
+    print("eye plot without strobe edges fails with exit 1")
+    write_eye(tmp_path / "eye.npz", skip="edges")
+    out = tmp_path / "eye.png"
+    result = run_plots("eye", tmp_path / "eye.npz", out)
+    assert result.returncode == 1
+    assert "edges" in result.stderr
+    assert not out.exists()
+
+
+def test_missing_or_garbled_file_fails(tmp_path):
+    print("missing and garbled npz files fail with exit 1")
+    result = run_plots("pulse", tmp_path / "none.npz", tmp_path / "pulse.png")
+    assert result.returncode == 1
+    assert "no file" in result.stderr
+
+    (tmp_path / "eye.npz").write_text("not an archive\n")
+    result = run_plots("eye", tmp_path, tmp_path / "eye.png")
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr
