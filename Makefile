@@ -30,6 +30,11 @@ lane: netlist venv
 	signoff sim signoff/clune.toml lane --corner tt
 	$(PYTHON) -m clune.plots eye build/signoff/clune.sim.lane/spec/lane/tt doc/img/eye_tt.png
 
+# channel pulse and typical eye, committed as small PNGs
+plots: lane
+	signoff sim signoff/clune.toml pulse --corner tt
+	$(PYTHON) -m clune.plots pulse build/signoff/clune.sim.pulse/spec/pulse/tt/pulse.npz doc/img/channel_pulse.png
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 

@@ -1,10 +1,6 @@
 # Edge-detector pair bench
 
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from clune import detector, spice  # noqa: E402
+from clune import detector, spice
 
 # every code at the binary carries of bit 2 and up, and both ends
 CODES = sorted({0, 1, 62, 63} | {c for j in range(1, 16) for c in (4 * j - 1, 4 * j)})
@@ -52,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as failure:
-        print(f"detector bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "detector")

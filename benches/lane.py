@@ -1,17 +1,15 @@
 """CLUNE lane bench."""
 
-import sys
-
 import numpy as np
 
-from clune import lane, measure, spice
-from clune import detector
+from clune import detector, lane, measure, spice, strobe
 
-TABLE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+TABLE_CODES = [8, 24, 40, 56]
 BITS = 328
 PRE_BITS = 48
 SETTLE = 6e-9
-STROBE_PROBES = (16, 48)
+PRE_STROBE = 32
+STROBE_TABLE = list(range(0, 64, 4)) + [63]
 UNWANTED_BUDGET = 22e-3
 
 
@@ -57,32 +55,24 @@ def strobe_offset(waves, vdd, t0, t1):
     return (setup - hold) / 2
 
 
-def strobe_delay(waves, vdd, t0, t1):
-    """Mean delay from the restored clock to the strobe, taken modulo the clock period."""
-    t = waves["time"]
-    source = measure.crossings(t, waves["v(xrx.clk_nrz)"], vdd / 2, direction=1)
-    strobe = measure.crossings(t, waves["v(xrx.xback.strobe)"], vdd / 2, direction=1)
-    source = source[(source > t0) & (source < t1)]
-    delays = [np.min(strobe[strobe > edge] - edge) for edge in source if np.any(strobe > edge)]
-    if not delays:
-        raise spice.SimulationError("no strobe edge followed the restored clock")
-    return float(np.median(delays))
+def choose_strobe(offset, table):
+    """Code that moves the strobe to the eye centre, from the line's delay table.
 
-
-def choose_strobe(offsets, delays):
-    """Code that moves the strobe to the eye centre, by the delay slope between two probes."""
-    (code_a, code_b) = STROBE_PROBES
-    slope = (delays[code_b] - delays[code_a]) / (code_b - code_a)
-    if slope <= 0:
-        raise spice.SimulationError(f"strobe delay does not rise with code (slope {slope * 1e12:.2f} ps)")
+    The pre-run at PRE_STROBE finds how far the strobe sits from the eye centre.
+    Any delay one UI apart serves as well, so the candidate nearest mid-range wins.
+    """
+    codes, delays = table
+    start = np.interp(PRE_STROBE, codes, delays)
     best = None
-    for shift in (-offsets[code_a], -offsets[code_a] + lane.UI, -offsets[code_a] - lane.UI):
-        code = int(round(code_a + shift / slope))
-        if 0 <= code <= 63 and (best is None or abs(code - 32) < abs(best - 32)):
-            best = code
+    for shift in (-offset, -offset + lane.UI, -offset - lane.UI):
+        target = start + shift
+        if delays[0] <= target <= delays[-1]:
+            code = int(round(np.interp(target, delays, codes)))
+            if best is None or abs(code - 32) < abs(best - 32):
+                best = code
     if best is None:
         raise spice.SimulationError("no strobe code reaches the eye centre")
-    return best, slope
+    return best
 
 
 def main():
@@ -97,37 +87,40 @@ def main():
     step = vdd * cc / (cc + c + 3e-15 * corner["c_scale"] + 4e-15)
     guess = (0.74 * step + UNWANTED_BUDGET) / 2
     print(f"step estimate {step * 1e3:.1f} mV, first threshold {guess * 1e3:.1f} mV", flush=True)
-    table = {kind: detector.thresholds(kind, TABLE_CODES) for kind in detector.KINDS}
+    levels = {kind: detector.thresholds(kind, TABLE_CODES) for kind in detector.KINDS}
     for kind in detector.KINDS:
-        levels = " ".join(f"{level:.1f}" for level in table[kind])
-        print(f"  {kind} thresholds at codes {TABLE_CODES}: {levels} mV", flush=True)
-    rise_code = detector.nearest_code(TABLE_CODES, table["rise"], guess * 1e3)
-    fall_code = detector.nearest_code(TABLE_CODES, table["fall"], guess * 1e3)
+        text = " ".join(f"{level:.1f}" for level in levels[kind])
+        print(f"  {kind} thresholds at codes {TABLE_CODES}: {text} mV", flush=True)
+    rise_code = detector.nearest_code(TABLE_CODES, levels["rise"], guess * 1e3)
+    fall_code = detector.nearest_code(TABLE_CODES, levels["fall"], guess * 1e3)
 
-    # pre-runs: channel peaks and strobe position at two codes
-    offsets, delays, peaks = {}, {}, None
-    for strobe in STROBE_PROBES:
-        codes = lane.Codes(rise_code, fall_code, rise_code, fall_code, strobe)
-        waves, bits, stop = lane.simulate(codes, PRE_BITS, f"pre_strobe{strobe}")
-        t0, t1 = lane.serial_start() + 8 * lane.UI, stop - 2 * lane.UI
-        offsets[strobe] = strobe_offset(waves, vdd, t0, t1)
-        delays[strobe] = strobe_delay(waves, vdd, t0, t1)
-        print(f"  strobe {strobe}: line delay {delays[strobe] * 1e12:.1f} ps, "
-              f"strobe {offsets[strobe] * 1e12:+.1f} ps from eye centre", flush=True)
-        if peaks is None:
-            peaks = node_peaks(waves, bits, vdd, t0, t1)
-            print("  RX node: weakest rising {rise_min_mv:.1f} mV, weakest falling {fall_min_mv:.1f} mV, "
-                  "largest unwanted {unwanted_mv:.1f} mV".format(**peaks), flush=True)
+    # strobe line delay against code, on its own
+    (line_rise, line_fall), _, _ = strobe.sweep(STROBE_TABLE, spice.run_dir() / "strobe")
+    line_delay = (line_rise + line_fall) / 2
+    if np.any(np.diff(line_delay) <= 0):
+        raise spice.SimulationError("the strobe line delay does not rise with its code")
+    table = (np.array(STROBE_TABLE), line_delay)
+    print(f"  strobe line: {line_delay[0] * 1e12:.1f} to {line_delay[-1] * 1e12:.1f} ps over codes 0 to 63", flush=True)
+
+    # pre-run: channel peaks and strobe position
+    codes = lane.Codes(rise_code, fall_code, rise_code, fall_code, PRE_STROBE)
+    waves, bits, stop = lane.simulate(codes, PRE_BITS, "pre_run")
+    t0, t1 = lane.serial_start() + 8 * lane.UI, stop - 2 * lane.UI
+    offset = strobe_offset(waves, vdd, t0, t1)
+    peaks = node_peaks(waves, bits, vdd, t0, t1)
+    print(f"  strobe {PRE_STROBE}: {offset * 1e12:+.1f} ps from the eye centre", flush=True)
+    print("  RX node: weakest rising {rise_min_mv:.1f} mV, weakest falling {fall_min_mv:.1f} mV, "
+          "largest unwanted {unwanted_mv:.1f} mV".format(**peaks), flush=True)
 
     # codes at the window centres and the eye centre
     rise_target = (peaks["rise_min_mv"] + peaks["unwanted_mv"]) / 2
     fall_target = (peaks["fall_min_mv"] + peaks["unwanted_mv"]) / 2
-    rise_code = detector.nearest_code(TABLE_CODES, table["rise"], rise_target)
-    fall_code = detector.nearest_code(TABLE_CODES, table["fall"], fall_target)
-    strobe_code, slope = choose_strobe(offsets, delays)
+    rise_code = detector.nearest_code(TABLE_CODES, levels["rise"], rise_target)
+    fall_code = detector.nearest_code(TABLE_CODES, levels["fall"], fall_target)
+    strobe_code = choose_strobe(offset, table)
     codes = lane.Codes(rise_code, fall_code, rise_code, fall_code, strobe_code)
     print(f"codes: rise {rise_code} ({rise_target:.1f} mV), fall {fall_code} ({fall_target:.1f} mV), "
-          f"strobe {strobe_code} ({slope * 1e12:.2f} ps a code)", flush=True)
+          f"strobe {strobe_code}", flush=True)
 
     # the lane
     waves, bits, stop = lane.simulate(codes, BITS, "lane")
@@ -161,8 +154,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"lane bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "lane")

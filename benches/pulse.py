@@ -1,7 +1,5 @@
 """Channel pulse at the RX data node."""
 
-import sys
-
 import numpy as np
 
 from clune import detector, measure, spice
@@ -50,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"pulse bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "pulse")

@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 import subprocess
 from pathlib import Path
 
@@ -114,3 +115,12 @@ def read_wrdata(path, names):
             raise SimulationError(f"{path} has no column {name}")
         out[name] = columns[key]
     return out
+
+
+def bench(main, name):
+    """Run a bench's main; a failed simulation or measure exits non-zero with its reason."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,126 @@
+"""Strobe delay line sweep."""
+
+import numpy as np
+
+from clune import measure, spice
+
+PERIOD = 250e-12
+FIRST_EDGE = 100e-12
+EDGE = 12e-12
+SETTLE_CYCLES = 2
+
+# Hold each code three cycles and measure the second, so that no measured edge
+# is inside the line while the code changes.
+CYCLES_PER_CODE = 3
+TRACK_WINDOW = 60e-12
+
+# Load the buffer with the charge that its real loads draw at tt (StrongARM clock,
+# retiming latch and div2 clk on strobe, StrongARM clock and div2 clkb on strobe_b),
+# since this bench holds only the line and the buffer.
+LOAD_STROBE_FF = 0.8
+LOAD_STROBE_B_FF = 0.65
+
+
+def code_change(index):
+    """Time at which the code of sweep step index is applied, just before its first clock cycle."""
+    return FIRST_EDGE + (SETTLE_CYCLES + index * CYCLES_PER_CODE) * PERIOD - 40e-12
+
+
+def measured_edges(index):
+    """Input rising and falling edge times of the second cycle that a code holds."""
+    cycle = SETTLE_CYCLES + index * CYCLES_PER_CODE + 1
+    rise = FIRST_EDGE + cycle * PERIOD + EDGE / 2
+    return rise, rise + PERIOD / 2
+
+
+def code_sources(codes):
+    lines = []
+    for bit in range(6):
+        points = [(0.0, codes[0] >> bit & 1)]
+        for index in range(1, len(codes)):
+            level = codes[index] >> bit & 1
+            if level != points[-1][1]:
+                start = code_change(index)
+                points += [(start, points[-1][1]), (start + 20e-12, level)]
+        pwl = " ".join(f"{t * 1e12:.1f}p {{{level}*vdd}}" for t, level in points)
+        lines.append(f"vcode{bit} code{bit} 0 pwl({pwl})")
+        lines.append(f"rcode{bit} code{bit} s{bit} {{200*r_scale}}")
+    return "\n".join(lines)
+
+
+def deck(codes):
+    stop = measured_edges(len(codes) - 1)[1] + 3 * PERIOD
+    return f"""* strobe delay line sweep
+{spice.preamble()}.include {spice.ROOT}/netlist/rx_lane.spice
+
+* supplies, the line on its own
+vline vdd_line 0 {{vdd}}
+vbuf vdd_buf 0 {{vdd}}
+
+* strobe code, one code every {CYCLES_PER_CODE} clock cycles
+{code_sources(codes)}
+
+* 4 GHz clock with real edges
+vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e12:g}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p {(PERIOD / 2 - EDGE) * 1e12:g}p {PERIOD * 1e12:g}p)
+rclk clk_src clk_nrz {{100*r_scale}}
+
+* line and buffer
+xline clk_nrz s0 s1 s2 s3 s4 s5 line_out vdd_line 0 strobe_line
+xbuf line_out strobe strobe_b vdd_buf 0 clk_buffer
+cstrobe strobe 0 {{{LOAD_STROBE_FF}f*c_scale}}
+cstrobe_b strobe_b 0 {{{LOAD_STROBE_B_FF}f*c_scale}}
+
+.tran 1p {stop * 1e12:.0f}p 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata delay.dat v(clk_nrz) v(line_out) v(strobe) i(vline)
+.endc
+.end
+"""
+
+
+def edge_delays(codes, time, source, target, level):
+    """Rising and falling delays from source to target for every code, tracked code to code."""
+    delays = {True: [], False: []}
+    for rising in (True, False):
+        direction = 1 if rising else -1
+        source_edges = measure.crossings(time, source, level, direction)
+        target_edges = measure.crossings(time, target, level, direction)
+        expected = None
+        for index in range(len(codes)):
+            nominal = measured_edges(index)[0 if rising else 1]
+            near = source_edges[np.abs(source_edges - nominal) < PERIOD / 4]
+            if len(near) != 1:
+                raise spice.SimulationError(f"code {codes[index]}: no clean input edge near {nominal * 1e12:.0f} ps")
+            start = near[0]
+            if expected is None:
+                after = target_edges[target_edges > start]
+                if len(after) == 0:
+                    raise spice.SimulationError("no output edge for the first code")
+                found = after[0]
+            else:
+                distance = np.abs(target_edges - (start + expected))
+                if len(distance) == 0 or distance.min() > TRACK_WINDOW:
+                    raise spice.SimulationError(f"code {codes[index]}: lost the output edge")
+                found = target_edges[np.argmin(distance)]
+            expected = found - start
+            if index + 1 < len(codes) and found > code_change(index + 1):
+                raise spice.SimulationError(f"code {codes[index]}: the edge leaves the line after the next code is set")
+            delays[rising].append(expected)
+    return np.array(delays[True]), np.array(delays[False])
+
+
+def sweep(codes, folder=None):
+    """Line and buffered strobe delays, rising and falling, for each code in sweep order."""
+    codes = list(codes)
+    if not codes or any(not 0 <= code <= 63 for code in codes):
+        raise ValueError("strobe codes must lie in 0 to 63")
+    folder = folder or spice.run_dir()
+    spice.run(deck(codes), "strobe_sweep", folder)
+    waves = spice.read_wrdata(folder / "delay.dat", ["v(clk_nrz)", "v(line_out)", "v(strobe)", "i(vline)"])
+    level = spice.corner_params()["vdd"] / 2
+    line = edge_delays(codes, waves["time"], waves["v(clk_nrz)"], waves["v(line_out)"], level)
+    strobe = edge_delays(codes, waves["time"], waves["v(clk_nrz)"], waves["v(strobe)"], level)
+    return line, strobe, waves

@@ -1,0 +1,146 @@
+"""Lane bit recovery, eye, margins and energy."""
+
+import numpy as np
+import pytest
+
+from clune import lane, spice, strobe
+
+VDD = 0.7
+STEP = 1e-12
+
+
+def square(time, period, delay, high=VDD):
+    """Square wave with 50 % duty, rising at delay + k * period, with 2 ps edges."""
+    phase = np.mod(time - delay, period) / period
+    wave = np.where(phase < 0.5, high, 0.0)
+    return np.convolve(wave, np.ones(2) / 2, mode="same")
+
+
+def nrz(time, bits, ui, delay):
+    index = np.clip(((time - delay) // ui).astype(int), 0, len(bits) - 1)
+    return np.where(np.asarray(bits)[index] > 0, VDD, 0.0)
+
+
+def word_waves(words, clock_delay):
+    """RX word clock and eight word lines that change at the clock's falling edges."""
+    time = np.arange(0, len(words) * lane.WORD, STEP)
+    waves = {"time": time, "v(clk1g_rx)": square(time, lane.WORD, clock_delay)}
+    launch = clock_delay + lane.WORD / 2
+    for bit, net in enumerate(lane.WORD_NETS):
+        waves[f"v({net})"] = nrz(time, [word[bit] for word in words], lane.WORD, launch - lane.WORD)
+    return waves
+
+
+def test_recover_reads_w0_first():
+    words = [[1, 0, 0, 0, 0, 0, 0, 1], [0, 1, 1, 0, 0, 0, 0, 0], [1, 1, 1, 1, 0, 0, 0, 0],
+             [0, 0, 0, 0, 1, 1, 1, 1], [1, 0, 1, 0, 1, 0, 1, 0]]
+    waves = word_waves(words, 100e-12)
+    bits, reads = lane.recover(waves, VDD, 0.0)
+    assert len(reads) == 5
+    assert bits.tolist() == sum(words, [])
+
+
+def test_recover_needs_word_clock_edges():
+    waves = word_waves([[0] * 8] * 3, 100e-12)
+    with pytest.raises(spice.SimulationError):
+        lane.recover(waves, VDD, 2.5e-9)
+
+
+def eye_waves(data_crossings, strobe_edges):
+    """Differential data toggling at the given crossings, and a strobe pair."""
+    time = np.arange(0, 3e-9, 0.25e-12)
+    sign = np.ones_like(time)
+    for crossing in data_crossings:
+        sign[time >= crossing] *= -1
+    strobe_wave = np.zeros_like(time)
+    for edge in strobe_edges:
+        strobe_wave[(time >= edge) & (time < edge + lane.UI)] = VDD
+    return {
+        "time": time,
+        "v(xrx.data_nrz)": VDD / 2 + sign * VDD / 2,
+        "v(xrx.data_nrzb)": VDD / 2 - sign * VDD / 2,
+        "v(xrx.xback.strobe)": strobe_wave,
+        "v(xrx.xback.strobe_b)": VDD - strobe_wave,
+    }
+
+
+def test_eye_known_width_and_worst_family():
+    # crossings every UI, each pushed 10 ps late on the odd UIs
+    grid = 200e-12 + lane.UI * np.arange(20)
+    crossings = grid + np.where(np.arange(20) % 2, 10e-12, 0.0)
+    edges = 200e-12 + lane.UI / 2 + 2 * lane.UI * np.arange(10)
+    widths, _ = lane.eye(eye_waves(crossings, edges), VDD, 0.0, 3e-9)
+
+    # even strobes sit between an on-time and a late crossing: eye 135 ps, clipped to 1 UI
+    assert widths["even"] == pytest.approx(1.0, abs=0.01)
+
+    # odd strobes see a late crossing before and an on-time one after: 115 ps
+    assert widths["odd"] == pytest.approx(115 / 125, abs=0.01)
+
+
+def test_supply_energy_sign_and_scale():
+    time = np.arange(0, 2e-9, 1e-12)
+    waves = {"time": time, "i(vtx)": np.full_like(time, -1e-3), "i(vrx)": np.full_like(time, -0.5e-3)}
+
+    # 1.5 mA at 0.7 V for 125 ps is 0.13125 pJ a bit
+    assert lane.supply_energy(waves, VDD, 0.5e-9, 1.5e-9) == pytest.approx(0.13125, rel=1e-6)
+
+
+def test_capture_margins_levels():
+    time = np.arange(0, 4e-9, STEP)
+    waves = {"time": time, "v(clk1g_rx)": square(time, lane.WORD, 100e-12),
+             "v(xrx.xback.clk2g)": square(time, lane.WORD / 2, 100e-12)}
+
+    # streams that change 30 ps after each clock edge
+    for net in ("even", "odd"):
+        waves[f"v(xrx.xback.{net})"] = square(time, lane.WORD / 4, 130e-12)
+    for index in range(4):
+        waves[f"v(xrx.xback.d2_{index})"] = square(time, lane.WORD / 2, 130e-12)
+    for net in lane.WORD_NETS:
+        waves[f"v({net})"] = square(time, lane.WORD * 2, 630e-12)
+    margins = lane.capture_margins(waves, VDD, 1e-9, 3e-9)
+
+    # 2 GHz level: events every 125 ps, 30 ps after an edge, so 30 ps of hold
+    assert margins["capture_2g_ps"] == pytest.approx(30.0, abs=1.5)
+    assert margins["capture_1g_ps"] == pytest.approx(30.0, abs=1.5)
+
+    # words change at falling edges, 30 ps late, so 470 ps before the next rise
+    assert margins["capture_word_ps"] == pytest.approx(470.0, abs=1.5)
+
+
+def test_codes_bits_lsb_first_and_range():
+    codes = lane.Codes(1, 2, 3, 4, 37)
+    assert codes.bits("s") == [1, 0, 1, 0, 0, 1]
+    assert codes.bits("tdf") == [0, 1, 0, 0, 0, 0]
+    with pytest.raises(ValueError):
+        lane.Codes(64, 0, 0, 0, 0).bits("tdr")
+
+
+def test_data_sources_carry_word_bits():
+    bits = np.array([1, 0, 0, 0, 0, 0, 0, 0] + [0, 1, 0, 0, 0, 0, 0, 0] + [0] * 8)
+    lines = lane.data_sources(bits, 3, VDD)
+    sources = [line for line in lines if line.startswith("vd")]
+    assert len(sources) == 8
+
+    # line 0 starts high and falls once; line 1 rises once and falls once
+    assert sources[0].split("pwl(")[1].split()[1] == f"{VDD:.4f}"
+    assert len(sources[0].split("pwl(")[1].split()) == 2 + 4
+    assert len(sources[1].split("pwl(")[1].split()) == 2 + 8
+
+
+def test_strobe_edge_delays_known_delay():
+    codes = [0, 1]
+    time = np.arange(0, strobe.measured_edges(1)[1] + 2 * strobe.PERIOD, 0.5e-12)
+    source = square(time, strobe.PERIOD, strobe.FIRST_EDGE)
+    target = square(time, strobe.PERIOD, strobe.FIRST_EDGE + 40e-12)
+    rise, fall = strobe.edge_delays(codes, time, source, target, VDD / 2)
+    assert rise == pytest.approx([40e-12, 40e-12], abs=1e-12)
+    assert fall == pytest.approx([40e-12, 40e-12], abs=1e-12)
+
+
+def test_strobe_edge_delays_lost_edge_fails():
+    codes = [0, 1]
+    time = np.arange(0, strobe.measured_edges(1)[1] + 2 * strobe.PERIOD, 0.5e-12)
+    source = square(time, strobe.PERIOD, strobe.FIRST_EDGE)
+    with pytest.raises(spice.SimulationError):
+        strobe.edge_delays(codes, time, source, np.zeros_like(time), VDD / 2)
