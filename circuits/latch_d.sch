@@ -1,102 +1,77 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Retiming latch} -200 -140 0 0 0.4 0.4 {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=d}
-C {ipin.sym} -200 20 0 0 {name=p2 lab=clk}
-C {opin.sym} -200 40 0 0 {name=p3 lab=q}
-C {iopin.sym} -200 60 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 80 0 0 {name=p5 lab=vss}
-C {pmos4.sym} 100 0 0 0 {name=M1 model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 120 30 0 0 {name=l1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 120 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {1 fin: local clock complement} 140 -50 0 0 0.15 0.15 {}
-C {nmos4.sym} 360 0 0 0 {name=M2 model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 380 -30 0 0 {name=l5 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 380 30 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 0 0 0 {name=l7 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {1 fin} 400 -50 0 0 0.15 0.15 {}
-C {nmos4.sym} 620 0 0 0 {name=M3 model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 640 -30 0 0 {name=l9 sig_type=std_logic lab=hold_store}
-C {lab_pin.sym} 640 30 0 0 {name=l10 sig_type=std_logic lab=d}
-C {lab_pin.sym} 600 0 0 0 {name=l11 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 640 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1 fin: transparent while clk is low, pass gate} 660 -50 0 0 0.15 0.15 {}
-C {pmos4.sym} 880 0 0 0 {name=M4 model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 900 30 0 0 {name=l13 sig_type=std_logic lab=hold_store}
-C {lab_pin.sym} 900 -30 0 0 {name=l14 sig_type=std_logic lab=d}
-C {lab_pin.sym} 860 0 0 0 {name=l15 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 900 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1 fin} 920 -50 0 0 0.15 0.15 {}
-C {pmos4.sym} 1140 0 0 0 {name=M5 model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 1160 30 0 0 {name=l17 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1160 -30 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 0 0 0 {name=l19 sig_type=std_logic lab=hold_store}
-C {lab_pin.sym} 1160 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {1 fin: output inverter} 1180 -50 0 0 0.15 0.15 {}
-C {nmos4.sym} 1400 0 0 0 {name=M6 model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 1420 -30 0 0 {name=l21 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1420 30 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 0 0 0 {name=l23 sig_type=std_logic lab=hold_store}
-C {lab_pin.sym} 1420 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {1 fin} 1440 -50 0 0 0.15 0.15 {}
-C {pmos4.sym} 100 160 0 0 {name=M7 model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 120 190 0 0 {name=l25 sig_type=std_logic lab=hold_hold_p}
-C {lab_pin.sym} 120 130 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 160 0 0 {name=l27 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 120 160 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {1 fin: feedback, on while holding} 140 110 0 0 0.15 0.15 {}
-C {pmos4.sym} 360 160 0 0 {name=M8 model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 380 190 0 0 {name=l29 sig_type=std_logic lab=hold_store}
-C {lab_pin.sym} 380 130 0 0 {name=l30 sig_type=std_logic lab=hold_hold_p}
-C {lab_pin.sym} 340 160 0 0 {name=l31 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 380 160 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {1 fin} 400 110 0 0 0.15 0.15 {}
-C {nmos4.sym} 620 160 0 0 {name=M9 model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 640 130 0 0 {name=l33 sig_type=std_logic lab=hold_store}
-C {lab_pin.sym} 640 190 0 0 {name=l34 sig_type=std_logic lab=hold_hold_n}
-C {lab_pin.sym} 600 160 0 0 {name=l35 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 640 160 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {1 fin} 660 110 0 0 0.15 0.15 {}
-C {nmos4.sym} 880 160 0 0 {name=M10 model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 900 130 0 0 {name=l37 sig_type=std_logic lab=hold_hold_n}
-C {lab_pin.sym} 900 190 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 160 0 0 {name=l39 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 900 160 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {1 fin} 920 110 0 0 0.15 0.15 {}
-C {pmos4.sym} 1140 160 0 0 {name=M11 model=pmos_lvt nfin=2 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 1160 190 0 0 {name=l41 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1160 130 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 160 0 0 {name=l43 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1160 160 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {2 fins: drives the first demux level} 1180 110 0 0 0.15 0.15 {}
-C {nmos4.sym} 1400 160 0 0 {name=M12 model=nmos_lvt nfin=2 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 1420 130 0 0 {name=l45 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1420 190 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 160 0 0 {name=l47 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1420 160 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {2 fins} 1440 110 0 0 0.15 0.15 {}
-C {capa.sym} 100 580 0 0 {name=Cw_clkb m=1 value="\{0.15f*c_scale*wire_scale\}" footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 550 0 0 {name=l49 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 100 610 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {capa.sym} 220 580 0 0 {name=Cw_hold_store m=1 value="\{0.15f*c_scale*wire_scale\}" footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 220 550 0 0 {name=l51 sig_type=std_logic lab=hold_store}
-C {lab_pin.sym} 220 610 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {capa.sym} 340 580 0 0 {name=Cw_qb m=1 value="\{0.15f*c_scale*wire_scale\}" footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 340 550 0 0 {name=l53 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 340 610 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {capa.sym} 460 580 0 0 {name=Cw_hold_hold_p m=1 value="\{0.15f*c_scale*wire_scale\}" footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 550 0 0 {name=l55 sig_type=std_logic lab=hold_hold_p}
-C {lab_pin.sym} 460 610 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {capa.sym} 580 580 0 0 {name=Cw_hold_hold_n m=1 value="\{0.15f*c_scale*wire_scale\}" footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 580 550 0 0 {name=l57 sig_type=std_logic lab=hold_hold_n}
-C {lab_pin.sym} 580 610 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {capa.sym} 700 580 0 0 {name=Cw_q m=1 value="\{0.15f*c_scale*wire_scale\}" footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 550 0 0 {name=l59 sig_type=std_logic lab=q}
-C {lab_pin.sym} 700 610 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {retiming latch} -200 -220 0 0 0.5 0.5 {}
+C {ipin.sym} -200 -140 0 0 {name=p1 lab=d}
+C {ipin.sym} -200 -110 0 0 {name=p2 lab=clk}
+C {opin.sym} -120 -80 0 0 {name=p3 lab=q}
+C {iopin.sym} -200 -50 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 -20 0 0 {name=p5 lab=vss}
+T {clock complement} -40 110 0 0 0.3 0.3 {}
+C {pmos4.sym} 0 200 0 0 {name=MPC model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {1 fin: drives one pass gate} -40 245 0 0 0.15 0.15 {}
+C {nmos4.sym} 640 200 0 0 {name=MNC model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 660 170 0 1 {name=l5 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 620 200 0 0 {name=l6 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 660 230 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 200 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {1 fin: matches the pull-up} 600 245 0 0 0.15 0.15 {}
+T {latch, transparent while clk is low} -40 310 0 0 0.3 0.3 {}
+T {No keeper. The store node holds its level as charge through the 125 ps clk-high phase, and leakage moves it by less than 10 mV in 500 ps at ss 100 C.} -40 340 0 0 0.2 0.2 {}
+C {nmos4.sym} 0 430 0 0 {name=MNT model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 20 400 0 1 {name=l9 sig_type=std_logic lab=store}
+C {lab_pin.sym} -20 430 0 0 {name=l10 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 20 460 0 1 {name=l11 sig_type=std_logic lab=d}
+C {lab_pin.sym} 20 430 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {1 fin: passes d while clk is low} -40 475 0 0 0.15 0.15 {}
+C {pmos4.sym} 640 430 0 0 {name=MPT model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 660 400 0 1 {name=l13 sig_type=std_logic lab=d}
+C {lab_pin.sym} 620 430 0 0 {name=l14 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 660 460 0 1 {name=l15 sig_type=std_logic lab=store}
+C {lab_pin.sym} 660 430 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {1 fin: pairs the NMOS pass device} 600 475 0 0 0.15 0.15 {}
+C {nmos4.sym} 1280 430 0 0 {name=MNI model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 1300 400 0 1 {name=l17 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1260 430 0 0 {name=l18 sig_type=std_logic lab=store}
+C {lab_pin.sym} 1300 460 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 430 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {1 fin: reads the held charge} 1240 475 0 0 0.15 0.15 {}
+C {pmos4.sym} 1920 430 0 0 {name=MPI model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 1940 400 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 430 0 0 {name=l22 sig_type=std_logic lab=store}
+C {lab_pin.sym} 1940 460 0 1 {name=l23 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1940 430 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {1 fin: matches the pull-down} 1880 475 0 0 0.15 0.15 {}
+T {output} -40 540 0 0 0.3 0.3 {}
+C {nmos4.sym} 0 630 0 0 {name=MNO model=nmos_lvt nfin=2 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 20 600 0 1 {name=l25 sig_type=std_logic lab=q}
+C {lab_pin.sym} -20 630 0 0 {name=l26 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 20 660 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 630 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {2 fins: drives the first demux level} -40 675 0 0 0.15 0.15 {}
+C {pmos4.sym} 640 630 0 0 {name=MPO model=pmos_lvt nfin=2 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 660 600 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 630 0 0 {name=l30 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 660 660 0 1 {name=l31 sig_type=std_logic lab=q}
+C {lab_pin.sym} 660 630 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {2 fins: matches the pull-down} 600 675 0 0 0.15 0.15 {}
+T {wire loads} -40 740 0 0 0.3 0.3 {}
+C {capa.sym} 0 850 0 0 {name=CW1 m=1 value="\{0.15f*c_scale*wire_scale\}"}
+C {lab_pin.sym} 0 820 0 0 {name=l33 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 0 880 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {capa.sym} 160 850 0 0 {name=CW2 m=1 value="\{0.15f*c_scale*wire_scale\}"}
+C {lab_pin.sym} 160 820 0 0 {name=l35 sig_type=std_logic lab=store}
+C {lab_pin.sym} 160 880 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {capa.sym} 320 850 0 0 {name=CW3 m=1 value="\{0.15f*c_scale*wire_scale\}"}
+C {lab_pin.sym} 320 820 0 0 {name=l37 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 320 880 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {capa.sym} 480 850 0 0 {name=CW4 m=1 value="\{0.15f*c_scale*wire_scale\}"}
+C {lab_pin.sym} 480 820 0 0 {name=l39 sig_type=std_logic lab=q}
+C {lab_pin.sym} 480 880 0 0 {name=l40 sig_type=std_logic lab=vss}

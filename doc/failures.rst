@@ -4,6 +4,60 @@ Design failures
 Each entry is a failure seen in simulation while the lane was designed, with
 its cause and the fix that went in.
 
+Transmitter
+-----------
+
+Plate driver edge of 24 ps at ss
+   Cause: the last stage (104/124 LVT fins) was too small for 56 fF plus the
+   coupling capacitor. Fix: a 180/236-fin SLVT last stage with a taper of
+   about 3.4, giving 12.6 ps.
+
+Serializer clock-to-q of 28 to 34 ps at ss
+   Cause: a two-inverter clock buffer inside the cell. Fix: both clock phases
+   straight from ``clk`` through a pass gate and an inverter, and SLVT mux
+   and output devices.
+
+Serializer delay depended on data history by up to 5 ps at ss
+   Cause: a charged node inside the mux stack shared its charge with the
+   output. Fix: clock devices at the rails and data devices next to the
+   output, which leaves under 0.5 ps.
+
+Data edges up to 5 ps off the forwarded clock's edges
+   Cause: the two local clock phases were misaligned. Fix: pass gate and
+   inverter resized (3/3 against 6/7 fins).
+
+Clock buffer complement 5 to 10 ps ahead of its true output
+   Cause: the lightly loaded pass-gate path was faster. Fix: a 2/2-fin
+   cross-coupled pair between the outputs.
+
+1 GHz clock edge of 118 ps at tt
+   Cause: four serializer clock pins on a bare divider output. Fix: a clock
+   buffer after each divider.
+
+Strobe line and receive back end
+--------------------------------
+
+Operating point failed with floating load nodes
+   Cause: a switched load node floated while its code bit was off. Fix: a
+   1-fin keeper on each load node.
+
+Strobe steps near 5 ps at ss with ideal capacitors
+   Cause: ``c_scale`` moved the loads the same way as the slow devices, so
+   the spread from ss to ff reached 2.2. Fix: MOS-capacitor loads, which
+   track the devices and bring the spread to 1.5.
+
+Duty error up to 7 ps through the line
+   Cause: PMOS capacitor loads. Fix: NMOS capacitor loads, under 3 ps.
+
+Edges lost at code 63 at ss with six stages
+   Cause: each stage's edge became too slow for the 125 ps half period.
+   Fix: eight stages.
+
+Delay sweep measured edges still inside the line
+   Cause: the code changed every two clock cycles, while an edge was still
+   in flight. Fix: three cycles a code, the second measured, and the sweep
+   fails if an edge leaves the line after the next code is set.
+
 Edge-detector pair
 ------------------
 
