@@ -1,12 +1,8 @@
 # Transmitter lane bench
 
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from clune import spice  # noqa: E402
+from clune import measure, prbs, spice
 
 UI = 125e-12
 PERIOD = 2 * UI
@@ -26,16 +22,6 @@ LEVELS = {
 LEVEL_NETS = [net for _, inputs in LEVELS.values() for net in inputs]
 
 
-def prbs7(count, state=0x7F):
-    """x^7 + x^6 + 1, oldest bit first."""
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(new)
-        state = ((state << 1) | new) & 0x7F
-    return np.array(bits, dtype=int)
-
-
 def pwl(times, levels, vdd):
     """Square steps with linear edges of EDGE, starting from the first level."""
     points = [(0.0, levels[0])]
@@ -45,23 +31,14 @@ def pwl(times, levels, vdd):
     return " ".join(f"{t * 1e12:.3f}p {v * vdd:.4f}" for t, v in points)
 
 
-def crossings(time, wave, level, direction):
-    """Interpolated times where wave crosses level, rising (+1) or falling (-1)."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == (direction > 0)]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def edge_times(time, wave, vdd, start, stop):
     """10-90 % times of every full edge whose mid crossing lies in the window."""
     result = []
     for direction in (1, -1):
-        low = crossings(time, wave, 0.1 * vdd, direction)
-        high = crossings(time, wave, 0.9 * vdd, direction)
+        low = measure.crossings(time, wave, 0.1 * vdd, direction)
+        high = measure.crossings(time, wave, 0.9 * vdd, direction)
         first, last = (low, high) if direction > 0 else (high, low)
-        for mid in crossings(time, wave, 0.5 * vdd, direction):
+        for mid in measure.crossings(time, wave, 0.5 * vdd, direction):
             if not start <= mid <= stop:
                 continue
             before, after = first[first < mid], last[last > mid]
@@ -84,7 +61,7 @@ def main():
     stop = start_edge + WORD * (WORDS - 1) + 2 * PERIOD
 
     # build the PRBS7 words
-    bits = prbs7(8 * WORDS)
+    bits = prbs.prbs(7, 8 * WORDS)
     words = bits.reshape(WORDS, 8)
     print(f"  {WORDS} words of PRBS7, lines change {LAUNCH_DELAY * 1e12:.0f} ps after each word-clock launch edge", flush=True)
 
@@ -143,11 +120,11 @@ wrdata tx_waves.txt v(pad_data) v(pad_clk) v(xtx.clk4) v(xtx.clk2) v(clk1g) {" "
     window = (start_edge + SETTLE_WORDS * WORD, stop - PERIOD)
     margins = {}
     for level, (clock_net, inputs) in LEVELS.items():
-        falls = crossings(time, waves[clock_net], 0.5 * vdd, -1)
+        falls = measure.crossings(time, waves[clock_net], 0.5 * vdd, -1)
         setup, hold = [], []
         for net in inputs:
             wave = waves[net]
-            for moment in np.concatenate([crossings(time, wave, 0.5 * vdd, d) for d in (1, -1)]):
+            for moment in np.concatenate([measure.crossings(time, wave, 0.5 * vdd, d) for d in (1, -1)]):
                 if window[0] - WORD < moment < window[1] and np.any(falls < moment) and np.any(falls > moment):
                     hold.append(moment - falls[falls < moment][-1])
                     setup.append(falls[falls > moment][0] - moment)
@@ -158,7 +135,7 @@ wrdata tx_waves.txt v(pad_data) v(pad_clk) v(xtx.clk4) v(xtx.clk2) v(clk1g) {" "
 
     # sample pad_data at mid-UI, placed from its own edges
     print("  sampling pad_data at mid-UI", flush=True)
-    data_mid = np.sort(np.concatenate([crossings(time, data, 0.5 * vdd, d) for d in (1, -1)]))
+    data_mid = np.sort(np.concatenate([measure.crossings(time, data, 0.5 * vdd, d) for d in (1, -1)]))
     data_mid = data_mid[(data_mid > window[0]) & (data_mid < window[1])]
     if len(data_mid) < 2:
         raise spice.SimulationError("pad_data does not toggle")
@@ -170,10 +147,7 @@ wrdata tx_waves.txt v(pad_data) v(pad_clk) v(xtx.clk4) v(xtx.clk2) v(clk1g) {" "
         raise spice.SimulationError(f"only {len(received)} bits sampled")
 
     # align with the sent stream
-    mismatches = [np.count_nonzero(bits[lag:lag + len(received)] != received)
-                  for lag in range(len(bits) - len(received) + 1)]
-    lag = int(np.argmin(mismatches))
-    errors = mismatches[lag]
+    lag, errors, _ = measure.align(bits, received, len(bits) - len(received))
     word = lag // 8
     launch = change[word - 1] if word > 0 else 0.0
     latency = bit_starts[0] - launch - (lag % 8) * UI
@@ -183,19 +157,17 @@ wrdata tx_waves.txt v(pad_data) v(pad_clk) v(xtx.clk4) v(xtx.clk2) v(clk1g) {" "
     print("  measuring edges, skew, duty and energy", flush=True)
     data_edges = edge_times(time, data, vdd, *window)
     clock_edge_times = edge_times(time, clock, vdd, *window)
-    clock_mid = np.concatenate([crossings(time, clock, 0.5 * vdd, d) for d in (1, -1)])
+    clock_mid = np.concatenate([measure.crossings(time, clock, 0.5 * vdd, d) for d in (1, -1)])
     clock_mid = clock_mid[(clock_mid > window[0] - UI) & (clock_mid < window[1] + UI)]
     if len(clock_mid) == 0:
         raise spice.SimulationError("pad_clk does not toggle")
     skew = [np.min(np.abs(clock_mid - moment)) for moment in data_mid]
     clk4 = waves["v(xtx.clk4)"]
-    rise4, fall4 = crossings(time, clk4, 0.5 * vdd, 1), crossings(time, clk4, 0.5 * vdd, -1)
+    rise4, fall4 = measure.crossings(time, clk4, 0.5 * vdd, 1), measure.crossings(time, clk4, 0.5 * vdd, -1)
     rise4 = rise4[(rise4 > window[0]) & (rise4 < window[1])]
     high = [fall4[fall4 > moment][0] - moment for moment in rise4 if np.any(fall4 > moment)]
     duty_error = np.max(np.abs(np.array(high) - PERIOD / 2))
-    inside = (time >= window[0]) & (time <= window[1])
-    charge = -np.trapezoid(waves["i(vtx)"][inside], time[inside])
-    energy = charge * vdd / ((window[1] - window[0]) / UI)
+    energy = measure.energy(time, -waves["i(vtx)"], vdd, *window) / ((window[1] - window[0]) / UI)
     if len(data_edges) == 0 or len(skew) == 0 or len(high) == 0:
         raise spice.SimulationError("no edges in the measurement window")
 
@@ -214,13 +186,9 @@ wrdata tx_waves.txt v(pad_data) v(pad_clk) v(xtx.clk4) v(xtx.clk2) v(clk1g) {" "
         print(f"{name} = {value:.4g}")
 
     # fail on errors or on an input that changes at its capturing edge
-    failed = errors > 0 or min(margins.values()) <= 0
-    return 1 if failed else 0
+    if errors > 0 or min(margins.values()) <= 0:
+        raise spice.SimulationError(f"{errors} errors, worst level margin {min(margins.values()):.1f} ps")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SimulationError as error:
-        print(f"tx bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "tx")

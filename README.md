@@ -81,7 +81,6 @@ A single bench runs at one corner with
 | `pulse` | one plate edge into the channel and the RX front end | peak, divider, width |
 | `detector` | threshold of 34 codes of each detector with the channel's pulse, and the delays at the weakest slow-corner pulse | threshold range, step, monotonic, delays |
 | `delay` | strobe line over all 64 codes | step, range, insertion delay, duty error |
-| `sampler` | samplers, retiming and demux on a clean NRZ stream | errors, capture margins |
 | `lane` | the whole lane on transistors with both aggressors switching | bits, errors, eye width, energy, capture margins |
 
 The lane bench sets its codes from measurement at the corner: a threshold
