@@ -40,19 +40,15 @@ def node_peaks(waves, bits, vdd, t0, t1):
     }
 
 
-def strobe_offset(waves, vdd, t0, t1):
-    """Strobe position inside the data eye: positive means the strobe is late."""
+def strobe_position(waves, vdd, t0, t1):
+    """Strobe position against the data eye's centre in the pre-run: positive means late."""
     t = waves["time"]
     differential = waves["v(xrx.data_nrz)"] - waves["v(xrx.data_nrzb)"]
     crossings = measure.crossings(t, differential, 0.0)
     crossings = crossings[(crossings > t0) & (crossings < t1)]
     edges = measure.crossings(t, waves["v(xrx.xback.strobe)"], vdd / 2, direction=1)
-    edges = edges[(edges > t0 + lane.UI) & (edges < t1 - lane.UI)]
-    if len(crossings) < 8 or len(edges) < 8:
-        raise spice.SimulationError("the pre-run restored too few data crossings or strobe edges")
-    setup = measure.window(crossings, edges, before=True)
-    hold = measure.window(crossings, edges, before=False)
-    return (setup - hold) / 2
+    edges = edges[(edges > t0) & (edges < t1)]
+    return lane.strobe_offset(crossings, edges, lane.UI)
 
 
 def choose_strobe(offset, table):
@@ -106,7 +102,7 @@ def main():
     codes = lane.Codes(rise_code, fall_code, rise_code, fall_code, PRE_STROBE)
     waves, bits, stop = lane.simulate(codes, PRE_BITS, "pre_run")
     t0, t1 = lane.serial_start() + 8 * lane.UI, stop - 2 * lane.UI
-    offset = strobe_offset(waves, vdd, t0, t1)
+    offset = strobe_position(waves, vdd, t0, t1)
     peaks = node_peaks(waves, bits, vdd, t0, t1)
     print(f"  strobe {PRE_STROBE}: {offset * 1e12:+.1f} ps from the eye centre", flush=True)
     print("  RX node: weakest rising {rise_min_mv:.1f} mV, weakest falling {fall_min_mv:.1f} mV, "

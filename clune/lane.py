@@ -215,6 +215,26 @@ def eye(waves, vdd, t0, t1):
     return widths, crossings
 
 
+def strobe_offset(crossings, edges, ui):
+    """Strobe position against the eye centre, positive when the strobe is late.
+
+    The data crossings' mean phase against the strobe edges, taken on the unit
+    circle, places the eye centre half a UI after the crossings. The window
+    minima cannot serve, because a strobe sitting on the crossings looks as
+    centred as one in the middle of the eye.
+    """
+    crossings, edges = np.asarray(crossings, float), np.asarray(edges, float)
+    if len(crossings) < 8 or len(edges) < 1:
+        raise ValueError("too few data crossings or strobe edges to place the strobe")
+    if np.any(np.isnan(crossings)) or np.any(np.isnan(edges)):
+        raise ValueError("NaN in the crossings or strobe edges")
+    vector = np.mean(np.exp(2j * np.pi * (crossings - edges[0]) / ui))
+    if abs(vector) < 0.5:
+        raise ValueError(f"the data crossings hold no common phase (spread {abs(vector):.2f})")
+    phase = np.angle(vector) / (2 * np.pi) * ui
+    return (-phase) % ui - ui / 2
+
+
 def capture_margins(waves, vdd, t0, t1):
     """Setup and hold margins at each demux level, worst of each level, in ps."""
     t = waves["time"]

@@ -144,3 +144,31 @@ def test_strobe_edge_delays_lost_edge_fails():
     source = square(time, strobe.PERIOD, strobe.FIRST_EDGE)
     with pytest.raises(spice.SimulationError):
         strobe.edge_delays(codes, time, source, np.zeros_like(time), VDD / 2)
+
+
+def test_strobe_offset_centred_late_and_on_crossings():
+    ui = lane.UI
+    edges = 1e-9 + 2 * ui * np.arange(10)
+    grid = 1e-9 + ui * np.arange(20)
+
+    # crossings half a UI before each strobe: centred
+    assert lane.strobe_offset(grid - ui / 2, edges, ui) == pytest.approx(0.0, abs=1e-13)
+
+    # crossings 40 ps before the strobe put the centre 22.5 ps after it: early
+    assert lane.strobe_offset(grid - 40e-12, edges, ui) == pytest.approx(-22.5e-12, abs=1e-13)
+
+    # crossings 40 ps after the strobe put the centre 22.5 ps before it: late
+    assert lane.strobe_offset(grid + 40e-12, edges, ui) == pytest.approx(22.5e-12, abs=1e-13)
+
+    # crossings on the strobe: half a UI off, whichever sign
+    assert abs(lane.strobe_offset(grid, edges, ui)) == pytest.approx(ui / 2, abs=1e-13)
+
+
+def test_strobe_offset_rejects_scattered_or_missing_crossings():
+    ui = lane.UI
+    edges = 1e-9 + 2 * ui * np.arange(10)
+    scattered = 1e-9 + ui * np.arange(20) + np.tile([0.0, ui / 2], 10)
+    with pytest.raises(ValueError):
+        lane.strobe_offset(scattered, edges, ui)
+    with pytest.raises(ValueError):
+        lane.strobe_offset(np.array([1e-9, 2e-9]), edges, ui)
