@@ -97,3 +97,11 @@ No operating point for the whole lane
    ``uic`` from power-up, and the bias nodes of both RX front ends start at
    their rest voltages from a small operating-point run of each front end
    with its codes.
+
+Strobe placed on the data crossings with zero errors
+   Cause: the pre-run placed the strobe where the least time back to a data
+   crossing equalled the least time forward to one, and a strobe sitting on
+   the crossings meets that as well as one at the eye centre. The lane then
+   counted 0 errors in 304 bits with an eye of 0.02 UI, because the samplers
+   decide a few ps after their clock edge. Fix: the strobe is placed half a
+   UI from the data crossings' mean phase, taken on the unit circle.
