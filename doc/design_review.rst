@@ -53,8 +53,8 @@ First review
      - margin row fails at ss
      - Constant-ratio trim code reaching below 15 mV at ss and above 110 mV
        at ff.
-     - ``detector`` bench (threshold range, step, monotonic); ``model``
-       margin row (not built)
+     - ``detector`` bench: lowest code 15.8 mV at ss, highest 139.6 mV at
+       ff, monotonic (schematic); ``model`` margin row (not built)
    * - 6
      - A falling detector built as "input current below the reference over
        X" has 12 to 18 times less drive than the rising one, so the pair's
@@ -62,14 +62,16 @@ First review
      - eye row fails at ss
      - The falling detector is the PMOS complement, AC-coupled with a time
        constant of at least 20 tau.
-     - ``detector`` bench delays at the weakest ss pulse; ``lane`` eye width
+     - ``detector`` bench: delays 23.8 and 20.2 ps at the weakest ss pulse;
+       ``lane`` eye width 0.923 UI at ss (schematic)
    * - 7
      - The even sampler output and the 2 GHz clock move a few tens of ps
        after the same edge, so the even stream is captured as it changes.
      - bit errors, corner-dependent bit order
      - A retiming latch on the even stream, and every demux level captures
        on the edge opposite its launch.
-     - ``lane`` capture margins at each demux level
+     - ``lane`` capture margins: 101 to 112 ps at 2 GHz over the three
+       corners (schematic)
    * - 8
      - A strobe drop from code 63 to 0 shortens pulses in the line below what
        the dividers count, and words rotate silently.

@@ -46,7 +46,45 @@ hand-written SPICE in `netlist/`, and the channel fixture is
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout exists), simulated in
+ngspice by `signoff run signoff/clune.toml`, with the bench named in the last
+column. Figures at a corner where no row holds that bench (the strobe line at
+tt, the TX at tt and ff, and the pulse) come from
+`signoff sim signoff/clune.toml BENCH --corner C` on the same netlists. The lane's codes come from measurement at each corner, not from
+the training logic, which is not built. A transient run of 304 bits proves no
+low error rate, and ngspice's devices are silent in transient.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors, both aggressors switching | 0 | 0 | 0 | 0 | `lane` |
+| Bits compared | 304 | 304 | 304 | at least 254 | `lane` |
+| Eye width at the sampler input | 0.957 UI | 0.923 UI | 0.971 UI | at least 0.55 UI at ss | `lane` |
+| Lane energy, IP supplies | 0.141 pJ/bit | 0.114 pJ/bit | 0.145 pJ/bit | at most 0.8 pJ/bit at tt | `lane` |
+| Capture margin at 2 GHz | 107 ps | 101 ps | 112 ps | at least 60 ps | `lane` |
+| Capture margin at 1 GHz | 239 ps | 233 ps | 242 ps | | `lane` |
+| Weakest wanted peak at the RX data node | 128 mV | 99 mV | 162 mV | | `lane` pre-run |
+| Largest unwanted excursion | 22.6 mV | 20.9 mV | 23.5 mV | | `lane` pre-run |
+| Lowest threshold code | 11.6 mV | 15.8 mV | 10.3 mV | at most 30 mV | `detector` |
+| Highest threshold code | 127.9 mV | 114.3 mV | 139.6 mV | at least 90 mV | `detector` |
+| Largest threshold step, 30 to 90 mV | 3.0 mV | 3.4 mV | 4.3 mV | at most 8 mV | `detector` |
+| Rise and fall detector delay at an 85 mV pulse | 18.0, 15.3 ps | 23.8, 20.2 ps | 13.9, 12.1 ps | within 8 ps of each other | `detector` |
+| Strobe step | 3.9 ps | 4.25 ps | 3.9 ps | at most 5 ps at ss | `delay` |
+| Strobe range | 167 ps | 215 ps | 141 ps | at least 125 ps at ff | `delay` |
+| Plate edge, 10 to 90 % | 8.7 ps | 12.6 ps | 6.4 ps | | `tx` |
+| Received pulse peak, one plate edge | 138 mV | 108 mV | 172 mV | | `pulse` |
+
+The channel pulse at the RX data node (`pulse` bench, tt):
+
+![Channel pulse](doc/img/channel_pulse.png)
+
+The eye at the sampler input (`lane` bench, tt), folded on the strobe edges:
+
+![Eye at typical](doc/img/eye_tt.png)
+
+The training logic, the peak-distortion model, the trim bench with mismatch,
+the doubled-load study, the BIST margin map, the OpenROAD flow and the
+datasheet are not built yet; `signoff/pending` lists them with every open
+row.
 
 ## Getting started
 
