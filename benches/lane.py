@@ -13,7 +13,7 @@ STROBE_TABLE = list(range(0, 64, 4)) + [63]
 UNWANTED_BUDGET = 22e-3
 
 
-def node_peaks(waves, bits, vdd, t0, t1):
+def node_peaks(waves, vdd, t0, t1):
     """Weakest wanted peaks and largest unwanted excursions at the data RX node."""
     t = waves["time"]
     pad = waves["v(pad_data)"]
@@ -100,10 +100,10 @@ def main():
 
     # pre-run: channel peaks and strobe position
     codes = lane.Codes(rise_code, fall_code, rise_code, fall_code, PRE_STROBE)
-    waves, bits, stop = lane.simulate(codes, PRE_BITS, "pre_run")
+    waves, _, stop = lane.simulate(codes, PRE_BITS, "pre_run")
     t0, t1 = lane.serial_start() + 8 * lane.UI, stop - 2 * lane.UI
     offset = strobe_position(waves, vdd, t0, t1)
-    peaks = node_peaks(waves, bits, vdd, t0, t1)
+    peaks = node_peaks(waves, vdd, t0, t1)
     print(f"  strobe {PRE_STROBE}: {offset * 1e12:+.1f} ps from the eye centre", flush=True)
     print("  RX node: weakest rising {rise_min_mv:.1f} mV, weakest falling {fall_min_mv:.1f} mV, "
           "largest unwanted {unwanted_mv:.1f} mV".format(**peaks), flush=True)
@@ -126,7 +126,7 @@ def main():
         raise spice.SimulationError("fewer bits sent than the alignment needs")
     shift, errors, compared = measure.align(bits, received, max_shift)
     t0, t1 = reads[0] - lane.WORD, reads[-1]
-    widths, crossings = lane.eye(waves, vdd, t0, t1)
+    widths, _ = lane.eye(waves, vdd, t0, t1)
     margins = lane.capture_margins(waves, vdd, t0, t1)
     energy = lane.supply_energy(waves, vdd, t0, t1)
     np.savez(spice.run_dir() / "eye.npz", t=waves["time"],

@@ -110,7 +110,7 @@ def bisect_lines(name, rising, steps):
     """Control lines of one bisection on k between lo and hi."""
     vdd = spice.corner_params()["vdd"]
     fired = f"m_q gt {vdd / 2}" if rising else f"m_q lt {vdd / 2}"
-    peak = f"m_top - m_base" if rising else f"m_base - m_bottom"
+    peak = "m_top - m_base" if rising else "m_base - m_bottom"
     lines = ["let n = 0", f"while n lt {steps}", "let k = (lo+hi)/2"]
     lines += scale_lines(name, "k")
     lines += [

@@ -1,6 +1,6 @@
 """CLUNE lane deck and bit recovery."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -38,7 +38,6 @@ class Codes:
     clock_rise: int
     clock_fall: int
     strobe: int
-    source: dict = field(default_factory=dict)
 
     def bits(self, prefix):
         value = {
