@@ -10,8 +10,13 @@ forwarded on its own electrode pair through a matched path.
 The receiver is the current-mirror threshold receiver of "Low-Power Receivers
 for Wireless Capacitive Coupling Transmission in 3-D-Integrated Massively
 Parallel CMOS Imager" (Section II.B), built as a pair: one detector for rising
-edges and one for falling edges, each with a 6-bit threshold trim, setting
-and resetting a latch that restores NRZ.
+edges and one for falling edges, setting and resetting a latch that restores
+NRZ. Each detector's threshold is n·UT·ln(X) for a mirror ratio X set by a
+6-bit code. The code offsets the load mirror's gate from its diode by a
+binary-weighted current through a resistor, so X grows by the same ratio at
+every code. The threshold moves by about 1.7 to 2.2 mV a code over most of
+the range, and the largest step across 30 to 90 mV is 4.3 mV, at ff
+(`detector` bench, schematic).
 
 ## Block diagram
 
