@@ -150,6 +150,80 @@ Second review
      - A lane trained cold loses its edges when the stack warms up, because a
        code's threshold rises 1.47 times from -20 to 100 degC.
      - edges lost in operation
-     - Retraining after a temperature change of 25 degC, described in
-       ``doc/training.rst``.
+     - Retraining after a change of 25 degC or 2 % of supply, described in
+       ``doc/training.rst``. With the gate-offset trim a code moves only 1.08
+       to 1.12 times over temperature (see the trim review below).
      - model case that trains cold and checks hot (not built)
+
+Review of the trim realisation
+------------------------------
+
+The plan set each detector's mirror ratio with fin ratios and fractional
+legs. The design offsets the load mirror's gate from its diode by a
+binary-weighted DAC current through a resistor instead, which gives a
+constant ratio per code. One reviewer who had no part in the design worked
+this change through with ngspice runs of the detector fixture, including ten
+mismatch seeds of 15 mV at tt and ss (all 64 codes) and at ff (eight codes).
+These runs are outside the project's benches. The project's own trim bench,
+with 20 seeds, is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Each DAC leg is one device in weak inversion, so 15 mV of mismatch gives
+       it a current error of 40 to 66 %. At tt 9 of 10 dies had a threshold
+       that falls as the code rises (worst 122.5 to 96.4 mV at code 31 to
+       32), and 8 of 10 rising detectors had a step over 8 mV.
+     - step and monotonic rows fail on real dies
+     - A resistor string between load diode and load gate with a switched
+       tap, monotonic by construction, or thermometer unit legs.
+     - trim bench with all 64 codes (not built)
+   * - 2
+     - The offset at the RX node is about 65 mV (one sigma) for the falling
+       detector and 33 mV for the rising one, against a code span of about
+       12 to 130 mV. Trimmed to 60 mV, 5 of 10 falling dies missed 15 mV at tt,
+       and one fired at rest at every code at every corner.
+     - trim residual row fails; some lanes dead
+     - Split the mirror and amplifier devices into parallel instances, widen
+       the span and start it below 0 mV.
+     - trim bench (not built)
+   * - 3
+     - At ss a detector offset of +6 to +10 mV hides the window's lower edge.
+       At ff the top code (139.6 mV) sits below the weakest peak (about 150
+       mV), so no die finds the upper edge.
+     - training times out at ss and ff
+     - Extend the span at both ends, or accept a window clipped at code 63
+       whose lower edge is found and which meets the floor.
+     - ``detector`` bench range; ``model`` bench (not built)
+   * - 4
+     - A fixed code's threshold changes by 1.08 to 1.12 times from -20 to
+       100 degC, not 1.47, but moves by up to 8 mV over the supply tolerance,
+       because the DAC current follows vdd through its resistor.
+     - margin erosion
+     - Retraining also after a supply change (``doc/training.rst``), or a
+       supply-independent DAC current.
+     - model case over supply (not built)
+   * - 5
+     - Codes that fire at rest are not contiguous under mismatch and use up
+       to 48 codes of one die's range.
+     - margin lost
+     - As for findings 1 and 2.
+     - trim bench (not built)
+   * - 6
+     - The detector bench measures codes 0, 1, 4j-1, 4j, 62 and 63, so it
+       never checks a carry such as 5 to 6, where mismatched dies dropped.
+     - a step or drop can go unseen
+     - Measure all 64 codes in the mismatch bench.
+     - trim bench (not built)
+
+No fault was found in the settling of the load gate after a code change
+(under 0.2 mV after 94 ps), in the energy (about 0.04 pJ/bit for four
+detectors and two bias cells), in the headroom of the steering switches, or
+in the wander of the bias line under PRBS7 (under 2 mV of threshold).

@@ -60,7 +60,8 @@ alignment repeats after BIST.
 Retraining
 ----------
 
-A code's threshold changes with temperature. When the stack temperature has
-moved by more than 25 degC since training, you must retrain: return the TX to
-training mode, assert the RX training request, and wait for ``TRAINED``
-again. The lane carries no data while it retrains.
+A code's threshold changes with temperature and with the supply. When the
+stack temperature has moved by more than 25 degC, or the RX supply by more
+than 2 % since training, you must retrain: return the TX to training mode,
+assert the RX training request, and wait for ``TRAINED`` again. The lane
+carries no data while it retrains.
