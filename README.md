@@ -55,8 +55,9 @@ Every figure below comes from the schematic (no layout exists), simulated in
 ngspice by `signoff run signoff/clune.toml`, with the bench named in the last
 column. Figures at a corner where no row holds that bench (the strobe line at
 tt, the TX at tt and ff, and the pulse) come from
-`signoff sim signoff/clune.toml BENCH --corner C` on the same netlists. The lane's codes come from measurement at each corner, not from
-the training logic, which is not built. A transient run of 304 bits proves no
+`signoff sim signoff/clune.toml BENCH --corner C` on the same netlists. The
+lane's codes come from measurement at each corner, not from the training
+logic, which is not built. A transient run of 304 bits proves no
 low error rate, and ngspice's devices are silent in transient.
 
 | Figure | tt | ss | ff | Limit | Run |
@@ -88,8 +89,11 @@ The eye at the sampler input (`lane` bench, tt), folded on the strobe edges:
 
 The training logic, the peak-distortion model, the trim bench with mismatch,
 the doubled-load study, the BIST margin map, the OpenROAD flow and the
-datasheet are not built yet; `signoff/pending` lists them with every open
-row.
+datasheet are not built yet. `signoff/pending` lists them with every open
+row. Note that every figure above is without device mismatch. A review of
+the threshold trim with 15 mV of mismatch found the DAC non-monotonic and the
+falling detector's offset wider than its trim span
+(`doc/design_review.rst`), so the trim is not yet fit for silicon.
 
 ## Getting started
 
