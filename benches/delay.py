@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from clune import spice, strobe
+from clune import measure, spice, strobe
 
 CODES = list(range(64))
 
@@ -31,8 +31,8 @@ def main():
     result["strobe_duty_err_ps"] = np.abs(strobe_rise - strobe_fall).max() * 1e12
 
     # average the line power over the sweep, per bit at 8 Gb/s
-    span = (time > strobe.code_change(0)) & (time < strobe.measured_edges(len(CODES) - 1)[1])
-    power = -np.trapezoid(wave["i(vline)"][span], time[span]) / (time[span][-1] - time[span][0]) * corner["vdd"]
+    start, end = strobe.code_change(0), strobe.measured_edges(len(CODES) - 1)[1]
+    power = measure.energy(time, -wave["i(vline)"], corner["vdd"], start, end) / (end - start)
     result["energy_pj"] = power / 8e9 * 1e12
 
     print("code  rise_ps  fall_ps")

@@ -42,13 +42,9 @@ def node_peaks(waves, vdd, t0, t1):
 
 def strobe_position(waves, vdd, t0, t1):
     """Strobe position against the data eye's centre in the pre-run: positive means late."""
-    t = waves["time"]
-    differential = waves["v(xrx.data_nrz)"] - waves["v(xrx.data_nrzb)"]
-    crossings = measure.crossings(t, differential, 0.0)
-    crossings = crossings[(crossings > t0) & (crossings < t1)]
-    edges = measure.crossings(t, waves["v(xrx.xback.strobe)"], vdd / 2, direction=1)
+    edges = lane.rising(waves["time"], waves["v(xrx.xback.strobe)"], vdd)
     edges = edges[(edges > t0) & (edges < t1)]
-    return lane.strobe_offset(crossings, edges, lane.UI)
+    return lane.strobe_offset(lane.data_crossings(waves, t0, t1), edges, lane.UI)
 
 
 def choose_strobe(offset, table):

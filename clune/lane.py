@@ -200,12 +200,17 @@ def recover(waves, vdd, settle):
     return np.stack(columns, axis=1).reshape(-1), reads
 
 
+def data_crossings(waves, t0, t1):
+    """Zero crossings of the sampler input (q - qb of the data NRZ latch) inside (t0, t1)."""
+    differential = waves["v(xrx.data_nrz)"] - waves["v(xrx.data_nrzb)"]
+    crossings = measure.crossings(waves["time"], differential, 0.0)
+    return crossings[(crossings > t0) & (crossings < t1)]
+
+
 def eye(waves, vdd, t0, t1):
     """Eye width at the sampler input against each sampler's clock edges, in UI."""
     t = waves["time"]
-    differential = waves["v(xrx.data_nrz)"] - waves["v(xrx.data_nrzb)"]
-    crossings = measure.crossings(t, differential, 0.0)
-    crossings = crossings[(crossings > t0) & (crossings < t1)]
+    crossings = data_crossings(waves, t0, t1)
     widths = {}
     for family, net in (("even", "v(xrx.xback.strobe)"), ("odd", "v(xrx.xback.strobe_b)")):
         edges = rising(t, waves[net], vdd)
