@@ -97,7 +97,9 @@ rrxd rx_data rxbias {{500*r_scale}}
 rrxc rx_clk rxbias {{500*r_scale}}
 vrxbias rxbias 0 0.3
 
-.tran 0.5p {stop * 1e12:.1f}p 0 1p
+* Start from power-up with uic, because the serializer and divider latches
+* are dynamic and ngspice finds no operating point for them at ss and -20 C.
+.tran 0.5p {stop * 1e12:.1f}p 0 1p uic
 .control
 set wr_singlescale
 set wr_vecnames
