@@ -144,6 +144,12 @@ def main():
     print(f"code_data_fall = {fall_code}")
     print(f"code_strobe = {strobe_code}")
 
+    # model eye at the lane's codes, from the model's own block runs
+    from clune import model
+    model_eye = model.run(spice.run_dir() / "model", (rise_code, fall_code), lambda text: print(text, flush=True))["eye_ui"]
+    print(f"model_eye_ui = {model_eye:.4f}")
+    print(f"eye_agreement_pct = {abs(model_eye - eye_ui) / eye_ui * 100:.2f}")
+
 
 if __name__ == "__main__":
     spice.bench(main, "lane")

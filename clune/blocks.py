@@ -1,0 +1,285 @@
+"""Block measurements for the lane model."""
+
+import re
+
+import numpy as np
+
+from clune import detector, measure, spice, strobe
+
+CHANNEL_CC = 21e-15
+CHANNEL_CR = 56e-15
+
+# edge responses
+RESPONSE_STOP = 900e-12
+RESPONSE_STEP = 0.25e-12
+
+# second pulse shape for the detector fit: a ramp on the plate through a small source resistance
+RAMP_EDGE = 11e-12
+RAMP_START = 10e-12
+RAMP_SOURCE_OHMS = 10
+
+# threshold search on the coupling scale k
+K_MAX = 2.5
+SEARCH_STEPS = 11
+SEARCH_STOP = 100e-12
+REST_AT = 9e-12
+
+# strobe line, every 4th code and the last
+STROBE_BITS = 6
+STROBE_STRIDE = 4
+
+# noise band at the RX node
+NOISE_START = 1e6
+NOISE_STOP = 1e12
+
+SHAPES = ("driver", "ramp")
+
+
+def front_end(circuit_lines):
+    """Deck head with the corner, the cells and the channel."""
+    return spice.preamble() + f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n" + circuit_lines
+
+
+def replace_once(text, pattern, replacement, what):
+    """Substitute one line of a fixture; any other count means the fixture changed shape."""
+    new, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError(f"{what}: expected one match of {pattern!r} in the fixture, found {count}")
+    return new
+
+
+def aggressor_fixture(name, rising):
+    """The detector fixture with its driver on neighbour A and the data plate at ground.
+
+    A quiet plate driver on the data plate would be closer to the lane, but the
+    operating point then fails to converge, and its output resistance is small
+    against the 77 fF on the plate.
+    """
+    text = detector.fixture(name, rising, detector.QUIET_CODE, detector.QUIET_CODE)
+    return replace_once(text, rf"^xch_{name} pad_{name} 0 0 0 0 ", f"xch_{name} 0 0 pad_{name} 0 0 ", "aggressor")
+
+
+def ramp_fixture(name, rising, rise_code, fall_code):
+    """The detector fixture with its plate driven by an 11 ps ramp in place of the plate driver."""
+    text = detector.fixture(name, rising, rise_code, fall_code)
+    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    start, end = RAMP_START * 1e12, (RAMP_START + RAMP_EDGE) * 1e12
+    ramp = (f"vramp_{name} ramp_{name} 0 pwl(0 {low} {start:g}p {low} {end:g}p {high})\n"
+            f"rramp_{name} ramp_{name} pad_{name} {{{RAMP_SOURCE_OHMS}*r_scale}}")
+    return replace_once(text, rf"^xdrv_{name} .*plate_driver\s*$", ramp, "ramp")
+
+
+def edge_responses(folder):
+    """RX node response to one plate edge, wanted and through neighbour A, both directions.
+
+    Each response is baseline-free and timed from the 50 % crossing of the plate
+    that drives it, on a uniform grid.
+    """
+    cases = {"wr": (True, False), "wf": (False, False), "ar": (True, True), "af": (False, True)}
+    circuit = ""
+    for name, (rising, aggressor) in cases.items():
+        if aggressor:
+            circuit += aggressor_fixture(name, rising)
+        else:
+            circuit += detector.fixture(name, rising, detector.QUIET_CODE, detector.QUIET_CODE)
+    circuit = front_end(circuit)
+    nodesets = detector.operating_point(circuit, "response_op", folder)
+
+    probes = " ".join(f"v(pad_{name}) v(rx_{name})" for name in cases)
+    deck = "* edge responses at the RX node\n" + circuit + nodesets + "\n".join([
+        ".control",
+        f"tran 0.5p {RESPONSE_STOP * 1e12:g}p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata response.dat {probes}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    spice.run(deck, "response", folder)
+    names = [f"v({kind}_{name})" for name in cases for kind in ("pad", "rx")]
+    waves = spice.read_wrdata(folder / "response.dat", names)
+
+    # align each response on its own plate crossing
+    vdd = spice.corner_params()["vdd"]
+    grid = np.arange(-40e-12, RESPONSE_STOP - 60e-12, RESPONSE_STEP)
+    responses = {"time": grid}
+    for name, (rising, _) in cases.items():
+        t = waves["time"]
+        edge = crossing_time(t, waves[f"v(pad_{name})"], vdd / 2, 1 if rising else -1, name)
+        node = waves[f"v(rx_{name})"]
+        baseline = float(np.interp(edge - 20e-12, t, node))
+        responses[name] = np.interp(grid + edge, t, node - baseline, left=0.0)
+    return responses
+
+
+def crossing_time(t, v, level, direction, what):
+    found = measure.crossings(t, v, level, direction)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{what}: {len(found)} plate crossings, expected one")
+    return float(found[0])
+
+
+def shape_search_deck(kind, codes, nodesets_circuit):
+    """One run that bisects every fixture's coupling at once, one fixture per code and shape."""
+    circuit, nodesets = nodesets_circuit
+    rising = kind == "rise"
+    vdd = spice.corner_params()["vdd"]
+    corner = spice.corner_params()
+    names = [fixture_name(code, shape) for code in codes for shape in SHAPES]
+    fired = (lambda n: f"(m_q_{n} gt {vdd / 2})") if rising else (lambda n: f"(m_q_{n} lt {vdd / 2})")
+    peak = (lambda n: f"(m_top_{n} - m_base_{n})") if rising else (lambda n: f"(m_base_{n} - m_bottom_{n})")
+    control = [".control"]
+
+    # vectors made before the first analysis outlive every plot
+    for n in names:
+        control += [f"let lo_{n} = 0", f"let hi_{n} = {K_MAX}", f"let plo_{n} = 0", f"let phi_{n} = 0",
+                    f"let rest_{n} = 0", f"let k_{n} = 1", f"let f_{n} = 0"]
+    control += ["let step = 0"]
+
+    # full-scale shapes first
+    control += [f"tran 0.5p {SEARCH_STOP * 1e12:g}p", "set wr_singlescale", "set wr_vecnames"]
+    first = codes[0]
+    control.append(f"wrdata shapes_{kind}.dat " + " ".join(
+        f"v(pad_{fixture_name(first, shape)}) v(rx_{fixture_name(first, shape)})" for shape in SHAPES))
+
+    control += [f"while step lt {SEARCH_STEPS}"]
+    for n in names:
+        control += [
+            f"let k_{n} = (lo_{n} + hi_{n})/2",
+            f"let cc_{n} = k_{n}*{CHANNEL_CC}*{corner['cc_scale']}",
+            f"let cr_{n} = {CHANNEL_CR}*{corner['c_scale']} + (1 - k_{n})*{CHANNEL_CC}*{corner['cc_scale']}",
+            f"alter c.xch_{n}.cc_data = $&cc_{n}",
+            f"alter c.xch_{n}.cr_data = $&cr_{n}",
+        ]
+    control.append(f"tran 1p {SEARCH_STOP * 1e12:g}p")
+    for n in names:
+        control += [
+            f"meas tran m_base_{n} find v(rx_{n}) at={REST_AT * 1e12:g}p",
+            f"meas tran m_top_{n} max v(rx_{n})",
+            f"meas tran m_bottom_{n} min v(rx_{n})",
+            f"meas tran m_q_{n} find v(q_{n}) at={REST_AT * 1e12:g}p",
+            f"let rest_{n} = rest_{n} + {fired(n)}",
+            f"meas tran m_q_{n} find v(q_{n}) at={(SEARCH_STOP - 1e-12) * 1e12:g}p",
+            f"let f_{n} = {fired(n)}",
+            f"let hi_{n} = f_{n}*k_{n} + (1 - f_{n})*hi_{n}",
+            f"let lo_{n} = (1 - f_{n})*k_{n} + f_{n}*lo_{n}",
+            f"let phi_{n} = f_{n}*{peak(n)} + (1 - f_{n})*phi_{n}",
+            f"let plo_{n} = (1 - f_{n})*{peak(n)} + f_{n}*plo_{n}",
+        ]
+    control += ["let step = step + 1", "end"]
+    for code in codes:
+        for shape in SHAPES:
+            n = fixture_name(code, shape)
+            control.append(f"echo SHAPE {code} {shape} $&rest_{n} $&lo_{n} $&hi_{n} $&plo_{n} $&phi_{n}")
+    control += [".endc", ".end"]
+    return f"* {kind} detector thresholds with two pulse shapes\n" + circuit + nodesets + "\n".join(control) + "\n"
+
+
+def fixture_name(code, shape):
+    return f"{shape[0]}{code}"
+
+
+def parse_shapes(log, codes):
+    """Thresholds in mV per code and shape from the SHAPE lines of a log."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != "SHAPE":
+            continue
+        if len(words) != 8 or words[2] not in SHAPES:
+            raise spice.SimulationError(f"garbled shape line: {line!r}")
+        try:
+            code = int(words[1])
+            rest, lo, hi, peak_lo, peak_hi = (float(word) for word in words[3:])
+        except ValueError:
+            raise spice.SimulationError(f"garbled shape line: {line!r}") from None
+        if rest > 0:
+            raise spice.SimulationError(f"code {code} ({words[2]}) fires at rest, so it has no threshold to fit")
+        found[(code, words[2])] = detector.threshold_from_bracket(lo, hi, peak_lo, peak_hi)
+        if hi >= K_MAX:
+            raise spice.SimulationError(f"code {code} ({words[2]}): no pulse up to k = {K_MAX} fired")
+    missing = [(code, shape) for code in codes for shape in SHAPES if (code, shape) not in found]
+    if missing:
+        raise spice.SimulationError(f"no threshold for {missing}")
+    return {shape: np.array([found[(code, shape)] for code in codes]) for shape in SHAPES}
+
+
+def shape_thresholds(kind, codes, folder):
+    """Thresholds of the given codes with the plate driver's edge and with the ramp, and both pulse shapes."""
+    rising = kind == "rise"
+    circuit = ""
+    for code in codes:
+        rise_code, fall_code = (code, detector.QUIET_CODE) if rising else (detector.QUIET_CODE, code)
+        circuit += detector.fixture(fixture_name(code, "driver"), rising, rise_code, fall_code)
+        circuit += ramp_fixture(fixture_name(code, "ramp"), rising, rise_code, fall_code)
+    circuit = front_end(circuit)
+    nodesets = detector.operating_point(circuit, f"shape_{kind}_op", folder)
+    log = spice.run(shape_search_deck(kind, codes, (circuit, nodesets)), f"shape_{kind}", folder)
+    levels = parse_shapes(log, codes)
+
+    # full-scale pulses of both shapes, each timed from its plate crossing
+    names = []
+    for shape in SHAPES:
+        n = fixture_name(codes[0], shape)
+        names += [f"v(pad_{n})", f"v(rx_{n})"]
+    waves = spice.read_wrdata(folder / f"shapes_{kind}.dat", names)
+    vdd = spice.corner_params()["vdd"]
+    grid = np.arange(-40e-12, SEARCH_STOP - 30e-12, RESPONSE_STEP)
+    pulses = {"time": grid}
+    for shape in SHAPES:
+        n = fixture_name(codes[0], shape)
+        t = waves["time"]
+        edge = crossing_time(t, waves[f"v(pad_{n})"], vdd / 2, 1 if rising else -1, n)
+        node = waves[f"v(rx_{n})"]
+        baseline = float(np.interp(edge - 20e-12, t, node))
+        pulse = np.interp(grid + edge, t, node - baseline, left=0.0)
+        pulses[shape] = pulse if rising else -pulse
+    return levels, pulses
+
+
+def parse_noise(log):
+    """Integrated output noise in V rms from a noise run's print."""
+    match = re.search(r"^\s*onoise_total\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not match:
+        raise spice.SimulationError("no onoise_total in the noise run")
+    value = float(match.group(1))
+    if not np.isfinite(value) or value <= 0:
+        raise spice.SimulationError(f"onoise_total {value} is not a noise figure")
+    return value
+
+
+def node_noise(folder):
+    """RX data node noise in V rms, integrated over 1 MHz to 1 THz at the operating point."""
+    circuit = front_end(detector.fixture("n", True, detector.QUIET_CODE, detector.QUIET_CODE))
+
+    # give the analysis an input of its own; only the output noise is used
+    circuit += "vac_n ac_n 0 dc 0 ac 1\nrac_n ac_n 0 {1k*r_scale}\n"
+    deck = "* RX node noise\n" + circuit + "\n".join([
+        ".control",
+        f"noise v(rx_n) vac_n dec 20 {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return parse_noise(spice.run(deck, "noise", folder))
+
+
+def strobe_codes():
+    last = (1 << STROBE_BITS) - 1
+    return sorted(set(range(0, last + 1, STROBE_STRIDE)) | {last})
+
+
+def strobe_delays(folder):
+    """Buffered strobe delay in s against code, rising and falling, every code interpolated."""
+    measured = strobe_codes()
+    _, (rise, fall), _ = strobe.sweep(measured, folder)
+    every = np.arange(1 << STROBE_BITS)
+    return {
+        "codes": every,
+        "measured": np.array(measured),
+        "rise": np.interp(every, measured, rise),
+        "fall": np.interp(every, measured, fall),
+        "rise_measured": np.asarray(rise),
+        "fall_measured": np.asarray(fall),
+    }

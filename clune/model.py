@@ -1,0 +1,578 @@
+"""Peak-distortion model of the CLUNE lane."""
+
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, special
+
+UI = 125e-12
+HISTORY = 6
+AGGRESSOR_HISTORY = 2
+TAU_MAX = 60e-12
+
+# the window for an edge opens where the wanted pulse reaches this share of its peak
+WINDOW_OPEN = 0.02
+
+
+# detector equation
+
+def mirror_threshold(n, ut, ratio):
+    """Detector threshold n UT ln(X) in the units of ut."""
+    values = np.asarray([n, ut, ratio], dtype=float)
+    if np.isnan(values).any() or n <= 0 or ut <= 0 or ratio <= 0:
+        raise ValueError(f"n, UT and X must be positive numbers, not {n}, {ut}, {ratio}")
+    return n * ut * np.log(ratio)
+
+
+# input checks
+
+def waveform(time, values, what="waveform"):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape or len(time) < 4:
+        raise ValueError(f"{what}: time and values must be 1-D of one length, at least 4 samples")
+    if np.isnan(time).any() or np.isnan(values).any():
+        raise ValueError(f"{what} holds a NaN")
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps[0]:
+        raise ValueError(f"{what}: time must rise on a uniform grid")
+    return time, values
+
+
+def responses_checked(responses):
+    """Edge responses at the RX node: wanted and aggressor, rising and falling, on one grid."""
+    keys = ("rise", "fall", "aggressor_rise", "aggressor_fall")
+    missing = [key for key in ("time",) + keys if key not in responses]
+    if missing:
+        raise ValueError(f"responses lack {missing}")
+    time = responses["time"]
+    checked = {"time": np.asarray(time, dtype=float)}
+    for key in keys:
+        checked[key] = waveform(time, responses[key], key)[1]
+    if checked["rise"].max() <= 0 or checked["fall"].min() >= 0:
+        raise ValueError("a rising edge must give a positive pulse and a falling edge a negative one")
+    return checked
+
+
+def pick_worst(values, sense):
+    """(index, value) of the least value (sense 'min') or the greatest ('max')."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense must be 'min' or 'max', not {sense!r}")
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError("no values to pick from")
+    if np.isnan(values).any():
+        raise ValueError("values hold a NaN")
+    index = int(np.argmin(values) if sense == "min" else np.argmax(values))
+    return index, float(values[index])
+
+
+# detector response
+
+def low_pass(time, values, tau):
+    """First-order low-pass of a waveform that starts at rest; tau 0 passes it unchanged."""
+    time, values = waveform(time, values)
+    if not tau >= 0:
+        raise ValueError(f"tau must be 0 or more, not {tau}")
+    if tau == 0:
+        return values.copy()
+    from scipy.signal import lfilter
+    decay = np.exp(-(time[1] - time[0]) / tau)
+    return lfilter([1 - decay], [1, -decay], values)
+
+
+def filter_gain(time, pulse, tau):
+    """Peak of the filtered pulse over the peak of the pulse."""
+    return float(np.max(low_pass(time, pulse, tau)) / np.max(pulse))
+
+
+def fit_tau(time, pulse_a, pulse_b, levels_a, levels_b):
+    """Detector time constant that makes two pulse shapes fire at the same filtered peak.
+
+    levels_a and levels_b are the measured thresholds (pulse peaks) of the same
+    codes with shapes a and b. The fit finds tau so that the ratio of their
+    filter gains equals the measured ratio levels_b / levels_a, least squares
+    over the codes.
+    """
+    time, pulse_a = waveform(time, pulse_a, "pulse a")
+    pulse_b = waveform(time, pulse_b, "pulse b")[1]
+    levels_a, levels_b = np.asarray(levels_a, float), np.asarray(levels_b, float)
+    if levels_a.shape != levels_b.shape or levels_a.size < 1:
+        raise ValueError("one threshold of each shape per code is needed")
+    if np.isnan(levels_a).any() or np.isnan(levels_b).any() or np.any(levels_a <= 0) or np.any(levels_b <= 0):
+        raise ValueError("thresholds for the fit must be positive numbers")
+    measured = levels_b / levels_a
+
+    def error(tau):
+        ratio = filter_gain(time, pulse_a, tau) / filter_gain(time, pulse_b, tau)
+        return float(np.sum((ratio - measured) ** 2))
+
+    result = optimize.minimize_scalar(error, bounds=(0.0, TAU_MAX), method="bounded",
+                                      options={"xatol": 1e-14, "maxiter": 200})
+    tau = float(result.x)
+    if error(0.0) <= result.fun:
+        tau = 0.0
+    ratio = filter_gain(time, pulse_a, tau) / filter_gain(time, pulse_b, tau)
+    return {"tau": tau, "ratio_model": ratio, "ratio_measured": measured,
+            "rms_error": float(np.sqrt(np.mean((ratio - measured) ** 2)))}
+
+
+# channel and node
+
+def bit_patterns(length):
+    """Every bit sequence of the given length, one row each."""
+    if length < 1 or length > 16:
+        raise ValueError(f"pattern length {length} is outside 1 to 16")
+    rows = np.arange(1 << length)
+    return (rows[:, None] >> np.arange(length)[::-1]) & 1
+
+
+def edge_signs(bits):
+    """Transitions of each bit row: +1 rising, -1 falling, 0 none, one per boundary."""
+    bits = np.asarray(bits)
+    return np.diff(bits, axis=1)
+
+
+class Node:
+    """The RX node and one detector kind's view of it.
+
+    Bits run from b[-history] to b[+1], and boundary j sits between b[j-1] and
+    b[j] at j UI after the edge under test. Every response is timed from its
+    plate crossing, and edges of the data, the clock and the aggressors fall on
+    one grid, as the lane's sources place them.
+    """
+
+    def __init__(self, responses, tau, history=HISTORY, aggressor_history=AGGRESSOR_HISTORY):
+        self.responses = responses_checked(responses)
+        time = self.responses["time"]
+        self.tau = tau
+        self.history = history
+        self.aggressor_history = aggressor_history
+        self.step = time[1] - time[0]
+        self.filtered = {key: low_pass(time, value, tau) for key, value in self.responses.items() if key != "time"}
+
+        # window of one UI from the start of the wanted pulse
+        pulse = self.responses["rise"]
+        start = time[np.argmax(pulse >= WINDOW_OPEN * pulse.max())]
+        self.window = start + self.step * np.arange(int(round(UI / self.step)))
+
+        # A quiet UI that begins with the partner's edge is judged from that pulse's
+        # peak on, because until then the latch still holds the old level.
+        self.settle = max(start, time[np.argmax(pulse)])
+
+        # equivalent peak: the filtered peak scaled back to the channel's own pulse
+        self.gain = {"rise": filter_gain(time, pulse, tau), "fall": filter_gain(time, -self.responses["fall"], tau)}
+
+    def shifted(self, key, boundaries, filtered):
+        source = self.filtered[key] if filtered else self.responses[key]
+        time = self.responses["time"]
+        return np.stack([np.interp(self.window - j * UI, time, source, left=0.0, right=0.0) for j in boundaries])
+
+    def composite(self, signs, prefix, filtered):
+        """Node waveforms in the window for rows of edge signs at boundaries -len+2 .. +1."""
+        signs = np.asarray(signs)
+        boundaries = np.arange(2 - signs.shape[1], 2)
+        rise = self.shifted(prefix + "rise", boundaries, filtered)
+        fall = self.shifted(prefix + "fall", boundaries, filtered)
+        return (signs > 0) @ rise + (signs < 0) @ fall
+
+    def data(self, filtered=True):
+        bits = bit_patterns(self.history + 2)
+        return bits, self.composite(edge_signs(bits), "", filtered)
+
+    def clock(self, rising, filtered=True):
+        """The forwarded clock toggles at every boundary, so its waveform is fixed."""
+        count = self.history + 2
+        now = 1 if rising else 0
+        bits = np.array([now ^ ((count - 2 - i) % 2) for i in range(count)])[None, :]
+        return bits, self.composite(edge_signs(bits), "", filtered)
+
+    def clocks(self, filtered=True):
+        """Both clock patterns, rising then falling at the edge under test."""
+        rising, falling = self.clock(True, filtered), self.clock(False, filtered)
+        return np.vstack([rising[0], falling[0]]), np.vstack([rising[1], falling[1]])
+
+    def aggressor(self, filtered=True):
+        bits = bit_patterns(self.aggressor_history + 2)
+        return self.composite(edge_signs(bits), "aggressor_", filtered)
+
+
+def peaks_over_aggressors(waves, aggressor, sign, skip=None):
+    """Signed peak in the window of every wave with every pair of aggressor patterns, (waves, patterns, patterns).
+
+    skip marks, per wave, the window samples left out of its peak.
+    """
+    waves = np.asarray(waves)
+    skip = np.zeros(waves.shape, bool) if skip is None else np.asarray(skip, bool)
+    out = []
+    for wave, left_out in zip(waves, skip):
+        total = sign * (wave + aggressor[:, None, :] + aggressor[None, :, :])
+        out.append(np.where(left_out, -np.inf, total).max(axis=-1))
+    return np.array(out)
+
+
+def excursions(node, bits, waves, kind, filtered=True):
+    """Worst wanted peak, strongest wanted peak and worst unwanted excursion in V, for one detector kind.
+
+    Filtered results are scaled back by the detector's gain, so they read as the
+    peak of the channel's own pulse that gives the same filtered peak.
+    """
+    rising = kind == "rise"
+    sign = 1 if rising else -1
+    aggressor = node.aggressor(filtered)
+    before, now = bits[:, -3], bits[:, -2]
+    wanted = (before == (0 if rising else 1)) & (now == (1 if rising else 0))
+    quiet = now == (0 if rising else 1)
+    if not wanted.any() or not quiet.any():
+        raise ValueError("the patterns hold no wanted edge or no quiet UI for this detector")
+    scale = node.gain[kind] if filtered else 1.0
+    wanted_peaks = peaks_over_aggressors(waves[wanted], aggressor, sign) / scale
+    settling = (before != now)[quiet][:, None] & (node.window < node.settle)[None, :]
+    unwanted_peaks = peaks_over_aggressors(waves[quiet], aggressor, sign, settling) / scale
+    return {
+        "wanted": pick_worst(wanted_peaks, "min")[1],
+        "strongest": pick_worst(wanted_peaks, "max")[1],
+        "unwanted": pick_worst(unwanted_peaks, "max")[1],
+    }
+
+
+# code windows
+
+def every_code(codes, levels, count):
+    """Thresholds of codes 0 to count-1, linear between the measured codes."""
+    codes = np.asarray(codes)
+    levels = np.asarray(levels, dtype=float)
+    if codes.shape != levels.shape or codes.size < 2:
+        raise ValueError("one threshold per measured code, at least two codes")
+    if np.isnan(levels).any() or np.any(np.diff(codes) <= 0):
+        raise ValueError("measured codes must rise and thresholds be numbers")
+    if codes[0] != 0 or codes[-1] != count - 1:
+        raise ValueError(f"the first and last of {count} codes must be measured")
+    return np.interp(np.arange(count), codes, levels)
+
+
+def code_windows(levels_mv, wanted_mv, unwanted_mv):
+    """Voltage margin of every code and whether it passes: above the unwanted, below the wanted."""
+    levels = np.asarray(levels_mv, dtype=float)
+    if np.isnan(levels).any() or np.isnan(wanted_mv) or np.isnan(unwanted_mv):
+        raise ValueError("thresholds and excursions must be numbers")
+    margins = np.minimum(wanted_mv - levels, levels - unwanted_mv)
+    return margins, margins > 0
+
+
+def best_code(margins):
+    """Code with the largest margin; of equal margins the lowest code."""
+    return pick_worst(margins, "max")
+
+
+# detector delay
+
+def first_crossing(window, waves, level):
+    """Time where each wave first rises through level inside the window, NaN where it never does."""
+    waves = np.atleast_2d(waves)
+    above = waves >= level
+    index = np.argmax(above, axis=-1)
+    found = above.any(axis=-1) & (index > 0)
+    index = np.clip(index, 1, None)
+    before = np.take_along_axis(waves, (index - 1)[..., None], -1)[..., 0]
+    after = np.take_along_axis(waves, index[..., None], -1)[..., 0]
+    fraction = (level - before) / np.where(after > before, after - before, 1.0)
+    times = window[index - 1] + fraction * (window[1] - window[0])
+    return np.where(found, times, np.nan)
+
+
+def delay_residual(node, kind, level_mv, measured):
+    """Measured detector delay less the filtered pulse's crossing time, against overdrive.
+
+    measured holds (peak_mv, delay_s) pairs from the block bench, each a
+    channel-shaped pulse. Returns overdrive in mV and residual in s, sorted.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 2 or measured.shape[1] != 2 or len(measured) < 1 or np.isnan(measured).any():
+        raise ValueError("measured delays must be (peak_mv, delay_s) pairs")
+    time = node.responses["time"]
+    pulse = node.responses["rise"] if kind == "rise" else -node.responses["fall"]
+    level = level_mv * 1e-3 * node.gain[kind]
+    overdrive, residual = [], []
+    for peak_mv, delay in measured:
+        filtered = low_pass(time, pulse * peak_mv * 1e-3 / pulse.max(), node.tau)
+        crossing = first_crossing(time, filtered, level)[0]
+        if np.isnan(crossing):
+            raise ValueError(f"a {peak_mv:.1f} mV pulse never reaches the {level_mv:.1f} mV threshold")
+        overdrive.append(peak_mv - level_mv)
+        residual.append(delay - crossing)
+    order = np.argsort(overdrive)
+    return np.array(overdrive)[order], np.array(residual)[order]
+
+
+def fire_times(node, waves, kind, level_mv, residual, latch):
+    """Sampler-input crossing time of every wave with every pair of aggressor patterns."""
+    sign = 1 if kind == "rise" else -1
+    aggressor = node.aggressor(True)
+    level = level_mv * 1e-3 * node.gain[kind]
+    overdrive, extra = residual
+    times = []
+    for wave in np.atleast_2d(waves):
+        total = sign * (wave + aggressor[:, None, :] + aggressor[None, :, :])
+        crossing = first_crossing(node.window, total.reshape(-1, total.shape[-1]), level)
+        if np.isnan(crossing).any():
+            raise ValueError(f"a wanted {kind} edge never crosses the {level_mv:.1f} mV threshold")
+        peaks = total.reshape(-1, total.shape[-1]).max(axis=-1) / node.gain[kind] * 1e3
+        times.append(crossing + np.interp(peaks - level_mv, overdrive, extra) + latch)
+    return np.concatenate(times)
+
+
+def wanted_rows(bits, kind):
+    rising = kind == "rise"
+    return (bits[:, -3] == (0 if rising else 1)) & (bits[:, -2] == (1 if rising else 0))
+
+
+# eye and strobe
+
+def eye_widths(data_times, clock_rise_times, clock_fall_times):
+    """Eye width in s at the sampler input for the strobes made from rising and from falling clock edges."""
+    groups = [np.asarray(group, float).ravel() for group in (data_times, clock_rise_times, clock_fall_times)]
+    if any(group.size == 0 or np.isnan(group).any() for group in groups):
+        raise ValueError("crossing times must be numbers, at least one each")
+    data, rise, fall = groups
+    spread = np.ptp(data)
+    return {"even": float(np.clip(UI - spread - np.ptp(rise), 0, UI)),
+            "odd": float(np.clip(UI - spread - np.ptp(fall), 0, UI))}
+
+
+def strobe_windows(delay_rise, delay_fall, data_times, clock_rise_times, clock_fall_times, aperture, skew=0.0):
+    """Setup and hold of both samplers at every strobe code, and whether each code passes.
+
+    skew is the clock plate's edge less the data plate's. A code passes when
+    both samplers see at least half the aperture of setup and of hold.
+    """
+    data = np.asarray(data_times, float)
+    results = []
+    for delays, clock in ((delay_rise, clock_rise_times), (delay_fall, clock_fall_times)):
+        delays, clock = np.asarray(delays, float), np.asarray(clock, float)
+        if np.isnan(delays).any() or np.isnan(clock).any() or np.isnan(data).any():
+            raise ValueError("strobe delays and crossing times must be numbers")
+        early = skew + clock.min() + delays
+        setup = np.mod(early - data.max(), UI)
+        hold = UI - setup - np.ptp(clock) - np.ptp(data)
+        results.append(np.minimum(setup, hold) - aperture / 2)
+    margin = np.minimum(*results)
+    return margin, margin >= 0
+
+
+# error rate
+
+def ber_estimate(voltage_margin, voltage_noise, timing_margin, jitter):
+    """Error rate estimate from Gaussian voltage noise and Gaussian random jitter, as log10.
+
+    timing_margin is the distance from the strobe to the nearer eye edge, and
+    jitter the rms of the strobe against the data.
+    """
+    values = np.array([voltage_margin, voltage_noise, timing_margin, jitter], dtype=float)
+    if np.isnan(values).any() or voltage_noise <= 0 or jitter <= 0:
+        raise ValueError("noise and jitter must be positive numbers")
+    log_v = special.log_ndtr(-voltage_margin / voltage_noise)
+    log_t = special.log_ndtr(-timing_margin / jitter)
+    return float(np.logaddexp(log_v, log_t) / np.log(10))
+
+
+# tables for the logic bench
+
+def write_table(folder, name, rows, columns):
+    """Write name.hex (one pass flag a line, for $readmemh) and name.csv beside it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    passes = np.asarray(rows["pass"]).astype(int)
+    (folder / f"{name}.hex").write_text("".join(f"{value:x}\n" for value in passes))
+    lines = [",".join(["code"] + list(columns))]
+    for code in range(len(passes)):
+        cells = [str(code)]
+        for column in columns:
+            value = rows[column][code]
+            cells.append(f"{value:.3f}" if isinstance(value, (float, np.floating)) else str(int(value)))
+        lines.append(",".join(cells))
+    (folder / f"{name}.csv").write_text("\n".join(lines) + "\n")
+
+
+def window_codes(passes):
+    """Count of passing codes and the longest run of them."""
+    passes = np.asarray(passes, bool)
+    longest = run = 0
+    for value in passes:
+        run = run + 1 if value else 0
+        longest = max(longest, run)
+    return int(passes.sum()), longest
+
+
+# the model at one corner
+
+KINDS = ("rise", "fall")
+FIT_CODES = 4
+FIT_SPAN = (0.2, 0.8)
+DELAY_PEAKS = 3
+
+# stated, not measured: sampler aperture (the architecture's budget), random jitter, TX clock-to-data skew
+APERTURE = 10e-12
+RANDOM_JITTER = 1e-12
+TX_SKEW = 0.0
+
+
+def fit_codes(levels_mv, peak_mv):
+    """Codes for the shape fit, spread over thresholds from 20 to 80 % of the channel's pulse."""
+    levels_mv = np.asarray(levels_mv, float)
+    eligible = np.flatnonzero((levels_mv > FIT_SPAN[0] * peak_mv) & (levels_mv < FIT_SPAN[1] * peak_mv))
+    if len(eligible) < 2:
+        raise ValueError(f"fewer than 2 codes between {FIT_SPAN[0]:.0%} and {FIT_SPAN[1]:.0%} of the {peak_mv:.1f} mV pulse")
+    picks = np.linspace(0, len(eligible) - 1, min(FIT_CODES, len(eligible))).round().astype(int)
+    return [int(eligible[pick]) for pick in sorted(set(picks))]
+
+
+def run(folder, codes=None, report=print):
+    """Measure the blocks at the signoff corner and run the model.
+
+    codes is (rise, fall) to hold every detector at the lane's own codes;
+    without it each detector takes its best code. Returns the figures and writes
+    the pass-window tables into folder.
+    """
+    from clune import blocks, detector
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = {}
+
+    # channel and node
+    measured = blocks.edge_responses(folder)
+    responses = {"time": measured["time"], "rise": measured["wr"], "fall": measured["wf"],
+                 "aggressor_rise": measured["ar"], "aggressor_fall": measured["af"]}
+    pulse_mv = float(measured["wr"].max() * 1e3)
+    figures["pulse_rise_mv"] = pulse_mv
+    figures["pulse_fall_mv"] = float(-measured["wf"].min() * 1e3)
+    figures["aggressor_rise_mv"] = float(measured["ar"].max() * 1e3)
+    figures["aggressor_fall_mv"] = float(-measured["af"].min() * 1e3)
+    report("RX node, one plate edge: {pulse_rise_mv:.1f} / -{pulse_fall_mv:.1f} mV wanted, "
+           "{aggressor_rise_mv:.2f} / -{aggressor_fall_mv:.2f} mV through 1.5 fF from neighbour A".format(**figures))
+
+    # detector thresholds against code
+    table = list(detector.CODES)
+    levels = {kind: np.asarray(detector.thresholds(kind, table, folder), float) for kind in KINDS}
+    count = len(table)
+    levels = {kind: every_code(table, levels[kind], count) for kind in KINDS}
+    for kind in KINDS:
+        report(f"{kind} thresholds, codes 0 to {count - 1}: {levels[kind][0]:.1f} to {levels[kind][-1]:.1f} mV")
+
+    # detector response fitted from two pulse shapes
+    nodes = {}
+    for kind in KINDS:
+        chosen = fit_codes(levels[kind], pulse_mv)
+        shape_levels, pulses = blocks.shape_thresholds(kind, chosen, folder)
+        fit = fit_tau(pulses["time"], pulses["driver"], pulses["ramp"], shape_levels["driver"], shape_levels["ramp"])
+        report(f"{kind} detector fit at codes {chosen}: driver {np.round(shape_levels['driver'], 1)} mV, "
+               f"ramp {np.round(shape_levels['ramp'], 1)} mV, ratio {np.round(fit['ratio_measured'], 3)}; "
+               f"tau {fit['tau'] * 1e12:.2f} ps gives {fit['ratio_model']:.3f} (rms error {fit['rms_error']:.3f})")
+        figures[f"tau_{kind}_ps"] = fit["tau"] * 1e12
+        figures[f"shape_ratio_{kind}"] = float(np.mean(fit["ratio_measured"]))
+        figures[f"shape_fit_error_{kind}"] = fit["rms_error"]
+        nodes[kind] = Node(responses, fit["tau"])
+
+    # worst excursions, data and clock pairs
+    data = {kind: nodes[kind].data() for kind in KINDS}
+    clock = {kind: nodes[kind].clocks() for kind in KINDS}
+    excursion = {}
+    for kind in KINDS:
+        node = nodes[kind]
+        for pair, source in (("data", node.data), ("clock", node.clocks)):
+            bits = source()[0]
+            excursion[pair, kind] = excursions(node, bits, source()[1], kind)
+            plain = excursions(node, bits, source(False)[1], kind, filtered=False)
+            figures[f"{pair}_wanted_{kind}_mv"] = plain["wanted"] * 1e3
+            figures[f"{pair}_unwanted_{kind}_mv"] = plain["unwanted"] * 1e3
+            figures[f"{pair}_wanted_{kind}_eq_mv"] = excursion[pair, kind]["wanted"] * 1e3
+            figures[f"{pair}_unwanted_{kind}_eq_mv"] = excursion[pair, kind]["unwanted"] * 1e3
+    figures["wanted_mv"] = min(figures[f"data_wanted_{kind}_mv"] for kind in KINDS)
+    figures["unwanted_mv"] = max(figures[f"data_unwanted_{kind}_mv"] for kind in KINDS)
+
+    # pass window of every detector code
+    chosen_codes = {}
+    for pair in ("data", "clock"):
+        for kind in KINDS:
+            wanted, unwanted = excursion[pair, kind]["wanted"] * 1e3, excursion[pair, kind]["unwanted"] * 1e3
+            margins, passes = code_windows(levels[kind], wanted, unwanted)
+            best, best_margin = best_code(margins)
+            code = best if codes is None else codes[KINDS.index(kind)]
+            chosen_codes[pair, kind] = code
+            name = f"{pair}_{kind}"
+            write_table(folder, f"window_{name}", {"pass": passes, "threshold_mv": levels[kind], "margin_mv": margins},
+                        ["threshold_mv", "margin_mv", "pass"])
+            figures[f"window_{name}_codes"] = window_codes(passes)[0]
+            figures[f"code_{name}"] = code
+            figures[f"margin_{name}_mv"] = float(margins[code])
+            report(f"{name}: {window_codes(passes)[0]} passing codes, best {best} ({best_margin:.1f} mV), "
+                   f"at code {code} {margins[code]:.1f} mV")
+    figures["margin_mv"] = min(figures[f"margin_{pair}_{kind}_mv"] for pair in ("data", "clock") for kind in KINDS)
+
+    # detector delay against overdrive, at the data pair's codes
+    rise_code, fall_code = chosen_codes["data", "rise"], chosen_codes["data", "fall"]
+    low = min(excursion[pair, kind]["wanted"] for pair in ("data", "clock") for kind in KINDS) * 1e3
+    high = max(excursion[pair, kind]["strongest"] for pair in ("data", "clock") for kind in KINDS) * 1e3
+    points = {kind: [] for kind in KINDS}
+    latch = {kind: [] for kind in KINDS}
+    for peak in np.linspace(low, high, DELAY_PEAKS):
+        timing = detector.delays(float(peak), rise_code, fall_code, folder)
+        points["rise"].append((timing["peak_rise_mv"], timing["delay_rise_ps"] * 1e-12))
+        points["fall"].append((timing["peak_fall_mv"], timing["delay_fall_ps"] * 1e-12))
+        latch["rise"].append(timing["latch_set_ps"] * 1e-12)
+        latch["fall"].append(timing["latch_reset_ps"] * 1e-12)
+        report(f"delays at {peak:.1f} mV: rise {timing['delay_rise_ps']:.2f} ps, fall {timing['delay_fall_ps']:.2f} ps, "
+               f"latch set {timing['latch_set_ps']:.2f} ps, reset {timing['latch_reset_ps']:.2f} ps")
+    residual = {kind: delay_residual(nodes[kind], kind, levels[kind][chosen_codes["data", kind]], points[kind]) for kind in KINDS}
+    latch = {kind: float(np.mean(latch[kind])) for kind in KINDS}
+    for kind in KINDS:
+        figures[f"delay_{kind}_weak_ps"] = points[kind][0][1] * 1e12
+        figures[f"delay_{kind}_strong_ps"] = points[kind][-1][1] * 1e12
+    figures["latch_set_ps"] = latch["rise"] * 1e12
+    figures["latch_reset_ps"] = latch["fall"] * 1e12
+
+    # crossing times at the sampler input
+    times = {}
+    for pair, waves in (("data", data), ("clock", clock)):
+        for kind in KINDS:
+            bits, wave = waves[kind]
+            level = levels[kind][chosen_codes[pair, kind]]
+            times[pair, kind] = fire_times(nodes[kind], wave[wanted_rows(bits, kind)], kind, level, residual[kind], latch[kind])
+    data_times = np.concatenate([times["data", kind] for kind in KINDS])
+    widths = eye_widths(data_times, times["clock", "rise"], times["clock", "fall"])
+    figures["eye_even_ui"] = widths["even"] / UI
+    figures["eye_odd_ui"] = widths["odd"] / UI
+    figures["eye_ui"] = min(widths.values()) / UI
+    figures["data_spread_ps"] = float(np.ptp(data_times)) * 1e12
+    figures["data_rise_spread_ps"] = float(np.ptp(times["data", "rise"])) * 1e12
+    figures["data_fall_spread_ps"] = float(np.ptp(times["data", "fall"])) * 1e12
+    figures["rise_fall_offset_ps"] = float(np.mean(times["data", "rise"]) - np.mean(times["data", "fall"])) * 1e12
+    figures["clock_jitter_rise_ps"] = float(np.ptp(times["clock", "rise"])) * 1e12
+    figures["clock_jitter_fall_ps"] = float(np.ptp(times["clock", "fall"])) * 1e12
+
+    # pass window of every strobe code
+    strobe = blocks.strobe_delays(folder)
+    margin, passes = strobe_windows(strobe["rise"], strobe["fall"], data_times, times["clock", "rise"],
+                                    times["clock", "fall"], APERTURE, TX_SKEW)
+    measured_codes = np.isin(strobe["codes"], strobe["measured"])
+    write_table(folder, "window_strobe", {"pass": passes, "delay_rise_ps": strobe["rise"] * 1e12,
+                                          "delay_fall_ps": strobe["fall"] * 1e12, "margin_ps": margin * 1e12,
+                                          "measured": measured_codes},
+                ["delay_rise_ps", "delay_fall_ps", "margin_ps", "measured", "pass"])
+    step = float(np.max(np.abs(np.diff((strobe["rise_measured"] + strobe["fall_measured"]) / 2))
+                        / np.diff(strobe["measured"])))
+    figures["window_strobe_codes"], figures["window_strobe_run"] = window_codes(passes)
+    figures["strobe_step_ps"] = step * 1e12
+    figures["strobe_range_ps"] = float((strobe["rise"][-1] - strobe["rise"][0]) * 1e12)
+
+    # timing budget and error rate estimate
+    timing_margin = min(widths.values()) / 2 - APERTURE / 2 - step / 2
+    noise = blocks.node_noise(folder)
+    figures["timing_margin_ps"] = timing_margin * 1e12
+    figures["noise_uv"] = noise * 1e6
+    figures["aperture_ps"] = APERTURE * 1e12
+    figures["random_jitter_ps"] = RANDOM_JITTER * 1e12
+    figures["ber_log10_estimate"] = ber_estimate(figures["margin_mv"] * 1e-3, noise, timing_margin,
+                                                 np.sqrt(2) * RANDOM_JITTER)
+    return figures
