@@ -76,14 +76,14 @@ def edge_responses(folder):
     that drives it, on a uniform grid.
     """
     cases = {"wr": (True, False), "wf": (False, False), "ar": (True, True), "af": (False, True)}
-    circuit = ""
+    fixtures = {}
     for name, (rising, aggressor) in cases.items():
         if aggressor:
-            circuit += aggressor_fixture(name, rising)
+            fixtures[name] = aggressor_fixture(name, rising)
         else:
-            circuit += detector.fixture(name, rising, detector.QUIET_CODE, detector.QUIET_CODE)
-    circuit = front_end(circuit)
-    nodesets = detector.operating_point(circuit, "response_op", folder)
+            fixtures[name] = detector.fixture(name, rising, detector.QUIET_CODE, detector.QUIET_CODE)
+    circuit = front_end("".join(fixtures.values()))
+    nodesets = operating_points(fixtures, "response", folder)
 
     probes = " ".join(f"v(pad_{name}) v(rx_{name})" for name in cases)
     deck = "* edge responses at the RX node\n" + circuit + nodesets + "\n".join([
@@ -110,6 +110,16 @@ def edge_responses(folder):
         baseline = float(np.interp(edge - 20e-12, t, node))
         responses[name] = np.interp(grid + edge, t, node - baseline, left=0.0)
     return responses
+
+
+def operating_points(fixtures, name, folder):
+    """Nodesets of several fixtures, each fixture's operating point found on its own.
+
+    A deck of several fixtures often fails to find one operating point at ss,
+    while every fixture alone converges.
+    """
+    return "".join(detector.operating_point(front_end(text), f"{name}_op_{key}", folder)
+                   for key, text in fixtures.items())
 
 
 def crossing_time(t, v, level, direction, what):
@@ -207,13 +217,13 @@ def parse_shapes(log, codes):
 def shape_thresholds(kind, codes, folder):
     """Thresholds of the given codes with the plate driver's edge and with the ramp, and both pulse shapes."""
     rising = kind == "rise"
-    circuit = ""
+    fixtures = {}
     for code in codes:
         rise_code, fall_code = (code, detector.QUIET_CODE) if rising else (detector.QUIET_CODE, code)
-        circuit += detector.fixture(fixture_name(code, "driver"), rising, rise_code, fall_code)
-        circuit += ramp_fixture(fixture_name(code, "ramp"), rising, rise_code, fall_code)
-    circuit = front_end(circuit)
-    nodesets = detector.operating_point(circuit, f"shape_{kind}_op", folder)
+        fixtures[fixture_name(code, "driver")] = detector.fixture(fixture_name(code, "driver"), rising, rise_code, fall_code)
+        fixtures[fixture_name(code, "ramp")] = ramp_fixture(fixture_name(code, "ramp"), rising, rise_code, fall_code)
+    circuit = front_end("".join(fixtures.values()))
+    nodesets = operating_points(fixtures, f"shape_{kind}", folder)
     log = spice.run(shape_search_deck(kind, codes, (circuit, nodesets)), f"shape_{kind}", folder)
     levels = parse_shapes(log, codes)
 
@@ -283,3 +293,130 @@ def strobe_delays(folder):
         "rise_measured": np.asarray(rise),
         "fall_measured": np.asarray(fall),
     }
+
+
+# sampler aperture: many copies of the sampler in one run, each with its data edge at its own time
+SAMPLER_CLOCK_AT = 200e-12
+SAMPLER_EDGE = 12e-12
+SAMPLER_STOP = 320e-12
+COARSE_OFFSETS = np.arange(-12e-12, 24.5e-12, 4e-12)
+FINE_SPAN = 10e-12
+FINE_STEP = 1e-12
+# Settled copies scatter by about 1.2 ps around 9 to 10 ps at tt, so a 10 % push-out
+# would read that scatter; 25 % clears it.
+PUSH_OUT = 0.25
+
+
+def sampler_deck(offsets):
+    """StrongARM copies with SR latch loads, a buffered clock each, and a data edge per copy at its offset."""
+    vdd = "{vdd}"
+    clock = SAMPLER_CLOCK_AT * 1e12
+    edge = SAMPLER_EDGE * 1e12
+    lines = [f"vclk clk_src 0 pwl(0 0 {clock - edge / 2:g}p 0 {clock + edge / 2:g}p {vdd})"]
+    for index, offset in enumerate(offsets):
+        at = clock + offset * 1e12
+        lines += [
+            f"vp{index} dp{index} 0 pwl(0 0 {at - edge / 2:.3f}p 0 {at + edge / 2:.3f}p {vdd})",
+            f"vn{index} dn{index} 0 pwl(0 {vdd} {at - edge / 2:.3f}p {vdd} {at + edge / 2:.3f}p 0)",
+            f"rp{index} dp{index} inp{index} {{200*r_scale}}",
+            f"rn{index} dn{index} inn{index} {{200*r_scale}}",
+            f"rc{index} clk_src clk{index} {{100*r_scale}}",
+            f"xbuf{index} clk{index} strobe{index} strobe_b{index} vdd 0 clk_buffer",
+            f"xsa{index} inp{index} inn{index} strobe{index} outp{index} outn{index} vdd 0 strongarm",
+            f"xsr{index} outn{index} outp{index} q{index} qb{index} vdd 0 sr_latch",
+        ]
+    probes = " ".join(f"v(strobe{i}) v(inp{i}) v(inn{i}) v(outp{i}) v(outn{i})" for i in range(len(offsets)))
+    return ("* sampler aperture\n" + spice.preamble() + "vdd vdd 0 {vdd}\n" + "\n".join(lines) + "\n" + "\n".join([
+        ".control",
+        f"tran 0.25p {SAMPLER_STOP * 1e12:g}p 0 0.25p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata sampler.dat {probes}",
+        ".endc",
+        ".end",
+    ]) + "\n")
+
+
+def sampler_timing(waves, count, vdd):
+    """Data-to-clock time, decision and clock-to-decision delay of every copy.
+
+    The decision is +1 when outp stays high (the new, high data sampled), -1 for
+    the old data and 0 when the outputs never part by half the supply, whose
+    delay is then infinite. The delay runs from the clock's crossing to that
+    parting.
+    """
+    t = waves["time"]
+    rows = []
+    for index in range(count):
+        clock = crossing_time(t, waves[f"v(strobe{index})"], vdd / 2, 1, f"sampler {index} clock")
+        data = crossing_time(t, waves[f"v(inp{index})"] - waves[f"v(inn{index})"], 0.0, 1, f"sampler {index} data")
+        split = waves[f"v(outp{index})"] - waves[f"v(outn{index})"]
+        after = t > clock
+        parted = []
+        for sign in (1, -1):
+            found = measure.crossings(t[after], sign * split[after], vdd / 2, 1)
+            if len(found):
+                parted.append((found[0], sign))
+        if not parted:
+            rows.append((data - clock, 0, np.inf))
+            continue
+        decided, sign = min(parted)
+        rows.append((data - clock, sign, decided - clock))
+    return np.array(rows)
+
+
+def aperture_from(rows):
+    """Width of the data-to-clock span where the decision delay exceeds the fastest one by PUSH_OUT.
+
+    Returns the aperture, the fastest delay and the decision point, in s. The
+    earliest copies must take the new value and the latest the old one.
+    """
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 6 or np.isnan(rows).any():
+        raise spice.SimulationError("sampler rows must be (offset, decision, delay) triples, at least six")
+    rows = rows[np.argsort(rows[:, 0])]
+    offset, decision, delay = rows.T
+    if decision[0] != 1 or decision[-1] != -1:
+        raise spice.SimulationError("the earliest data edge must be sampled new and the latest old")
+    resolved = decision != 0
+    flips = np.flatnonzero(np.diff(decision[resolved]) != 0)
+    if len(flips) != 1:
+        raise spice.SimulationError(f"the decision changes {len(flips)} times across the offsets")
+    flip = float(offset[resolved][flips[0]:flips[0] + 2].mean())
+    fastest = float(np.min(delay))
+    slow = delay > fastest * (1 + PUSH_OUT)
+    if slow[0] or slow[-1]:
+        raise spice.SimulationError("the offsets do not reach settled data on both sides")
+    inside = np.flatnonzero(slow)
+    if len(inside) == 0:
+        return 0.0, fastest, flip
+    return float(offset[inside[-1]] - offset[inside[0]]), fastest, flip
+
+
+def sampler_aperture(folder):
+    """Aperture, fastest clock-to-decision delay and decision point of the StrongARM, in s."""
+    vdd = spice.corner_params()["vdd"]
+
+    # coarse sweep for the decision point, then a fine one around it
+    centre = None
+    for name, offsets in (("coarse", COARSE_OFFSETS), ("fine", None)):
+        if offsets is None:
+            offsets = centre + np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
+        spice.run(sampler_deck(offsets), f"sampler_{name}", folder)
+        names = [f"v({net}{i})" for i in range(len(offsets)) for net in ("strobe", "inp", "inn", "outp", "outn")]
+        rows = sampler_timing(spice.read_wrdata(folder / "sampler.dat", names), len(offsets), vdd)
+
+        # the clock buffer's delay sits between the source offsets and the measured ones
+        centre = coarse_flip(rows) - float(np.mean(rows[:, 0] - offsets))
+    return aperture_from(rows)
+
+
+def coarse_flip(rows):
+    """Decision point between the last copy sampled new and the first sampled old."""
+    rows = np.asarray(rows, float)
+    rows = rows[np.argsort(rows[:, 0])]
+    new = np.flatnonzero(rows[:, 1] == 1)
+    old = np.flatnonzero(rows[:, 1] == -1)
+    if len(new) == 0 or len(old) == 0 or new[-1] > old[0]:
+        raise spice.SimulationError("the coarse sampler sweep does not bracket one decision point")
+    return float((rows[new[-1], 0] + rows[old[0], 0]) / 2)

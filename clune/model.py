@@ -411,8 +411,8 @@ FIT_CODES = 4
 FIT_SPAN = (0.2, 0.8)
 DELAY_PEAKS = 3
 
-# stated, not measured: sampler aperture (the architecture's budget), random jitter, TX clock-to-data skew
-APERTURE = 10e-12
+# stated, not measured: random jitter of each path, and the TX clock plate's skew to the data plate,
+# which a matched replica path keeps near zero
 RANDOM_JITTER = 1e-12
 TX_SKEW = 0.0
 
@@ -551,10 +551,17 @@ def run(folder, codes=None, report=print):
     figures["clock_jitter_rise_ps"] = float(np.ptp(times["clock", "rise"])) * 1e12
     figures["clock_jitter_fall_ps"] = float(np.ptp(times["clock", "fall"])) * 1e12
 
+    # sampler aperture
+    aperture, sampler_delay, decision = blocks.sampler_aperture(folder)
+    figures["aperture_ps"] = aperture * 1e12
+    figures["sampler_delay_ps"] = sampler_delay * 1e12
+    report(f"sampler: aperture {aperture * 1e12:.2f} ps at {blocks.PUSH_OUT:.0%} push-out, fastest decision "
+           f"{sampler_delay * 1e12:.2f} ps, decision point {decision * 1e12:+.2f} ps from the strobe")
+
     # pass window of every strobe code
     strobe = blocks.strobe_delays(folder)
     margin, passes = strobe_windows(strobe["rise"], strobe["fall"], data_times, times["clock", "rise"],
-                                    times["clock", "fall"], APERTURE, TX_SKEW)
+                                    times["clock", "fall"], aperture, TX_SKEW)
     measured_codes = np.isin(strobe["codes"], strobe["measured"])
     write_table(folder, "window_strobe", {"pass": passes, "delay_rise_ps": strobe["rise"] * 1e12,
                                           "delay_fall_ps": strobe["fall"] * 1e12, "margin_ps": margin * 1e12,
@@ -567,11 +574,10 @@ def run(folder, codes=None, report=print):
     figures["strobe_range_ps"] = float((strobe["rise"][-1] - strobe["rise"][0]) * 1e12)
 
     # timing budget and error rate estimate
-    timing_margin = min(widths.values()) / 2 - APERTURE / 2 - step / 2
+    timing_margin = min(widths.values()) / 2 - aperture / 2 - step / 2
     noise = blocks.node_noise(folder)
     figures["timing_margin_ps"] = timing_margin * 1e12
     figures["noise_uv"] = noise * 1e6
-    figures["aperture_ps"] = APERTURE * 1e12
     figures["random_jitter_ps"] = RANDOM_JITTER * 1e12
     figures["ber_log10_estimate"] = ber_estimate(figures["margin_mv"] * 1e-3, noise, timing_margin,
                                                  np.sqrt(2) * RANDOM_JITTER)

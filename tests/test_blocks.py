@@ -55,3 +55,49 @@ def test_strobe_codes_cover_both_ends():
     codes = blocks.strobe_codes()
     assert codes[0] == 0 and codes[-1] == (1 << blocks.STROBE_BITS) - 1
     assert all(b > a for a, b in zip(codes, codes[1:]))
+
+
+def sampler_rows(order):
+    """Copies 1 ps apart: new data early, old late, pushed out near the decision point at 5.5 ps."""
+    rows = []
+    for step in range(12):
+        offset = step * 1e-12
+        decision = 1 if step <= 5 else -1
+        delay = 10e-12 + (8e-12 if step in (4, 5, 6, 7) else 0.0)
+        rows.append((offset, decision, delay))
+    return rows if order == "forward" else rows[::-1]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_aperture_known_rows(order):
+    print(f"aperture from rows in {order} order")
+    aperture, fastest, flip = blocks.aperture_from(sampler_rows(order))
+    assert aperture == pytest.approx(3e-12)
+    assert fastest == pytest.approx(10e-12)
+    assert flip == pytest.approx(5.5e-12)
+    assert blocks.coarse_flip(sampler_rows(order)) == pytest.approx(5.5e-12)
+
+
+def test_aperture_counts_an_unresolved_copy_as_slow():
+    print("a metastable copy inside the aperture")
+    rows = sampler_rows("forward")
+    rows[8] = (8e-12, 0, float("inf"))
+    assert blocks.aperture_from(rows)[0] == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("change", ["swapped", "double", "unsettled", "short", "nan"])
+def test_aperture_garbled_fails(change):
+    print(f"sampler rows with {change}")
+    rows = sampler_rows("forward")
+    if change == "swapped":
+        rows = [(offset, -decision, delay) for offset, decision, delay in rows]
+    elif change == "double":
+        rows[1] = (1e-12, -1, 10e-12)
+    elif change == "unsettled":
+        rows[0] = (0.0, 1, 20e-12)
+    elif change == "short":
+        rows = rows[:4]
+    else:
+        rows[3] = (3e-12, 1, float("nan"))
+    with pytest.raises(spice.SimulationError):
+        blocks.aperture_from(rows)
