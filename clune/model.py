@@ -3,9 +3,11 @@
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize, special
+from scipy import optimize, signal, special
 
-UI = 125e-12
+from clune import blocks, detector, lane, spice
+
+UI = lane.UI
 HISTORY = 6
 AGGRESSOR_HISTORY = 2
 TAU_MAX = 60e-12
@@ -22,6 +24,14 @@ def mirror_threshold(n, ut, ratio):
     if np.isnan(values).any() or n <= 0 or ut <= 0 or ratio <= 0:
         raise ValueError(f"n, UT and X must be positive numbers, not {n}, {ut}, {ratio}")
     return n * ut * np.log(ratio)
+
+
+def mirror_ratio(threshold, n, ut):
+    """Mirror ratio X whose threshold n UT ln(X) is the given one."""
+    values = np.asarray([threshold, n, ut], dtype=float)
+    if np.isnan(values).any() or n <= 0 or ut <= 0:
+        raise ValueError(f"n and UT must be positive numbers, not {n}, {ut}")
+    return float(np.exp(threshold / (n * ut)))
 
 
 # input checks
@@ -76,9 +86,8 @@ def low_pass(time, values, tau):
         raise ValueError(f"tau must be 0 or more, not {tau}")
     if tau == 0:
         return values.copy()
-    from scipy.signal import lfilter
     decay = np.exp(-(time[1] - time[0]) / tau)
-    return lfilter([1 - decay], [1, -decay], values)
+    return signal.lfilter([1 - decay], [1, -decay], values)
 
 
 def filter_gain(time, pulse, tau):
@@ -407,6 +416,9 @@ def window_codes(passes):
 # the model at one corner
 
 KINDS = ("rise", "fall")
+BOLTZMANN_OVER_Q = 8.617333e-5
+SLOPE_FACTOR = 1.5
+STEP_SPAN_MV = (30.0, 90.0)
 FIT_CODES = 4
 FIT_SPAN = (0.2, 0.8)
 DELAY_PEAKS = 3
@@ -434,8 +446,6 @@ def run(folder, codes=None, report=print):
     without it each detector takes its best code. Returns the figures and writes
     the pass-window tables into folder.
     """
-    from clune import blocks, detector
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
@@ -457,8 +467,14 @@ def run(folder, codes=None, report=print):
     levels = {kind: np.asarray(detector.thresholds(kind, table, folder), float) for kind in KINDS}
     count = len(table)
     levels = {kind: every_code(table, levels[kind], count) for kind in KINDS}
+    ut = BOLTZMANN_OVER_Q * (spice.corner_params()["temp"] + 273.15) * 1e3
     for kind in KINDS:
-        report(f"{kind} thresholds, codes 0 to {count - 1}: {levels[kind][0]:.1f} to {levels[kind][-1]:.1f} mV")
+        inside = (levels[kind] >= STEP_SPAN_MV[0]) & (levels[kind] <= STEP_SPAN_MV[1])
+        step = float(np.mean(np.diff(levels[kind])[inside[1:] & inside[:-1]]))
+        figures[f"ratio_step_{kind}"] = mirror_ratio(step, SLOPE_FACTOR, ut)
+        report(f"{kind} thresholds, codes 0 to {count - 1}: {levels[kind][0]:.1f} to {levels[kind][-1]:.1f} mV, "
+               f"{step:.2f} mV a code across {STEP_SPAN_MV[0]:g} to {STEP_SPAN_MV[1]:g} mV, a mirror ratio step of "
+               f"{figures[f'ratio_step_{kind}']:.4f} with n = {SLOPE_FACTOR} (stated) and UT = {ut:.2f} mV")
 
     # detector response fitted from two pulse shapes
     nodes = {}
@@ -505,6 +521,7 @@ def run(folder, codes=None, report=print):
                         ["threshold_mv", "margin_mv", "pass"])
             figures[f"window_{name}_codes"] = window_codes(passes)[0]
             figures[f"code_{name}"] = code
+            figures[f"threshold_{name}_mv"] = float(levels[kind][code])
             figures[f"margin_{name}_mv"] = float(margins[code])
             report(f"{name}: {window_codes(passes)[0]} passing codes, best {best} ({best_margin:.1f} mV), "
                    f"at code {code} {margins[code]:.1f} mV")
@@ -570,7 +587,7 @@ def run(folder, codes=None, report=print):
     step = float(np.max(np.abs(np.diff((strobe["rise_measured"] + strobe["fall_measured"]) / 2))
                         / np.diff(strobe["measured"])))
     figures["window_strobe_codes"], figures["window_strobe_run"] = window_codes(passes)
-    figures["strobe_step_ps"] = step * 1e12
+    figures["strobe_mean_step_ps"] = step * 1e12
     figures["strobe_range_ps"] = float((strobe["rise"][-1] - strobe["rise"][0]) * 1e12)
 
     # timing budget and error rate estimate

@@ -24,6 +24,7 @@ def test_mirror_threshold_known_answer():
     print("n UT ln X with n 1.5, UT 25 mV, X 1.95")
     assert model.mirror_threshold(1.5, 25.0, 1.95) == pytest.approx(25.0, abs=0.1)
     assert model.mirror_threshold(1.5, 25.0, 1.0) == 0.0
+    assert model.mirror_ratio(25.04, 1.5, 25.0) == pytest.approx(1.95, abs=0.002)
 
 
 @pytest.mark.parametrize("args", [(1.5, 25.0, 0.0), (1.5, -25.0, 1.95), (float("nan"), 25.0, 1.95)])
@@ -212,3 +213,19 @@ def test_fit_codes_inside_the_pulse():
     assert chosen[0] == 11 and chosen[-1] == 39 and len(chosen) == 4
     with pytest.raises(ValueError):
         model.fit_codes(levels, 1.0)
+
+
+def test_quiet_clock_ui_skips_the_partner_edge_rise():
+    print("clock low after its falling edge: the tail of the rising edge before it is no unwanted excursion")
+    responses = exponential_responses()
+    time = responses["time"]
+    ramp = np.clip(time / 4e-12, 0, 1) * np.exp(-np.clip(time - 4e-12, 0, None) / NODE_TAU)
+    responses.update(rise=WANTED * ramp, fall=-WANTED * ramp, aggressor_rise=0 * ramp, aggressor_fall=0 * ramp)
+    node = model.Node(responses, 0.0)
+    bits, waves = node.clocks(filtered=False)
+    found = model.excursions(node, bits, waves, "rise", filtered=False)
+    assert found["unwanted"] < 0
+
+    # the clock's six earlier edges alternate, so their tails form an alternating series
+    residue = np.exp(-UI / NODE_TAU)
+    assert found["wanted"] == pytest.approx(WANTED * sum((-residue) ** j for j in range(6)), abs=2e-5)
