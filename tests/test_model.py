@@ -229,3 +229,21 @@ def test_quiet_clock_ui_skips_the_partner_edge_rise():
     # the clock's six earlier edges alternate, so their tails form an alternating series
     residue = np.exp(-UI / NODE_TAU)
     assert found["wanted"] == pytest.approx(WANTED * sum((-residue) ** j for j in range(6)), abs=2e-5)
+
+
+def test_delay_residual_known_ramp():
+    print("residual of a 20 ps delay on a 10 ps ramp crossing at half height")
+    responses = exponential_responses()
+    time = responses["time"]
+    ramp = np.clip(time / 10e-12, 0, 1) * np.exp(-np.clip(time - 10e-12, 0, None) / NODE_TAU)
+    responses.update(rise=WANTED * ramp, fall=-WANTED * ramp)
+    node = model.Node(responses, 0.0)
+
+    # the pulse is scaled to each measured peak before its crossing is taken
+    overdrive, residual = model.delay_residual(node, "rise", 50.0, [(200.0, 18e-12), (100.0, 20e-12)])
+    assert list(overdrive) == pytest.approx([50.0, 150.0])
+    assert list(residual) == pytest.approx([15e-12, 15.5e-12], abs=0.02e-12)
+    with pytest.raises(ValueError):
+        model.delay_residual(node, "rise", 50.0, [(100.0, float("nan"))])
+    with pytest.raises(ValueError):
+        model.delay_residual(node, "rise", 150.0, [(100.0, 20e-12)])
