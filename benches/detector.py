@@ -2,8 +2,7 @@
 
 from clune import detector, spice
 
-# every code at the binary carries of bit 2 and up, and both ends
-CODES = sorted({0, 1, 62, 63} | {c for j in range(1, 16) for c in (4 * j - 1, 4 * j)})
+CODES = list(detector.CODES)
 
 WEAK_PEAK_MV = 85.0
 WEAK_THRESHOLD_MV = 53.0
@@ -12,17 +11,17 @@ WEAK_THRESHOLD_MV = 53.0
 def main():
     corner = spice.corner_params()["corner"]
     folder = spice.run_dir()
-    print(f"detector bench at {corner}, {len(CODES)} codes per detector", flush=True)
+    print(f"detector bench at {corner}, all {len(CODES)} codes of each detector", flush=True)
 
-    # thresholds with the channel's own pulse
+    # signed thresholds with the channel's own pulse, negative where a code fires at rest
     levels = {}
     for kind in detector.KINDS:
         print(f"searching {kind} thresholds", flush=True)
-        levels[kind] = detector.thresholds(kind, CODES, folder)
+        levels[kind], pulses, _ = detector.search(kind, CODES, folder)
         for code, level in zip(CODES, levels[kind]):
-            print(f"  {kind} code {code:2d}: {level:6.1f} mV", flush=True)
-            if level == 0.0:
-                print(f"  {kind} code {code} sets the latch with no pulse, its threshold is at or below 0 mV", flush=True)
+            note = ", fires at rest" if level < 0 else ""
+            print(f"  {kind} code {code:2d}: {level:6.1f} mV{note}", flush=True)
+        print(f"  {pulses} pulses", flush=True)
     rows = detector.window_rows(CODES, levels["rise"], levels["fall"])
 
     # delays at the weakest pulse, each detector at the code nearest the planned threshold
@@ -32,6 +31,9 @@ def main():
     timing = detector.delays(WEAK_PEAK_MV, rise_code, fall_code, folder)
 
     figures = dict(rows)
+    for kind in detector.KINDS:
+        figures[f"thr_{kind}_code0_mv"] = levels[kind][0]
+        figures[f"thr_{kind}_code63_mv"] = levels[kind][-1]
     figures["delay_rise_ps"] = timing["delay_rise_ps"]
     figures["delay_fall_ps"] = timing["delay_fall_ps"]
     figures["delay_diff_ps"] = timing["delay_rise_ps"] - timing["delay_fall_ps"]

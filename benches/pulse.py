@@ -1,10 +1,86 @@
-"""Channel pulse at the RX data node."""
+"""Channel pulse and RX node capacitance."""
+
+import math
 
 import numpy as np
 
 from clune import detector, measure, spice
 
 STOP = 300e-12
+
+# Read capacitances at 40 GHz, because the 2 pF bias capacitor behind the hold path still adds about
+# 4 fF at 5 GHz and 0.2 fF at 20 GHz. From 40 to 100 GHz the readings move by under 0.1 fF.
+AC_FREQUENCY = 40e9
+
+# gate load of one latch input
+LATCH_INPUT_FF = 0.8
+
+# receiver variants for the capacitance run: which detectors sit on the node
+VARIANTS = {"front_end": ("rise", "fall"), "no_rise": ("fall",), "no_fall": ("rise",), "bias_only": ()}
+
+
+def receiver_lines(name, detectors, channel):
+    """RX node of one AC fixture with the bias and the chosen detectors, fed by a 1 A AC current or through its pad."""
+    code = " ".join(f"{{{level}*vdd}}" for level in detector.code_bits(detector.QUIET_CODE))
+    node = f"rx_{name}"
+    lines = [f"* capacitance fixture {name}"]
+
+    # pads at AC ground, or a 1 V AC plate for the divider
+    if channel:
+        pad = "dc 0 ac 1" if name == "divider" else "0"
+        lines += [
+            f"vpad_{name} pad_{name} 0 {pad}",
+            f"xch_{name} pad_{name} 0 0 0 0 {node} rxclk_{name} rxa_{name} rxb_{name} rxc_{name} channel",
+            f"rclk_{name} rxclk_{name} 0 1meg",
+        ]
+    if name != "divider":
+        lines.append(f"iin_{name} 0 {node} dc 0 ac 1")
+
+    # Bias and detectors at a quiet code, each output loaded by a capacitor for the latch input. The latch
+    # is left out because its bistable state stalls the operating point of six fixtures, and the
+    # detectors' output stages hide it from the node.
+    lines.append(f"xbias_{name} {node} ibias_{name} vdd 0 rx_bias")
+    for kind in detectors:
+        lines += [
+            f"x{kind}_{name} {node} {code} ibias_{name} out_{kind}_{name} vdd 0 det_{kind}",
+            f"cout_{kind}_{name} out_{kind}_{name} 0 {{{LATCH_INPUT_FF}f*c_scale}}",
+        ]
+    return lines
+
+
+def capacitances(folder):
+    """Flat divider and node capacitances in fF from one AC run of the real cells at rest."""
+    corner = spice.corner_params()
+    lines = [spice.preamble(), f".include {spice.ROOT}/benches/channel.spice", "vdd vdd 0 {vdd}"]
+    lines += receiver_lines("divider", ("rise", "fall"), True)
+    lines += receiver_lines("node", ("rise", "fall"), True)
+    for name, detectors in VARIANTS.items():
+        lines += receiver_lines(name, detectors, False)
+
+    # C is Im(1/V)/w for a 1 A drive, whatever the hold conductance; the divider is 1/Re(1/V)
+    omega = 2 * math.pi * AC_FREQUENCY
+    names = ["flat_divider", "node"] + list(VARIANTS)
+    control = [".control", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+               "let flat_divider = 1/real(1/v(rx_divider))"]
+    for name in names[1:]:
+        control.append(f"let {name} = imag(1/v(rx_{name}))/{omega:.6e}*1e15")
+    control += [f"echo {name} = $&{name}" for name in names] + [".endc", ".end"]
+    deck = "* RX node capacitance\n" + "\n".join(lines + control) + "\n"
+    values = spice.measures(spice.run(deck, "pulse_ac", folder), names)
+
+    for name in names:
+        if not values[name] > 0:
+            raise spice.SimulationError(f"AC run gave {name} = {values[name]:g}, which is no capacitance or divider")
+    coupling = 21 * corner["cc_scale"] + 3 * corner["c_scale"]
+    return {
+        "flat_divider": values["flat_divider"],
+        "node_cap_ff": values["node"],
+        "node_load_ff": values["node"] - coupling,
+        "rx_cap_ff": values["front_end"],
+        "rx_cap_rise_ff": values["front_end"] - values["no_rise"],
+        "rx_cap_fall_ff": values["front_end"] - values["no_fall"],
+        "rx_cap_bias_ff": values["bias_only"],
+    }
 
 
 def main():
@@ -39,12 +115,18 @@ def main():
     edge = measure.crossings(t, waves["v(pad_p)"], corner["vdd"] / 2, direction=1)[0]
     step = float(np.max(waves["v(pad_p)"]) - waves["v(pad_p)"][0])
 
+    # node capacitance and flat divider from an AC run
+    print(f"node capacitance at rest, AC at {AC_FREQUENCY / 1e9:g} GHz", flush=True)
+    figures = capacitances(folder)
+
     np.savez(folder / "pulse.npz", t=t - edge, v=pulse,
              title=f"RX data node, one plate edge, {corner['corner']} corner")
     print(f"peak_mv = {peak * 1e3:.2f}")
-    print(f"divider = {peak / step:.4f}")
+    print(f"peak_divider = {peak / step:.4f}")
     print(f"half_width_ps = {(above[1] - above[0]) * 1e12:.2f}")
     print(f"peak_delay_ps = {(t[np.argmax(pulse)] - edge) * 1e12:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -13,11 +13,22 @@ EDGE = 12e-12
 STOP = 100e-12
 REST_AT = 9e-12
 
-# amplitude search in units of the coupling scale k
-K_MAX = 2.0
-WIDE_STEPS = 10
-NARROW_STEPS = 5
-NARROW_HALF_WIDTH = 0.025
+# signed amplitude search in units of the coupling scale k, where a negative k is the opposite plate edge
+# Keep k at most 3 because the RX electrode's own capacitance, lowered as k rises, reaches zero at k = 3.18 at ff.
+K_MAX = 3.0
+RESOLUTION = 0.0031
+BISECT_STEPS = 14
+WIDEN_STEPS = 8
+HALF_WIDTH = 0.010
+HALF_WIDTH_PER_CODE = 0.002
+FIRST_GUESS = 0.3
+FIRST_HALF_WIDTH = 0.15
+SLOPE_GUESS = 0.015
+
+# Mismatch runs park the idle detector at its top code, the least likely to fire at rest, because an idle
+# detector that fires at rest holds the latch and hides the other detector's threshold.
+MISMATCH_SIGMA = "15m"
+IDLE_CODE_MISMATCH = 63
 
 # a code that never fires at rest, for the settling run and the idle detector
 QUIET_CODE = 32
@@ -106,32 +117,53 @@ def operating_point(circuit, name, folder):
     return "\n".join(lines) + "\n"
 
 
-def bisect_lines(name, rising, steps):
-    """Control lines of one bisection on k between lo and hi."""
+def clip_lines(vector):
+    return [f"let {vector} = {vector}*({vector} gt -{K_MAX})*({vector} lt {K_MAX}) "
+            f"+ {K_MAX}*({vector} ge {K_MAX}) - {K_MAX}*({vector} le -{K_MAX})"]
+
+
+def trial_lines(name, rising):
+    """Control lines of one pulse at the signed coupling k; they set hit and the signed peak."""
     vdd = spice.corner_params()["vdd"]
-    fired = f"m_q gt {vdd / 2}" if rising else f"m_q lt {vdd / 2}"
-    peak = "m_top - m_base" if rising else "m_base - m_bottom"
-    lines = ["let n = 0", f"while n lt {steps}", "let k = (lo+hi)/2"]
-    lines += scale_lines(name, "k")
+    start, end = EDGE_AT * 1e12, (EDGE_AT + EDGE) * 1e12
+    low, high = (0, vdd) if rising else (vdd, 0)
+    wanted = f"alter @vsrc_{name}[pwl] = [ 0 {low} {start:g}p {low} {end:g}p {high} ]"
+    opposite = f"alter @vsrc_{name}[pwl] = [ 0 {high} {start:g}p {high} {end:g}p {low} ]"
+    output = f"set_{name}" if rising else f"reset_{name}"
+    lines = ["let ka = abs(k)"] + scale_lines(name, "ka")
+    lines += ["if k lt 0", opposite, "else", wanted, "end"]
     lines += [
         f"tran 1p {STOP * 1e12:g}p",
         f"meas tran m_base find v(rx_{name}) at={REST_AT * 1e12:g}p",
         f"meas tran m_top max v(rx_{name})",
         f"meas tran m_bottom min v(rx_{name})",
-        f"meas tran m_q find v(q_{name}) at={REST_AT * 1e12:g}p",
-        f"if {fired}",
-        "let rest = 1",
-        "let lo = 0",
-        "let hi = k",
-        f"let n = {steps}",
-        "end",
         f"meas tran m_q find v(q_{name}) at={(STOP - 1e-12) * 1e12:g}p",
-        f"if {fired}",
-        "let hi = k",
-        f"let peak_hi = {peak}",
+        f"meas tran m_out min v({output}) from={REST_AT * 1e12:g}p to={STOP * 1e12:g}p",
+        "let trials = trials + 1",
+    ]
+
+    # an opposite edge must turn the detector's own output off, since the latch stays set
+    lines += [
+        "if k lt 0",
+        f"let hit = m_out gt {vdd / 2}",
+        "let peak = m_bottom - m_base" if rising else "let peak = m_base - m_top",
         "else",
-        "let lo = k",
-        f"let peak_lo = {peak}",
+        f"let hit = m_q gt {vdd / 2}" if rising else f"let hit = m_q lt {vdd / 2}",
+        "let peak = m_top - m_base" if rising else "let peak = m_base - m_bottom",
+        "end",
+    ]
+    return lines
+
+
+def bisect_lines(name, rising):
+    """Halve the bracket lo to hi until it is narrower than the resolution."""
+    lines = ["let n = 0", f"while ((hi-lo) gt {RESOLUTION}) and (n lt {BISECT_STEPS})", "let k = (lo+hi)/2"]
+    lines += trial_lines(name, rising)
+    lines += [
+        "if hit",
+        "let hi = k", "let peak_hi = peak", "let hi_tried = 1",
+        "else",
+        "let lo = k", "let peak_lo = peak", "let lo_tried = 1",
         "end",
         "let n = n + 1",
         "end",
@@ -139,124 +171,199 @@ def bisect_lines(name, rising, steps):
     return lines
 
 
-def search_deck(kind, codes, nodesets):
-    """One ngspice run that finds the threshold of every code, each from a bracket predicted by the two before."""
+def widen_lines(name, rising, end):
+    """Try an end of the bracket never pulsed, and move it out while it is on the wrong side."""
+    other = "hi" if end == "lo" else "lo"
+    sign = "-" if end == "lo" else "+"
+    wrong = "hit" if end == "lo" else "not hit"
+    lines = ["let g = 0", "let span = 2*w", f"while ({end}_tried eq 0) and (g lt {WIDEN_STEPS})", f"let k = {end}"]
+    lines += trial_lines(name, rising)
+    lines += [
+        f"if {wrong}",
+        f"let {other} = {end}", f"let peak_{other} = peak", f"let {other}_tried = 1",
+        f"let {end} = {end} {sign} span",
+    ]
+    lines += clip_lines(end)
+    lines += [
+        "let span = 2*span",
+        "else",
+        f"let {end}_tried = 1", f"let peak_{end} = peak",
+        "end",
+        "let g = g + 1",
+        "end",
+    ]
+    return lines
+
+
+def twin_code(code, before):
+    """The last code before this one whose step from the code under it flips the same bits, if measured.
+
+    A step from c - 1 to c flips bits 0 to j, where j counts the trailing zeros of c, and the step from
+    c - 2^(j+1) flips the same bits. A trim whose code bits add up repeats that step, so it predicts
+    this one even at a carry. The twin needs the code under it measured, and this code's own
+    neighbour must be the code measured last.
+    """
+    if code < 1 or not before or before[-1] != code - 1:
+        return None
+    trailing = (code & -code).bit_length() - 1
+    twin = code - (2 << trailing)
+    if twin >= 1 and twin in before and twin - 1 in before:
+        return twin
+    return None
+
+
+def search_deck(kind, codes, circuit, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH):
+    """One ngspice run that finds the signed threshold of every code, each from a bracket predicted by the codes before."""
     rising = kind == "rise"
     vdd = spice.corner_params()["vdd"]
     name = "s"
-    circuit = spice.preamble() + f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
-    circuit += fixture(name, rising, QUIET_CODE, QUIET_CODE) + nodesets
     control = [".control"]
 
     # vectors made before the first analysis outlive every plot
-    for vector in ("rest", "lo", "hi", "lo0", "hi0", "k", "n", "peak_lo", "peak_hi", "k_last", "k_prior", "c_last", "c_prior"):
+    for vector in ("lo", "hi", "k", "ka", "n", "g", "w", "span", "hit", "peak", "peak_lo", "peak_hi",
+                   "lo_tried", "hi_tried", "trials", "kg", "k_last", "k_prior", "c_last", "c_prior"):
         control.append(f"let {vector} = 0")
+    control += [f"let kc_{code} = 0" for code in codes]
 
     for index, code in enumerate(codes):
-        bits = code_bits(code)
         own = "tr" if rising else "tf"
-        control += [f"alter v{own}{bit}_{name} = {level * vdd}" for bit, level in enumerate(bits)]
-        control += ["let peak_lo = 0", "let peak_hi = 0", "let rest = 0"]
-        if index < 2:
-            control += ["let lo = 0", f"let hi = {K_MAX}"]
-            control += bisect_lines(name, rising, WIDE_STEPS)
-        else:
-            control += [
-                f"let k_guess = k_last + (k_last-k_prior)*({code}-c_last)/(c_last-c_prior)",
-                f"let lo = k_guess - {NARROW_HALF_WIDTH}",
-                "let lo = lo*(lo gt 0)",
-                f"let hi = k_guess + {NARROW_HALF_WIDTH}",
-                f"let hi = hi*(hi gt lo + {NARROW_HALF_WIDTH}) + (lo + {2 * NARROW_HALF_WIDTH})*(hi le lo + {NARROW_HALF_WIDTH})",
-                f"let hi = hi*(hi lt {K_MAX}) + {K_MAX}*(hi ge {K_MAX})",
-                "let lo0 = lo",
-                "let hi0 = hi",
-            ]
-            control += bisect_lines(name, rising, NARROW_STEPS)
+        control += [f"alter v{own}{bit}_{name} = {level * vdd}" for bit, level in enumerate(code_bits(code))]
 
-            # reopen the whole range when the bracket missed
-            control += ["if ((lo eq lo0) or (hi eq hi0)) and (rest eq 0)", "let peak_lo = 0", "let peak_hi = 0", "let lo = 0", f"let hi = {K_MAX}"]
-            control += bisect_lines(name, rising, WIDE_STEPS)
-            control.append("end")
+        # predict the bracket from the codes before
+        if index == 0:
+            control += [f"let kg = {first_guess}", f"let w = {first_width}"]
+        elif index == 1:
+            control += [f"let kg = k_last + {SLOPE_GUESS}*({code}-c_last)",
+                        f"let w = {HALF_WIDTH} + {HALF_WIDTH_PER_CODE}*abs({code}-c_last)"]
+        elif twin_code(code, codes[:index]) is not None:
+            twin = twin_code(code, codes[:index])
+            control += [f"let kg = k_last + kc_{twin} - kc_{twin - 1}", f"let w = {HALF_WIDTH}"]
+        else:
+            control += [f"let kg = k_last + (k_last-k_prior)*({code}-c_last)/(c_last-c_prior)",
+                        f"let w = {HALF_WIDTH} + {HALF_WIDTH_PER_CODE}*abs({code}-c_last)"]
+        control += ["let lo = kg - w", "let hi = kg + w"] + clip_lines("lo") + clip_lines("hi")
+        control += ["let lo_tried = 0", "let hi_tried = 0", "let peak_lo = 0", "let peak_hi = 0", "let trials = 0"]
+
+        # bisect, move an end that was never pulsed, and bisect again if it moved
+        control += bisect_lines(name, rising)
+        control += widen_lines(name, rising, "lo") + widen_lines(name, rising, "hi")
+        control += bisect_lines(name, rising)
         control += [
-            f"echo SEARCH {code} $&rest $&lo $&hi $&peak_lo $&peak_hi",
+            f"echo SEARCH {code} $&lo $&hi $&peak_lo $&peak_hi $&lo_tried $&hi_tried $&trials",
             "let k_prior = k_last",
             "let c_prior = c_last",
             "let k_last = (lo+hi)/2",
             f"let c_last = {code}",
+            f"let kc_{code} = k_last",
         ]
+    idle = "reset" if rising else "set"
+    control += [f"meas tran m_idle find v({idle}_{name}) at={REST_AT * 1e12:g}p", "echo IDLE $&m_idle"]
     control += [".endc", ".end"]
     return f"* {kind} detector threshold search\n" + circuit + "\n".join(control) + "\n"
 
 
 def parse_search(log, codes):
-    """Thresholds in mV from the SEARCH lines of a log, one for every code asked for."""
+    """(signed thresholds in mV, pulses, received mV per unit k) from the SEARCH lines of a log.
+
+    There is one threshold for every code asked for. The scale is None when no bracket lay above k = 0.
+    """
     found = {}
+    trials = 0
+    scales = []
     for line in log.splitlines():
         words = line.split()
         if not words or words[0] != "SEARCH":
             continue
-        if len(words) != 7:
+        if len(words) != 9:
             raise spice.SimulationError(f"garbled search line: {line!r}")
         try:
-            code, rest = int(words[1]), float(words[2])
-            lo, hi, peak_lo, peak_hi = (float(word) for word in words[3:])
+            code = int(words[1])
+            lo, hi, peak_lo, peak_hi, lo_tried, hi_tried, count = (float(word) for word in words[2:])
         except ValueError:
             raise spice.SimulationError(f"garbled search line: {line!r}") from None
-        found[code] = threshold_from_bracket(lo, hi, peak_lo, peak_hi, rest > 0)
+        try:
+            found[code] = threshold_from_bracket(lo, hi, peak_lo, peak_hi, lo_tried > 0, hi_tried > 0)
+        except spice.SimulationError as error:
+            raise type(error)(f"code {code}: {error}") from None
+        trials += int(count)
+        if lo > 0:
+            scales.append(peak_lo / lo * 1e3)
     missing = [code for code in codes if code not in found]
     if missing:
         raise spice.SimulationError(f"no threshold for codes {missing}")
-    return [found[code] for code in codes]
+    idle = [line.split() for line in log.splitlines() if line.startswith("IDLE")]
+    if len(idle) != 1 or len(idle[0]) != 2:
+        raise spice.SimulationError("no reading of the idle detector at rest")
+    try:
+        idle_level = float(idle[0][1])
+    except ValueError:
+        raise spice.SimulationError(f"garbled idle line: {' '.join(idle[0])!r}") from None
+    if idle_level > spice.corner_params()["vdd"] / 2:
+        raise OutOfRange("the idle detector fires at rest and holds the latch")
+    scale = sorted(scales)[len(scales) // 2] if scales else None
+    return [found[code] for code in codes], trials, scale
 
 
-def threshold_from_bracket(lo, hi, peak_lo, peak_hi, fired_at_rest=False):
-    """Received peak in mV halfway between the last pulse that missed and the first that set the latch.
+class OutOfRange(spice.SimulationError):
+    """A code whose threshold lies beyond the largest pulse of either polarity."""
 
-    A code that sets the latch with no pulse at all has its threshold at or below zero, and 0 is returned.
+
+def threshold_from_bracket(lo, hi, peak_lo, peak_hi, lo_tried=True, hi_tried=True):
+    """Signed received peak in mV halfway between the last pulse that missed and the first that fired.
+
+    A code that fires at rest has a negative threshold, the dip of the opposite plate edge that
+    turns its detector off.
     """
-    if fired_at_rest:
-        if lo > 0:
-            raise spice.SimulationError(f"the latch toggled at rest, yet k = {lo} did not set it")
-        return 0.0
-    if not 0 <= lo < hi:
+    if not hi_tried:
+        raise OutOfRange(f"no pulse up to k = {K_MAX} fired the detector")
+    if not lo_tried:
+        raise OutOfRange(f"the detector stayed on through an opposite pulse of k = {K_MAX}")
+    if not -K_MAX <= lo < hi <= K_MAX:
         raise spice.SimulationError(f"bracket {lo} to {hi} is not a search result")
-    if hi >= K_MAX:
-        raise spice.SimulationError(f"no pulse up to k = {K_MAX} set the latch")
-    if peak_hi <= 0 or peak_lo < 0 or (lo > 0 and peak_lo == 0):
-        raise spice.SimulationError(f"bracket peaks {peak_lo} and {peak_hi} are not pulse peaks")
+    if peak_hi <= peak_lo or (lo > 0 and peak_lo <= 0) or (hi < 0 and peak_hi >= 0):
+        raise spice.SimulationError(f"bracket peaks {peak_lo} and {peak_hi} do not match the bracket {lo} to {hi}")
     return 0.5 * (peak_lo + peak_hi) * 1e3
 
 
-def thresholds(kind, codes, folder=None):
-    """Threshold in mV of each code at the signoff corner, found with the channel's own pulse."""
+def search_circuit(kind, seed=None):
+    """Preamble and fixture of a search, with mismatch drawn from the seed when one is given."""
+    params = {} if seed is None else {"mm_sigma": MISMATCH_SIGMA}
+    circuit = spice.preamble(params)
+
+    # signoff's header sets its own seed and ngspice keeps the first one it reads, so this one goes first
+    if seed is not None:
+        circuit = f".option seed={int(seed)}\n" + circuit
+    circuit += f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
+    idle = QUIET_CODE if seed is None else IDLE_CODE_MISMATCH
+    return circuit + fixture("s", kind == "rise", idle, idle)
+
+
+def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH):
+    """(signed thresholds in mV, pulses run, received mV per unit k) of the codes, in the order given."""
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
     codes = list(codes)
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError("codes must be distinct and at least one")
     folder = folder or spice.run_dir()
-    rising = kind == "rise"
-    name = f"thr_{kind}"
+    name = name or f"thr_{kind}"
 
-    # settle every node once at a quiet code so each search step starts from a close guess
-    circuit = spice.preamble() + f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
-    circuit += fixture("s", rising, QUIET_CODE, QUIET_CODE)
+    # settle every node once at a quiet code so each pulse starts from a close guess
+    circuit = search_circuit(kind, seed)
     nodesets = operating_point(circuit, f"{name}_op", folder)
-
-    log = spice.run(search_deck(kind, codes, nodesets), name, folder)
+    log = spice.run(search_deck(kind, codes, circuit + nodesets, first_guess, first_width), name, folder)
     return parse_search(log, codes)
+
+
+def thresholds(kind, codes, folder=None, seed=None):
+    """Signed threshold in mV of each code at the signoff corner, found with the channel's own pulse."""
+    return search(kind, codes, folder, seed)[0]
 
 
 def code_for(kind, target_mv, folder=None):
     """The code whose threshold lies nearest the target."""
     coarse = [0, 16, 32, 48, 63]
-    levels = thresholds(kind, coarse, folder)
-    guess = coarse[-1]
-    for (code_a, level_a), (code_b, level_b) in zip(zip(coarse, levels), zip(coarse[1:], levels[1:])):
-        if level_a <= target_mv <= level_b and level_b > level_a:
-            guess = round(code_a + (target_mv - level_a) * (code_b - code_a) / (level_b - level_a))
-            break
-    else:
-        if target_mv < levels[0]:
-            guess = 0
+    guess = nearest_code(coarse, thresholds(kind, coarse, folder), target_mv)
     near = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < 64]
     levels = thresholds(kind, near, folder)
     return min(zip(near, levels), key=lambda pair: abs(pair[1] - target_mv))[0]
@@ -323,7 +430,12 @@ def delays(peak_mv, rise_code, fall_code, folder=None):
 
 
 def window_rows(codes, rise, fall):
-    """thr_low, thr_high, thr_step and thr_monotonic over both detectors."""
+    """Threshold range, step and monotonic rows over both detectors.
+
+    A code that fires at rest has a negative threshold, and signoff fails a figure that meets a lone
+    max only by being negative. thr_low_mv is therefore the lowest threshold at or above 0 mV that a
+    code gives, and the signed lowest threshold is thr_floor_mv. Each is the worse of the two detectors.
+    """
     codes = list(codes)
     if len(codes) < 2 or sorted(set(codes)) != codes:
         raise ValueError("codes must rise and hold at least two entries")
@@ -331,17 +443,36 @@ def window_rows(codes, rise, fall):
         raise ValueError("one threshold per code is needed for each detector")
     if codes[0] != 0 or codes[-1] != 63:
         raise ValueError("the lowest and highest codes must be measured")
-    low = max(rise[0], fall[0])
-    high = min(rise[-1], fall[-1])
+
+    # range ends, the worse detector each
+    lows = []
+    for kind, levels in zip(KINDS, (rise, fall)):
+        positive = [level for level in levels if level >= 0]
+        if not positive:
+            raise ValueError(f"every {kind} code fires at rest, so no threshold lies at or above 0 mV")
+        lows.append(min(positive))
+    low = max(lows)
+    floor = max(min(rise), min(fall))
+    high = min(max(rise), max(fall))
+
+    # steps and order
     monotonic = all(b > a for levels in (rise, fall) for a, b in zip(levels, levels[1:]))
     steps = []
     for levels in (rise, fall):
-        for (code_a, a), (code_b, b) in zip(zip(codes, levels), zip(codes[1:], levels[1:])):
-            if code_b == code_a + 1 and max(a, b) >= WINDOW_MV[0] and min(a, b) <= WINDOW_MV[1]:
-                steps.append(abs(b - a))
+        steps += window_steps(codes, levels)
     if not steps:
         raise ValueError(f"no adjacent codes measured across {WINDOW_MV[0]:g} to {WINDOW_MV[1]:g} mV")
-    return {"thr_low_mv": low, "thr_high_mv": high, "thr_step_mv": max(steps), "thr_monotonic": int(monotonic)}
+    return {"thr_low_mv": low, "thr_floor_mv": floor, "thr_high_mv": high,
+            "thr_step_mv": max(steps), "thr_monotonic": int(monotonic)}
+
+
+def window_steps(codes, levels):
+    """Size of every step between adjacent codes that reaches into the step row's window."""
+    steps = []
+    for (code_a, a), (code_b, b) in zip(zip(codes, levels), zip(codes[1:], levels[1:])):
+        if code_b == code_a + 1 and max(a, b) >= WINDOW_MV[0] and min(a, b) <= WINDOW_MV[1]:
+            steps.append(abs(b - a))
+    return steps
 
 
 def nearest_code(codes, levels, target_mv):

@@ -20,33 +20,55 @@ def test_threshold_is_the_mean_bracket_peak():
     assert detector.threshold_from_bracket(0.40, 0.41, 0.050, 0.052) == pytest.approx(51.0)
 
 
-def test_latch_set_at_rest_reads_zero():
-    print("a code that fires with no pulse")
-    assert detector.threshold_from_bracket(0.0, 0.002, 0.0, 0.0003, fired_at_rest=True) == 0.0
-    with pytest.raises(spice.SimulationError):
-        detector.threshold_from_bracket(0.3, 0.31, 0.04, 0.041, fired_at_rest=True)
+def test_code_firing_at_rest_reads_negative():
+    print("a code that fires with no pulse has the opposite edge's dip as its threshold")
+    assert detector.threshold_from_bracket(-0.21, -0.20, -0.030, -0.028) == pytest.approx(-29.0)
+    assert detector.threshold_from_bracket(-0.002, 0.001, -0.0003, 0.0001) == pytest.approx(-0.1)
 
 
 def test_search_without_a_firing_pulse_fails():
-    print("bracket that never set the latch")
+    print("bracket that never fired or never turned the detector off")
+    with pytest.raises(detector.OutOfRange):
+        detector.threshold_from_bracket(2.99, detector.K_MAX, 0.4, 0.0, hi_tried=False)
+    with pytest.raises(detector.OutOfRange):
+        detector.threshold_from_bracket(-detector.K_MAX, -2.99, 0.0, -0.4, lo_tried=False)
+
+
+@pytest.mark.parametrize("bracket", [
+    (0.41, 0.40, 0.052, 0.050),
+    (0.40, 0.41, 0.052, 0.050),
+    (0.40, 0.41, -0.050, 0.052),
+    (-0.41, -0.40, -0.052, 0.050),
+    (0.40, detector.K_MAX + 0.1, 0.050, 0.052),
+])
+def test_bracket_that_is_no_search_result_fails(bracket):
+    print(f"bracket {bracket}")
     with pytest.raises(spice.SimulationError):
-        detector.threshold_from_bracket(1.99, detector.K_MAX, 0.2, 0.0)
+        detector.threshold_from_bracket(*bracket)
 
 
 def test_parse_search_known_log():
-    print("search lines parsed in code order")
+    print("search lines parsed in code order, signed, with pulses and scale")
     log = "\n".join([
         "noise line",
-        "SEARCH 1 0 0.20 0.22 0.020 0.022",
-        "SEARCH 0 0 0.10 0.12 0.010 0.012",
+        "SEARCH 1 0.20 0.22 0.020 0.022 1 1 4",
+        "SEARCH 0 -0.12 -0.10 -0.012 -0.010 1 1 9",
+        "IDLE 0.001",
     ])
-    assert detector.parse_search(log, [0, 1]) == pytest.approx([11.0, 21.0])
+    levels, pulses, scale = detector.parse_search(log, [0, 1])
+    assert levels == pytest.approx([-11.0, 21.0])
+    assert pulses == 13
+    assert scale == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("log", [
-    "SEARCH 0 0 0.10 0.12 0.010",
-    "SEARCH 0 0 0.10 x 0.010 0.012",
-    "SEARCH 0 0 0.12 0.10 0.010 0.012",
+    "SEARCH 0 0.10 0.12 0.010 0.012 1 1",
+    "SEARCH 0 0.10 x 0.010 0.012 1 1 4",
+    "SEARCH 0 0.12 0.10 0.010 0.012 1 1 4",
+    "SEARCH 0 0.10 0.12 0.010 0.012 1 0 4",
+    "SEARCH 1 0.10 0.12 0.010 0.012 1 1 4",
+    "SEARCH 0 0.10 0.12 0.010 0.012 1 1 4",
+    "SEARCH 0 0.10 0.12 0.010 0.012 1 1 4\nIDLE x",
     "",
 ])
 def test_parse_search_garbled_fails(log):
@@ -55,24 +77,54 @@ def test_parse_search_garbled_fails(log):
         detector.parse_search(log, [0])
 
 
+def test_idle_detector_at_rest_fails():
+    print("an idle detector that fires at rest")
+    with pytest.raises(detector.OutOfRange):
+        detector.parse_search("SEARCH 0 0.10 0.12 0.010 0.012 1 1 4\nIDLE 0.69", [0])
+
+
+def test_search_deck_edges_and_reads():
+    print("wanted and opposite plate edges and what each reads")
+    rise = detector.search_deck("rise", [0, 1, 5], "* circuit\n")
+    fall = detector.search_deck("fall", [0, 1, 5], "* circuit\n")
+    assert "alter @vsrc_s[pwl] = [ 0 0 10p 0 22p 0.7 ]" in rise
+    assert "alter @vsrc_s[pwl] = [ 0 0.7 10p 0.7 22p 0 ]" in rise
+    assert "meas tran m_out min v(set_s)" in rise
+    assert "meas tran m_out min v(reset_s)" in fall
+    assert "let hit = m_q gt 0.35" in rise and "let hit = m_q lt 0.35" in fall
+    assert rise.count("echo SEARCH") == 3
+
+
 def test_window_rows_known_answer():
     print("rows from two known threshold lists")
     rise = [5.0, 28.0, 33.0, 40.0, 120.0]
     fall = [8.0, 29.0, 31.0, 35.0, 100.0]
     rows = detector.window_rows(CODES, rise, fall)
     assert rows["thr_low_mv"] == 8.0
+    assert rows["thr_floor_mv"] == 8.0
     assert rows["thr_high_mv"] == 100.0
     # 2 to 3 on rise is the largest adjacent step inside 30 to 90 mV
     assert rows["thr_step_mv"] == pytest.approx(7.0)
     assert rows["thr_monotonic"] == 1
 
 
+def test_window_rows_negative_codes():
+    print("codes that fire at rest set the floor, not the low row")
+    rise = [-12.0, -3.0, 2.0, 40.0, 120.0]
+    fall = [-20.0, 6.0, 31.0, 35.0, 100.0]
+    rows = detector.window_rows(CODES, rise, fall)
+    assert rows["thr_low_mv"] == 6.0
+    assert rows["thr_floor_mv"] == -12.0
+    assert rows["thr_monotonic"] == 1
+
+
 def test_window_rows_worst_in_both_orders():
     print("worst detector picked whichever comes first")
-    low_first = detector.window_rows(CODES, [9.0, 30, 32, 34, 95.0], [4.0, 30, 32, 34, 130.0])
-    low_second = detector.window_rows(CODES, [4.0, 30, 32, 34, 130.0], [9.0, 30, 32, 34, 95.0])
+    low_first = detector.window_rows(CODES, [9.0, 30, 32, 34, 95.0], [-4.0, 4.0, 32, 34, 130.0])
+    low_second = detector.window_rows(CODES, [-4.0, 4.0, 32, 34, 130.0], [9.0, 30, 32, 34, 95.0])
     for rows in (low_first, low_second):
         assert rows["thr_low_mv"] == 9.0
+        assert rows["thr_floor_mv"] == 9.0
         assert rows["thr_high_mv"] == 95.0
 
 
@@ -92,9 +144,23 @@ def test_window_rows_reject_bad_input():
         detector.window_rows([1, 63], [1.0, 99.0], [1.0, 99.0])
     with pytest.raises(ValueError):
         detector.window_rows([0, 63], [1.0, 99.0], [1.0, 99.0])
+    with pytest.raises(ValueError):
+        detector.window_rows([0, 1, 63], [-5.0, -2.0, -1.0], [10.0, 40.0, 99.0])
 
 
 def test_nearest_code_interpolates():
     print("code nearest a target between measured codes")
     assert detector.nearest_code([0, 4, 8], [10.0, 20.0, 30.0], 22.5) == 5
     assert detector.nearest_code([0, 4, 8], [10.0, 20.0, 30.0], 50.0) == 8
+
+
+def test_twin_code_repeats_the_carry():
+    print("the earlier code whose step flips the same bits")
+    sweep = list(range(64))
+    assert detector.twin_code(3, sweep[:3]) == 1
+    assert detector.twin_code(48, sweep[:48]) == 16
+    assert detector.twin_code(40, sweep[:40]) == 24
+    assert detector.twin_code(32, sweep[:32]) is None
+    assert detector.twin_code(6, [0, 1, 2, 5]) == 2
+    assert detector.twin_code(6, [0, 1, 2, 4]) is None
+    assert detector.twin_code(6, [0, 2, 5]) is None

@@ -1,0 +1,187 @@
+# Detector trim bench with mismatch
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+from clune import detector, spice, trim
+
+SEEDS = [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20]
+TARGET_MV = 60.0
+
+# Needs at the RX data node from the first lane's pre-runs (lane bench, schematic): largest unwanted
+# excursion and weakest wanted peak, mV. The code range must reach below the first and above the second.
+NEEDS_MV = {"tt": (22.6, 128.0), "ss": (20.9, 99.0), "ff": (23.5, 162.0)}
+
+# Sweep all 64 codes on the first seeds only, because a sweep costs about 3 CPU-minutes a seed on the
+# present cells. Every seed is trimmed and has codes 0 and 63 and the offset code measured.
+# TRIM_SWEEP_SEEDS=20 sweeps every seed (about an hour of CPU a corner).
+SWEEP_SEEDS = int(os.environ.get("TRIM_SWEEP_SEEDS", "6"))
+
+# ngspice workers, one run folder and one thread each
+WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
+
+RX_INSTANCES = {"rx_bias": "xbias", "det_rise": "xrise", "det_fall": "xfall", "nrz_latch": "xnrz"}
+
+
+def draws(seed, name, devices, folder):
+    """delvtrand of every RX front-end device in two fixtures drawn from one seed."""
+    circuit = f".option seed={seed}\n" + spice.preamble({"mm_sigma": detector.MISMATCH_SIGMA})
+    circuit += f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
+    circuit += detector.fixture("a", True, detector.QUIET_CODE, detector.QUIET_CODE)
+    circuit += detector.fixture("b", True, detector.QUIET_CODE, detector.QUIET_CODE)
+    prints = [f"print @{device[0]}.{instance}_{copy}.{device}[delvtrand]"
+              for copy in "ab" for cell, instance in RX_INSTANCES.items() for device in devices[cell]]
+    deck = f"* mismatch draws, seed {seed}\n" + circuit + "\n".join([".control", "op", *prints, ".endc", ".end"]) + "\n"
+    return trim.parse_draws(spice.run(deck, name, folder))
+
+
+def draw_check(folder):
+    """Figures that show the draws differ between instances and between seeds, and repeat with a seed."""
+    _, netlist = spice.signoff_files()
+    devices = trim.cell_devices(netlist.read_text(), list(RX_INSTANCES))
+    first = draws(SEEDS[0], "draws_first", devices, folder)
+    again = draws(SEEDS[0], "draws_again", devices, folder)
+    other = draws(SEEDS[1], "draws_other", devices, folder)
+    count = sum(len(names) for names in devices.values())
+    if len(first) != 2 * count or set(first) != set(again) or set(first) != set(other):
+        raise spice.SimulationError(f"expected {2 * count} draws in each run, found {len(first)}")
+
+    # compare each device of fixture a with its copy in fixture b
+    pairs = [(name, name.replace("_a.", "_b.", 1)) for name in first if "_a." in name]
+    return {
+        "draw_repeat": int(all(first[name] == again[name] for name in first)),
+        "draw_instances_differ": int(all(first[a] != first[b] for a, b in pairs)),
+        "draw_seeds_differ": int(all(first[name] != other[name] for name in first)),
+        "draw_sigma_mv": trim.sigma(first.values()) * 1e3,
+    }
+
+
+def local_trim(kind, seed, first_codes, folder, name):
+    """Thresholds of the first codes and of the codes around the target, and the pulses they took."""
+    measured, pulses = {}, 0
+    codes = sorted(set(first_codes))
+    guess, width = detector.FIRST_GUESS, detector.FIRST_HALF_WIDTH
+    for run in range(trim.SEARCH_RUNS):
+        levels, count, scale = detector.search(kind, codes, folder, seed, f"{name}_{run}", guess, width)
+        measured.update(zip(codes, levels))
+        pulses += count
+        codes = trim.next_codes(measured, TARGET_MV)
+
+        # start the next run from the nearest measured code's threshold
+        if codes and scale:
+            near = min(measured, key=lambda code: (abs(code - codes[0]), code))
+            guess, width = measured[near] / scale, detector.HALF_WIDTH + detector.HALF_WIDTH_PER_CODE * abs(near - codes[0])
+        if not codes:
+            return measured, pulses
+    raise spice.SimulationError(f"{name}: the code nearest {TARGET_MV:g} mV was not found in {trim.SEARCH_RUNS} runs")
+
+
+def die(seed, kind, offset_code, folder):
+    """One detector of one seed: (thresholds by code, pulses, swept), or the reason it is out of range."""
+    name = f"seed{seed:02d}_{kind}"
+    folder = folder / name
+    try:
+        if seed in SEEDS[:SWEEP_SEEDS]:
+            levels, pulses, _ = detector.search(kind, trim.CODES, folder, seed, name)
+            result = dict(zip(trim.CODES, levels)), pulses, True
+        else:
+            first = [*trim.FIRST_CODES, offset_code]
+            result = (*local_trim(kind, seed, first, folder, name), False)
+    except detector.OutOfRange as error:
+        return str(error)
+    measured, pulses, swept = result
+    code, level = trim.nearest(measured, TARGET_MV)
+    print(f"  seed {seed:2d} {kind}: code 0 {measured[0]:6.1f} mV, code 63 {measured[63]:6.1f} mV, "
+          f"trim code {code} at {level:.1f} mV, {len(measured)} codes, {pulses} pulses", flush=True)
+    return result
+
+
+def main():
+    corner = spice.corner_params()["corner"]
+    if corner not in NEEDS_MV:
+        raise ValueError(f"no lane needs are recorded for corner {corner!r}")
+    if not 1 <= SWEEP_SEEDS <= len(SEEDS) or not 1 <= WORKERS <= 3:
+        raise ValueError(f"TRIM_SWEEP_SEEDS must be 1 to {len(SEEDS)} and TRIM_WORKERS 1 to 3")
+    lower_need, upper_need = NEEDS_MV[corner]
+    folder = spice.run_dir()
+    print(f"trim bench at {corner}: {len(SEEDS)} seeds of {detector.MISMATCH_SIGMA}V delvtrand, "
+          f"all 64 codes on seeds {SEEDS[:SWEEP_SEEDS]}, {WORKERS} workers", flush=True)
+
+    # mismatch draws
+    figures = draw_check(folder)
+    print("draws: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()), flush=True)
+    if not (figures["draw_repeat"] and figures["draw_instances_differ"] and figures["draw_seeds_differ"]):
+        for key, value in figures.items():
+            print(f"{key} = {value:.4g}")
+        raise spice.SimulationError("the mismatch draws do not repeat with their seed or do not differ")
+
+    # nominal die, for the offset code and its threshold
+    nominal = {}
+    with ThreadPoolExecutor(max_workers=min(WORKERS, 2)) as pool:
+        jobs = {kind: pool.submit(local_trim, kind, None, trim.FIRST_CODES, folder / f"nominal_{kind}", f"nominal_{kind}")
+                for kind in detector.KINDS}
+        for kind in detector.KINDS:
+            nominal[kind] = jobs[kind].result()[0]
+    offset_codes = {kind: trim.nearest(nominal[kind], TARGET_MV)[0] for kind in detector.KINDS}
+    for kind in detector.KINDS:
+        code = offset_codes[kind]
+        print(f"nominal {kind}: code 0 {nominal[kind][0]:.1f} mV, code 63 {nominal[kind][63]:.1f} mV, "
+              f"code {code} at {nominal[kind][code]:.1f} mV", flush=True)
+
+    # every seed, sweeps first
+    order = sorted(((seed, kind) for seed in SEEDS for kind in detector.KINDS),
+                   key=lambda pair: (pair[0] not in SEEDS[:SWEEP_SEEDS], pair[0]))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {pair: pool.submit(die, *pair, offset_codes[pair[1]], folder) for pair in order}
+        results = {pair: job.result() for pair, job in jobs.items()}
+
+    # seeds whose both detectors were measured
+    done = [seed for seed in SEEDS if all(not isinstance(results[seed, kind], str) for kind in detector.KINDS)]
+    for seed in SEEDS:
+        for kind in detector.KINDS:
+            if isinstance(results[seed, kind], str):
+                print(f"  seed {seed} {kind} not completed: {results[seed, kind]}", flush=True)
+    if not done:
+        raise spice.SimulationError("no seed completed")
+
+    # trim, span and offset
+    residuals, margins, steps, orders, pulses = [], [], [], [], 0
+    offsets = {kind: [] for kind in detector.KINDS}
+    for seed in done:
+        for kind in detector.KINDS:
+            measured, count, swept = results[seed, kind]
+            pulses += count
+            residuals.append(trim.residual(measured, TARGET_MV)[1])
+            margins.append(trim.span_margin(measured, lower_need, upper_need))
+            code = offset_codes[kind]
+            offsets[kind].append(measured[code] - nominal[kind][code])
+            if swept:
+                step, monotonic = trim.sweep_rows([measured[code] for code in trim.CODES])
+                steps.append(step)
+                orders.append(monotonic)
+    swept_seeds = [seed for seed in done if seed in SEEDS[:SWEEP_SEEDS]]
+    if not swept_seeds:
+        raise spice.SimulationError("no swept seed completed")
+
+    figures.update({
+        "residual_mv": trim.worst(residuals, "max"),
+        "seeds": len(done),
+        "sweep_seeds": len(swept_seeds),
+        "step_mv": trim.worst(steps, "max"),
+        "monotonic": trim.worst(orders, "min"),
+        "span_margin_mv": trim.worst(margins, "min"),
+        "offset_sigma_rise_mv": trim.sigma(offsets["rise"]),
+        "offset_sigma_fall_mv": trim.sigma(offsets["fall"]),
+        "offset_worst_mv": trim.worst([abs(value) for kind in detector.KINDS for value in offsets[kind]], "max"),
+        "offset_code_rise": offset_codes["rise"],
+        "offset_code_fall": offset_codes["fall"],
+        "pulses": pulses,
+    })
+    print(f"needs at {corner}: code 0 below {lower_need:g} mV, code 63 above {upper_need:g} mV (lane pre-run, schematic)",
+          flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    spice.bench(main, "trim")

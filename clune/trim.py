@@ -1,0 +1,137 @@
+"""Detector trim under mismatch."""
+
+import math
+import re
+
+from clune import detector
+
+CODES = range(64)
+
+# local search for the trim code: a coarse pass, then the codes around the interpolated one
+SEARCH_RUNS = 4
+FIRST_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+NEAR = 2
+
+DRAW = re.compile(r"^\s*@(\w)\.([\w.]+)\[delvtrand\]\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def _levels(measured):
+    if not measured:
+        raise ValueError("no codes measured")
+    for code, level in measured.items():
+        if not 0 <= code < 64:
+            raise ValueError(f"code {code} is outside 0 to 63")
+        if level is None or math.isnan(level):
+            raise ValueError(f"code {code} has no threshold")
+    return measured
+
+
+def nearest(measured, target_mv):
+    """(code, threshold) nearest the target among the measured codes, the lower code on a tie."""
+    measured = _levels(measured)
+    code = min(measured, key=lambda c: (abs(measured[c] - target_mv), c))
+    return code, measured[code]
+
+
+def next_codes(measured, target_mv):
+    """Codes to measure next in the search for the code nearest the target; empty when it is found.
+
+    The search is done when the nearest measured code has both neighbours measured, or sits at an end
+    of the range. Before that, the code interpolated between the measured codes that straddle the target
+    is asked for with NEAR codes each side or, once that is the nearest code, its missing neighbours.
+    """
+    measured = _levels(measured)
+    code, _ = nearest(measured, target_mv)
+    around = [c for c in (code - 1, code + 1) if 0 <= c < 64 and c not in measured]
+    if not around:
+        return []
+
+    # interpolate between the nearest measured codes below and above the target
+    ordered = sorted(measured.items())
+    guess = code
+    for (code_a, level_a), (code_b, level_b) in zip(ordered, ordered[1:]):
+        if level_a <= target_mv <= level_b and level_b > level_a:
+            guess = round(code_a + (target_mv - level_a) * (code_b - code_a) / (level_b - level_a))
+            break
+    if guess == code:
+        return around
+    wanted = {c for c in range(guess - NEAR, guess + NEAR + 1) if 0 <= c < 64 and c not in measured}
+    return sorted(wanted) or around
+
+
+def residual(measured, target_mv):
+    """(code, |threshold - target|) of the trimmed code."""
+    code, level = nearest(measured, target_mv)
+    return code, abs(level - target_mv)
+
+
+def sweep_rows(levels):
+    """(worst step across the window, 1 if monotonic) of one detector swept over all 64 codes."""
+    if len(levels) != 64:
+        raise ValueError(f"a sweep needs 64 thresholds, not {len(levels)}")
+    steps = detector.window_steps(list(CODES), levels)
+    monotonic = all(b > a for a, b in zip(levels, levels[1:]))
+    return (max(steps) if steps else 0.0), int(monotonic)
+
+
+def span_margin(measured, lower_need_mv, upper_need_mv):
+    """Margin of the code range against the need: code 0 under the lower need, code 63 over the upper."""
+    measured = _levels(measured)
+    if 0 not in measured or 63 not in measured:
+        raise ValueError("codes 0 and 63 must be measured")
+    return min(lower_need_mv - measured[0], measured[63] - upper_need_mv)
+
+
+def sigma(values):
+    """Sample standard deviation."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise ValueError("a sigma needs at least two values")
+    if any(math.isnan(value) for value in values):
+        raise ValueError("a value is NaN")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def worst(values, sense):
+    """The largest (sense 'max') or least ('min') value."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    if any(value is None or math.isnan(value) for value in values):
+        raise ValueError("a value is missing or NaN")
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense must be 'min' or 'max', not {sense!r}")
+    return max(values) if sense == "max" else min(values)
+
+
+def cell_devices(netlist_text, cells):
+    """Names of the MOS devices of each cell, as signoff writes them (N first)."""
+    devices = {}
+    current = None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = words[1] if words[1] in cells else None
+            if current:
+                devices[current] = []
+        elif head == ".ends":
+            current = None
+        elif current and head[0] in "nm" and "delvtrand" in line.lower():
+            devices[current].append(head)
+    missing = [cell for cell in cells if not devices.get(cell)]
+    if missing:
+        raise ValueError(f"no MOS devices found for {', '.join(missing)}")
+    return devices
+
+
+def parse_draws(log):
+    """delvtrand in V of every device printed in a log, by its full name."""
+    draws = {f"{match.group(1).lower()}.{match.group(2).lower()}": float(match.group(3))
+             for match in DRAW.finditer(log)}
+    if not draws:
+        raise ValueError("no delvtrand values in the log")
+    return draws

@@ -1,0 +1,111 @@
+# Trim bench helpers
+
+import math
+
+import pytest
+
+from clune import trim
+
+# a linear trim, 2 mV a code from -10 mV
+LINEAR = {code: -10.0 + 2.0 * code for code in range(64)}
+
+NETLIST = """* cells
+.subckt det_rise in thr0 thr1 thr2 thr3 thr4 thr5 ibias out vdd vss
+NM1 x in vss vss nmos_lvt nfin=8 delvtrand={mm_sigma*agauss(0,1,1)}
+R1 pd pg {1.6k*r_scale} m=1
+NM2 x pg vdd vdd pmos_lvt nfin=8 delvtrand={mm_sigma*agauss(0,1,1)}
+.ends det_rise
+.subckt plate_driver in pad vdd vss
+NM1 pad in vss vss nmos_lvt nfin=8 delvtrand={mm_sigma*agauss(0,1,1)}
+.ends plate_driver
+"""
+
+
+def test_nearest_code_known_answer():
+    print("code nearest 60 mV on a linear trim")
+    assert trim.nearest(LINEAR, 60.0) == (35, 60.0)
+    assert trim.nearest({0: 10.0, 1: 50.0, 2: 70.0}, 60.0) == (1, 50.0)
+    assert trim.residual({0: 10.0, 1: 52.0, 2: 71.0}, 60.0) == (1, pytest.approx(8.0))
+
+
+def test_residual_in_both_orders():
+    print("residual picks the nearer code whichever side it lies")
+    assert trim.residual({5: 57.0, 6: 66.0}, 60.0) == (5, pytest.approx(3.0))
+    assert trim.residual({5: 54.0, 6: 63.0}, 60.0) == (6, pytest.approx(3.0))
+
+
+def test_next_codes_interpolate_then_stop():
+    print("local search asks around the interpolated code, then stops")
+    coarse = {code: LINEAR[code] for code in trim.FIRST_CODES}
+    wanted = trim.next_codes(coarse, 61.0)
+    assert wanted == [34, 35, 36, 37, 38]
+    coarse.update({code: LINEAR[code] for code in wanted})
+    assert trim.next_codes(coarse, 61.0) == []
+
+
+def test_next_codes_at_an_end():
+    print("a target beyond the range stops at the end code")
+    assert trim.next_codes({0: 70.0, 1: 72.0, 63: 200.0}, 60.0) == []
+    assert trim.next_codes({0: 70.0, 63: 200.0}, 60.0) == [1]
+
+
+def test_sweep_rows_known_answer():
+    print("step and order of a swept detector with one fold")
+    levels = [LINEAR[code] for code in range(64)]
+    assert trim.sweep_rows(levels) == (pytest.approx(2.0), 1)
+    levels[31], levels[32] = 60.0, 47.0
+    step, monotonic = trim.sweep_rows(levels)
+    assert step == pytest.approx(13.0)
+    assert monotonic == 0
+    with pytest.raises(ValueError):
+        trim.sweep_rows(levels[:63])
+
+
+def test_span_margin_in_both_orders():
+    print("span margin takes the worse end")
+    assert trim.span_margin({0: 10.0, 63: 140.0}, 22.6, 128.0) == pytest.approx(12.0)
+    assert trim.span_margin({0: 20.0, 63: 150.0}, 22.6, 128.0) == pytest.approx(2.6)
+    assert trim.span_margin({0: -30.0, 63: 120.0}, 22.6, 128.0) == pytest.approx(-8.0)
+    with pytest.raises(ValueError):
+        trim.span_margin({0: 10.0, 62: 140.0}, 22.6, 128.0)
+
+
+def test_sigma_and_worst_known_answers():
+    print("sample sigma and worst in both orders")
+    assert trim.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2.0))
+    assert trim.worst([3.0, -7.0, 5.0], "max") == 5.0
+    assert trim.worst([5.0, -7.0, 3.0], "max") == 5.0
+    assert trim.worst([5.0, -7.0, 3.0], "min") == -7.0
+    assert trim.worst([-7.0, 5.0], "min") == -7.0
+
+
+@pytest.mark.parametrize("call", [
+    lambda: trim.sigma([1.0]),
+    lambda: trim.sigma([1.0, float("nan")]),
+    lambda: trim.worst([], "max"),
+    lambda: trim.worst([1.0, None], "max"),
+    lambda: trim.worst([1.0], "mean"),
+    lambda: trim.nearest({}, 60.0),
+    lambda: trim.nearest({64: 60.0}, 60.0),
+    lambda: trim.nearest({3: float("nan")}, 60.0),
+])
+def test_garbled_input_fails(call):
+    print("missing or garbled input")
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_cell_devices_reads_mos_only():
+    print("MOS devices of each asked cell")
+    devices = trim.cell_devices(NETLIST, ["det_rise"])
+    assert devices == {"det_rise": ["nm1", "nm2"]}
+    with pytest.raises(ValueError):
+        trim.cell_devices(NETLIST, ["det_fall"])
+
+
+def test_parse_draws():
+    print("delvtrand values from a log")
+    log = "@n.xrise_a.nm1[delvtrand] = -1.5e-02\nnoise\n@n.xrise_b.nm1[delvtrand] = 2.0e-03\n"
+    assert trim.parse_draws(log) == {"n.xrise_a.nm1": -0.015, "n.xrise_b.nm1": 0.002}
+    with pytest.raises(ValueError):
+        trim.parse_draws("@n.xrise_a.nm1[delvtrand] = x\n")
