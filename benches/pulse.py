@@ -50,14 +50,13 @@ def receiver_lines(name, detectors, channel):
 
 def capacitances(folder):
     """Flat divider and node capacitances in fF from one AC run of the real cells at rest."""
-    corner = spice.corner_params()
     lines = [spice.preamble(), f".include {spice.ROOT}/benches/channel.spice", "vdd vdd 0 {vdd}"]
     lines += receiver_lines("divider", ("rise", "fall"), True)
     lines += receiver_lines("node", ("rise", "fall"), True)
     for name, detectors in VARIANTS.items():
         lines += receiver_lines(name, detectors, False)
 
-    # C is Im(1/V)/w for a 1 A drive, whatever the hold conductance; the divider is 1/Re(1/V)
+    # read C as Im(1/V)/w under a 1 A drive and the divider as 1/Re(1/V), so the hold conductance drops out
     omega = 2 * math.pi * AC_FREQUENCY
     names = ["flat_divider", "node"] + list(VARIANTS)
     control = [".control", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
@@ -67,20 +66,7 @@ def capacitances(folder):
     control += [f"echo {name} = $&{name}" for name in names] + [".endc", ".end"]
     deck = "* RX node capacitance\n" + "\n".join(lines + control) + "\n"
     values = spice.measures(spice.run(deck, "pulse_ac", folder), names)
-
-    for name in names:
-        if not values[name] > 0:
-            raise spice.SimulationError(f"AC run gave {name} = {values[name]:g}, which is no capacitance or divider")
-    coupling = 21 * corner["cc_scale"] + 3 * corner["c_scale"]
-    return {
-        "flat_divider": values["flat_divider"],
-        "node_cap_ff": values["node"],
-        "node_load_ff": values["node"] - coupling,
-        "rx_cap_ff": values["front_end"],
-        "rx_cap_rise_ff": values["front_end"] - values["no_rise"],
-        "rx_cap_fall_ff": values["front_end"] - values["no_fall"],
-        "rx_cap_bias_ff": values["bias_only"],
-    }
+    return detector.node_figures(values, spice.corner_params())
 
 
 def main():

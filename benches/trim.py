@@ -14,8 +14,8 @@ NEEDS_MV = {"tt": (22.6, 128.0), "ss": (20.9, 99.0), "ff": (23.5, 162.0)}
 
 # Sweep all 64 codes on the first seeds only, because a sweep costs about 3 CPU-minutes a seed on the
 # present cells. Every seed is trimmed and has codes 0 and 63 and the offset code measured.
-# TRIM_SWEEP_SEEDS=20 sweeps every seed (about an hour of CPU a corner).
-SWEEP_SEEDS = int(os.environ.get("TRIM_SWEEP_SEEDS", "6"))
+# TRIM_SWEEP_SEEDS=20 sweeps every seed (about 70 CPU-minutes a corner).
+SWEEP_SEEDS = int(os.environ.get("TRIM_SWEEP_SEEDS", "5"))
 
 # ngspice workers, one run folder and one thread each
 WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
@@ -56,37 +56,55 @@ def draw_check(folder):
     }
 
 
-def local_trim(kind, seed, first_codes, folder, name):
-    """Thresholds of the first codes and of the codes around the target, and the pulses they took."""
+def local_trim(kind, seed, first_codes, folder, name, nodesets=None):
+    """Thresholds of the first codes and of the codes around the target, and the pulses they took.
+
+    A search still open after its last run keeps the nearest code measured, which can only
+    overstate the residual.
+    """
     measured, pulses = {}, 0
     codes = sorted(set(first_codes))
     guess, width = detector.FIRST_GUESS, detector.FIRST_HALF_WIDTH
     for run in range(trim.SEARCH_RUNS):
-        levels, count, scale = detector.search(kind, codes, folder, seed, f"{name}_{run}", guess, width)
+        levels, count, scale = searched(kind, codes, folder, seed, f"{name}_{run}", guess, width, nodesets)
         measured.update(zip(codes, levels))
         pulses += count
         codes = trim.next_codes(measured, TARGET_MV)
-
-        # start the next run from the nearest measured code's threshold
-        if codes and scale:
-            near = min(measured, key=lambda code: (abs(code - codes[0]), code))
-            guess, width = measured[near] / scale, detector.HALF_WIDTH + detector.HALF_WIDTH_PER_CODE * abs(near - codes[0])
         if not codes:
             return measured, pulses
-    raise spice.SimulationError(f"{name}: the code nearest {TARGET_MV:g} mV was not found in {trim.SEARCH_RUNS} runs")
+
+        # start the next run from the nearest measured code's threshold
+        if scale:
+            near = min(measured, key=lambda code: (abs(code - codes[0]), code))
+            guess, width = measured[near] / scale, detector.HALF_WIDTH + detector.HALF_WIDTH_PER_CODE * abs(near - codes[0])
+    print(f"  {name}: trim search still open after {trim.SEARCH_RUNS} runs, nearest measured code kept", flush=True)
+    return measured, pulses
 
 
-def die(seed, kind, offset_code, folder):
+def searched(kind, codes, folder, seed, name, guess=detector.FIRST_GUESS, width=detector.FIRST_HALF_WIDTH, nodesets=None):
+    """detector.search from shared rest nodesets, retried once from the die's own operating point."""
+    try:
+        return detector.search(kind, codes, folder, seed, name, guess, width, nodesets)
+    except detector.OutOfRange:
+        raise
+    except spice.SimulationError as error:
+        if nodesets is None:
+            raise
+        print(f"  {name}: {str(error).splitlines()[0]}; retrying from the die's own operating point", flush=True)
+        return detector.search(kind, codes, folder, seed, f"{name}_own", guess, width)
+
+
+def die(seed, kind, offset_code, nodesets, folder):
     """One detector of one seed: (thresholds by code, pulses, swept), or the reason it is out of range."""
     name = f"seed{seed:02d}_{kind}"
     folder = folder / name
     try:
         if seed in SEEDS[:SWEEP_SEEDS]:
-            levels, pulses, _ = detector.search(kind, trim.CODES, folder, seed, name)
+            levels, pulses, _ = searched(kind, trim.CODES, folder, seed, name, nodesets=nodesets)
             result = dict(zip(trim.CODES, levels)), pulses, True
         else:
             first = [*trim.FIRST_CODES, offset_code]
-            result = (*local_trim(kind, seed, first, folder, name), False)
+            result = (*local_trim(kind, seed, first, folder, name, nodesets), False)
     except detector.OutOfRange as error:
         return str(error)
     measured, pulses, swept = result
@@ -128,11 +146,18 @@ def main():
         print(f"nominal {kind}: code 0 {nominal[kind][0]:.1f} mV, code 63 {nominal[kind][63]:.1f} mV, "
               f"code {code} at {nominal[kind][code]:.1f} mV", flush=True)
 
+    # Start every die from the rest nodesets of the mismatch-free fixture, because a die's own operating
+    # point run alone sometimes fails to converge where a transient from close nodesets does not.
+    nodesets = {}
+    for kind in detector.KINDS:
+        circuit = detector.search_circuit(kind, idle=detector.IDLE_CODE_MISMATCH)
+        nodesets[kind] = detector.operating_point(circuit, f"rest_{kind}", folder)
+
     # every seed, sweeps first
     order = sorted(((seed, kind) for seed in SEEDS for kind in detector.KINDS),
                    key=lambda pair: (pair[0] not in SEEDS[:SWEEP_SEEDS], pair[0]))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {pair: pool.submit(die, *pair, offset_codes[pair[1]], folder) for pair in order}
+        jobs = {pair: pool.submit(die, *pair, offset_codes[pair[1]], nodesets[pair[1]], folder) for pair in order}
         results = {pair: job.result() for pair, job in jobs.items()}
 
     # seeds whose both detectors were measured
@@ -141,27 +166,26 @@ def main():
         for kind in detector.KINDS:
             if isinstance(results[seed, kind], str):
                 print(f"  seed {seed} {kind} not completed: {results[seed, kind]}", flush=True)
-    if not done:
-        raise spice.SimulationError("no seed completed")
 
-    # trim, span and offset
+    # trim, span and offset of every detector measured, also where its partner was not
     residuals, margins, steps, orders, pulses = [], [], [], [], 0
     offsets = {kind: [] for kind in detector.KINDS}
-    for seed in done:
-        for kind in detector.KINDS:
-            measured, count, swept = results[seed, kind]
-            pulses += count
-            residuals.append(trim.residual(measured, TARGET_MV)[1])
-            margins.append(trim.span_margin(measured, lower_need, upper_need))
-            code = offset_codes[kind]
-            offsets[kind].append(measured[code] - nominal[kind][code])
-            if swept:
-                step, monotonic = trim.sweep_rows([measured[code] for code in trim.CODES])
-                steps.append(step)
-                orders.append(monotonic)
+    for (seed, kind), result in sorted(results.items()):
+        if isinstance(result, str):
+            continue
+        measured, count, swept = result
+        pulses += count
+        residuals.append(trim.residual(measured, TARGET_MV)[1])
+        margins.append(trim.span_margin(measured, lower_need, upper_need))
+        code = offset_codes[kind]
+        offsets[kind].append(measured[code] - nominal[kind][code])
+        if swept:
+            step, monotonic = trim.sweep_rows([measured[code] for code in trim.CODES])
+            steps.append(step)
+            orders.append(monotonic)
+    if not steps or min(len(values) for values in offsets.values()) < 2:
+        raise spice.SimulationError("too few detectors were measured for the figures")
     swept_seeds = [seed for seed in done if seed in SEEDS[:SWEEP_SEEDS]]
-    if not swept_seeds:
-        raise spice.SimulationError("no swept seed completed")
 
     figures.update({
         "residual_mv": trim.worst(residuals, "max"),

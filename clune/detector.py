@@ -325,7 +325,7 @@ def threshold_from_bracket(lo, hi, peak_lo, peak_hi, lo_tried=True, hi_tried=Tru
     return 0.5 * (peak_lo + peak_hi) * 1e3
 
 
-def search_circuit(kind, seed=None):
+def search_circuit(kind, seed=None, idle=None):
     """Preamble and fixture of a search, with mismatch drawn from the seed when one is given."""
     params = {} if seed is None else {"mm_sigma": MISMATCH_SIGMA}
     circuit = spice.preamble(params)
@@ -334,12 +334,17 @@ def search_circuit(kind, seed=None):
     if seed is not None:
         circuit = f".option seed={int(seed)}\n" + circuit
     circuit += f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
-    idle = QUIET_CODE if seed is None else IDLE_CODE_MISMATCH
+    if idle is None:
+        idle = QUIET_CODE if seed is None else IDLE_CODE_MISMATCH
     return circuit + fixture("s", kind == "rise", idle, idle)
 
 
-def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH):
-    """(signed thresholds in mV, pulses run, received mV per unit k) of the codes, in the order given."""
+def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH,
+           nodesets=None):
+    """(signed thresholds in mV, pulses run, received mV per unit k) of the codes, in the order given.
+
+    Without nodesets, the fixture's own operating point at rest supplies them.
+    """
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
     codes = list(codes)
@@ -350,7 +355,8 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
 
     # settle every node once at a quiet code so each pulse starts from a close guess
     circuit = search_circuit(kind, seed)
-    nodesets = operating_point(circuit, f"{name}_op", folder)
+    if nodesets is None:
+        nodesets = operating_point(circuit, f"{name}_op", folder)
     log = spice.run(search_deck(kind, codes, circuit + nodesets, first_guess, first_width), name, folder)
     return parse_search(log, codes)
 
@@ -473,6 +479,29 @@ def window_steps(codes, levels):
         if code_b == code_a + 1 and max(a, b) >= WINDOW_MV[0] and min(a, b) <= WINDOW_MV[1]:
             steps.append(abs(b - a))
     return steps
+
+
+def node_figures(values, corner):
+    """Flat divider and RX node capacitances in fF from the AC readings of the pulse bench.
+
+    values holds flat_divider and the capacitance of the node with its channel (node), of the front end
+    alone (front_end), without one detector (no_rise, no_fall) and of the bias alone (bias_only).
+    """
+    names = ("flat_divider", "node", "front_end", "no_rise", "no_fall", "bias_only")
+    for name in names:
+        value = values.get(name)
+        if value is None or not value > 0:
+            raise ValueError(f"AC reading {name} = {value}, which is no capacitance or divider")
+    coupling = 21 * corner["cc_scale"] + 3 * corner["c_scale"]
+    return {
+        "flat_divider": values["flat_divider"],
+        "node_cap_ff": values["node"],
+        "node_load_ff": values["node"] - coupling,
+        "rx_cap_ff": values["front_end"],
+        "rx_cap_rise_ff": values["front_end"] - values["no_rise"],
+        "rx_cap_fall_ff": values["front_end"] - values["no_fall"],
+        "rx_cap_bias_ff": values["bias_only"],
+    }
 
 
 def nearest_code(codes, levels, target_mv):

@@ -7,9 +7,9 @@ from clune import detector
 
 CODES = range(64)
 
-# local search for the trim code: a coarse pass, then the codes around the interpolated one
-SEARCH_RUNS = 4
-FIRST_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+# local search for the trim code: both ends, then the codes around the interpolated one
+SEARCH_RUNS = 6
+FIRST_CODES = (0, 63)
 NEAR = 2
 
 DRAW = re.compile(r"^\s*@(\w)\.([\w.]+)\[delvtrand\]\s*=\s*([-+0-9.eE]+)\s*$", re.M)

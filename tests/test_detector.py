@@ -164,3 +164,28 @@ def test_twin_code_repeats_the_carry():
     assert detector.twin_code(6, [0, 1, 2, 5]) == 2
     assert detector.twin_code(6, [0, 1, 2, 4]) is None
     assert detector.twin_code(6, [0, 2, 5]) is None
+
+
+AC = {"flat_divider": 0.25, "node": 84.0, "front_end": 3.0, "no_rise": 1.8, "no_fall": 2.1, "bias_only": 0.6}
+
+
+def test_node_figures_known_answer():
+    print("node capacitances from AC readings")
+    corner = {"cc_scale": 1.0, "c_scale": 1.0}
+    figures = detector.node_figures(AC, corner)
+    assert figures["node_load_ff"] == pytest.approx(60.0)
+    assert figures["rx_cap_rise_ff"] == pytest.approx(1.2)
+    assert figures["rx_cap_fall_ff"] == pytest.approx(0.9)
+    assert figures["rx_cap_ff"] == pytest.approx(3.0)
+    slow = detector.node_figures(AC, {"cc_scale": 0.9, "c_scale": 1.1})
+    assert slow["node_load_ff"] == pytest.approx(84.0 - 18.9 - 3.3)
+
+
+@pytest.mark.parametrize("name", ["flat_divider", "node", "no_fall"])
+def test_node_figures_bad_reading_fails(name):
+    print(f"missing or negative {name}")
+    corner = {"cc_scale": 1.0, "c_scale": 1.0}
+    with pytest.raises(ValueError):
+        detector.node_figures({**AC, name: -1.0}, corner)
+    with pytest.raises(ValueError):
+        detector.node_figures({key: value for key, value in AC.items() if key != name}, corner)
