@@ -20,6 +20,8 @@ SWEEP_SEEDS = int(os.environ.get("TRIM_SWEEP_SEEDS", "5"))
 # ngspice workers, one run folder and one thread each
 WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
 
+# The draw check covers the RX front end. The plate driver draws too, which only moves the pulse
+# that each threshold is read against at the RX node.
 RX_INSTANCES = {"rx_bias": "xbias", "det_rise": "xrise", "det_fall": "xfall", "nrz_latch": "xnrz"}
 
 
