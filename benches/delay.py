@@ -4,7 +4,7 @@ import numpy as np
 
 from clune import measure, spice, strobe
 
-CODES = list(range(64))
+CODES = list(range(strobe.TOP_CODE + 1))
 
 
 def figures(delay_rise, delay_fall):

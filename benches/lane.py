@@ -8,8 +8,9 @@ TABLE_CODES = [8, 24, 40, 56]
 BITS = 328
 PRE_BITS = 48
 SETTLE = 6e-9
-PRE_STROBE = 32
-STROBE_TABLE = list(range(0, 64, 4)) + [63]
+MIDDLE_STROBE = (strobe.TOP_CODE + 1) // 2
+PRE_STROBE = MIDDLE_STROBE
+STROBE_TABLE = list(range(0, strobe.TOP_CODE, 8)) + [strobe.TOP_CODE]
 UNWANTED_BUDGET = 22e-3
 
 
@@ -60,7 +61,7 @@ def choose_strobe(offset, table):
         target = start + shift
         if delays[0] <= target <= delays[-1]:
             code = int(round(np.interp(target, delays, codes)))
-            if best is None or abs(code - 32) < abs(best - 32):
+            if best is None or abs(code - MIDDLE_STROBE) < abs(best - MIDDLE_STROBE):
                 best = code
     if best is None:
         raise spice.SimulationError("no strobe code reaches the eye centre")
@@ -92,7 +93,8 @@ def main():
     if np.any(np.diff(line_delay) <= 0):
         raise spice.SimulationError("the strobe line delay does not rise with its code")
     table = (np.array(STROBE_TABLE), line_delay)
-    print(f"  strobe line: {line_delay[0] * 1e12:.1f} to {line_delay[-1] * 1e12:.1f} ps over codes 0 to 63", flush=True)
+    print(f"  strobe line: {line_delay[0] * 1e12:.1f} to {line_delay[-1] * 1e12:.1f} ps "
+          f"over codes 0 to {strobe.TOP_CODE}", flush=True)
 
     # pre-run: channel peaks and strobe position
     codes = lane.Codes(rise_code, fall_code, rise_code, fall_code, PRE_STROBE)

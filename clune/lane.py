@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from clune import detector, measure, prbs, spice
+from clune import detector, measure, prbs, spice, strobe
 
 UI = 125e-12
 WORD = 8 * UI
@@ -22,6 +22,7 @@ TIME_STEP = 2e-12
 
 AGGRESSORS = {"a": (9, 0x1A5), "b": (15, 0x3C1F), "c": (9, 0x0F3)}
 CODE_PORTS = ("tdr", "tdf", "tcr", "tcf", "s")
+CODE_BITS = {"tdr": 6, "tdf": 6, "tcr": 6, "tcf": 6, "s": strobe.BITS}
 WORD_NETS = [f"w{i}" for i in range(8)]
 PROBES = [
     "pad_data", "rx_data", "rx_clk", "clk1g_tx", "clk1g_rx",
@@ -44,9 +45,10 @@ class Codes:
             "tdr": self.data_rise, "tdf": self.data_fall,
             "tcr": self.clock_rise, "tcf": self.clock_fall, "s": self.strobe,
         }[prefix]
-        if not 0 <= value <= 63:
-            raise ValueError(f"code {prefix} = {value} is outside 0..63")
-        return [(value >> bit) & 1 for bit in range(6)]
+        width = CODE_BITS[prefix]
+        if not 0 <= value < 2**width:
+            raise ValueError(f"code {prefix} = {value} is outside 0..{2**width - 1}")
+        return [(value >> bit) & 1 for bit in range(width)]
 
 
 def word_clock_rises(count):
@@ -128,7 +130,7 @@ def deck(codes, bits, stop, title, initial):
     for prefix in CODE_PORTS:
         for bit, value in enumerate(codes.bits(prefix)):
             code_lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {{{value}*vdd}}")
-    code_nodes = " ".join(f"{prefix}{bit}" for prefix in CODE_PORTS for bit in range(6))
+    code_nodes = " ".join(f"{prefix}{bit}" for prefix in CODE_PORTS for bit in range(CODE_BITS[prefix]))
     word_nodes = " ".join(WORD_NETS)
     probes = " ".join(f"v({net})" for net in PROBES)
     text = [

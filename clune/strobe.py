@@ -8,10 +8,15 @@ PERIOD = 250e-12
 FIRST_EDGE = 100e-12
 EDGE = 12e-12
 SETTLE_CYCLES = 2
+BITS = 7
+TOP_CODE = 2**BITS - 1
 
-# Hold each code three cycles and measure the second, so that no measured edge
-# is inside the line while the code changes.
-CYCLES_PER_CODE = 3
+# Hold each code four cycles and measure the second. Switching a load onto a
+# stage whose output is low disturbs the edges in the line for about a cycle,
+# and at ss the top codes hold an edge in the line for over 400 ps, so the
+# measured edges must leave before the next code is set.
+CYCLES_PER_CODE = 4
+CODE_LEAD = 40e-12
 TRACK_WINDOW = 60e-12
 
 # Load the buffer with the charge that its real loads draw at tt (StrongARM clock,
@@ -23,7 +28,7 @@ LOAD_STROBE_B_FF = 0.65
 
 def code_change(index):
     """Time at which the code of sweep step index is applied, just before its first clock cycle."""
-    return FIRST_EDGE + (SETTLE_CYCLES + index * CYCLES_PER_CODE) * PERIOD - 40e-12
+    return FIRST_EDGE + (SETTLE_CYCLES + index * CYCLES_PER_CODE) * PERIOD - CODE_LEAD
 
 
 def measured_edges(index):
@@ -33,19 +38,30 @@ def measured_edges(index):
     return rise, rise + PERIOD / 2
 
 
-def code_sources(codes):
+def code_ports():
+    return " ".join(f"s{bit}" for bit in range(BITS))
+
+
+def code_pwl(codes, changes, edge=20e-12):
+    """Code bit sources and their 200 ohm drivers, codes[i] applied from changes[i - 1]."""
+    if len(changes) != len(codes) - 1:
+        raise ValueError(f"{len(codes)} codes need {len(codes) - 1} change times, not {len(changes)}")
     lines = []
-    for bit in range(6):
+    for bit in range(BITS):
         points = [(0.0, codes[0] >> bit & 1)]
         for index in range(1, len(codes)):
             level = codes[index] >> bit & 1
             if level != points[-1][1]:
-                start = code_change(index)
-                points += [(start, points[-1][1]), (start + 20e-12, level)]
+                start = changes[index - 1]
+                points += [(start, points[-1][1]), (start + edge, level)]
         pwl = " ".join(f"{t * 1e12:.1f}p {{{level}*vdd}}" for t, level in points)
         lines.append(f"vcode{bit} code{bit} 0 pwl({pwl})")
         lines.append(f"rcode{bit} code{bit} s{bit} {{200*r_scale}}")
     return "\n".join(lines)
+
+
+def code_sources(codes):
+    return code_pwl(codes, [code_change(index) for index in range(1, len(codes))])
 
 
 def deck(codes):
@@ -65,7 +81,7 @@ vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e12:g}p {EDGE * 1e12:g}p {EDGE * 1
 rclk clk_src clk_nrz {{100*r_scale}}
 
 * line and buffer
-xline clk_nrz s0 s1 s2 s3 s4 s5 line_out vdd_line 0 strobe_line
+xline clk_nrz {code_ports()} line_out vdd_line 0 strobe_line
 xbuf line_out strobe strobe_b vdd_buf 0 clk_buffer
 cstrobe strobe 0 {{{LOAD_STROBE_FF}f*c_scale}}
 cstrobe_b strobe_b 0 {{{LOAD_STROBE_B_FF}f*c_scale}}
@@ -115,8 +131,8 @@ def edge_delays(codes, time, source, target, level):
 def sweep(codes, folder=None):
     """Line and buffered strobe delays, rising and falling, for each code in sweep order."""
     codes = list(codes)
-    if not codes or any(not 0 <= code <= 63 for code in codes):
-        raise ValueError("strobe codes must lie in 0 to 63")
+    if not codes or any(not 0 <= code <= TOP_CODE for code in codes):
+        raise ValueError(f"strobe codes must lie in 0 to {TOP_CODE}")
     folder = folder or spice.run_dir()
     spice.run(deck(codes), "strobe_sweep", folder)
     waves = spice.read_wrdata(folder / "delay.dat", ["v(clk_nrz)", "v(line_out)", "v(strobe)", "i(vline)"])
@@ -124,3 +140,38 @@ def sweep(codes, folder=None):
     line = edge_delays(codes, waves["time"], waves["v(clk_nrz)"], waves["v(line_out)"], level)
     strobe = edge_delays(codes, waves["time"], waves["v(clk_nrz)"], waves["v(strobe)"], level)
     return line, strobe, waves
+
+
+def pulse_widths(time, wave, level, start):
+    """High and low times of a clock after start, in the order they occur."""
+    edges = measure.crossings(time, wave, level)
+    edges = edges[edges > start]
+    if len(edges) < 3:
+        raise spice.SimulationError("fewer than 3 clock edges to measure pulses")
+    return np.diff(edges)
+
+
+def lost_edges(time, source, target, level, delay, end):
+    """Input rising edges that never reached the target (negative for extra target edges).
+
+    Every input edge before end - delay must have left the line by end, so
+    end must sit in a settled stretch, away from the edges at both ends.
+    """
+    sent = measure.crossings(time, source, level, 1)
+    arrived = measure.crossings(time, target, level, 1)
+    if len(sent) < 2:
+        raise spice.SimulationError("fewer than 2 input edges")
+    return int(np.sum(sent < end - delay)) - int(np.sum(arrived < end))
+
+
+def divider_slips(time, clock, divided, level, start):
+    """Changes in which clock rising edge (odd or even) launches the divided clock's rising edge."""
+    clock_edges = measure.crossings(time, clock, level, 1)
+    divided_edges = measure.crossings(time, divided, level, 1)
+    divided_edges = divided_edges[divided_edges > start]
+    if len(divided_edges) < 2:
+        raise spice.SimulationError("fewer than 2 divided clock edges after the start")
+    launch = np.searchsorted(clock_edges, divided_edges) - 1
+    if np.any(launch < 0):
+        raise spice.SimulationError("a divided clock edge comes before every input clock edge")
+    return int(np.sum(np.diff(launch % 2) != 0))

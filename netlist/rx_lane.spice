@@ -1,15 +1,23 @@
 * CLUNE receive lane
 
 * strobe delay line
-.subckt strobe_line in s0 s1 s2 s3 s4 s5 out vdd vss
-xstage1 in    s0 s1 s2 s3 s4 s5 line1 vdd vss delay_stage
-xstage2 line1 s0 s1 s2 s3 s4 s5 line2 vdd vss delay_stage
-xstage3 line2 s0 s1 s2 s3 s4 s5 line3 vdd vss delay_stage
-xstage4 line3 s0 s1 s2 s3 s4 s5 line4 vdd vss delay_stage
-xstage5 line4 s0 s1 s2 s3 s4 s5 line5 vdd vss delay_stage
-xstage6 line5 s0 s1 s2 s3 s4 s5 line6 vdd vss delay_stage
-xstage7 line6 s0 s1 s2 s3 s4 s5 line7 vdd vss delay_stage
-xstage8 line7 s0 s1 s2 s3 s4 s5 out   vdd vss delay_stage
+* Fourteen stages keep each stage near 32 ps at ss and the top code, so its
+* edges still finish inside the 125 ps half period.
+.subckt strobe_line in s0 s1 s2 s3 s4 s5 s6 out vdd vss
+xstage1  in     s0 s1 s2 s3 s4 s5 s6 line1  vdd vss delay_stage
+xstage2  line1  s0 s1 s2 s3 s4 s5 s6 line2  vdd vss delay_stage
+xstage3  line2  s0 s1 s2 s3 s4 s5 s6 line3  vdd vss delay_stage
+xstage4  line3  s0 s1 s2 s3 s4 s5 s6 line4  vdd vss delay_stage
+xstage5  line4  s0 s1 s2 s3 s4 s5 s6 line5  vdd vss delay_stage
+xstage6  line5  s0 s1 s2 s3 s4 s5 s6 line6  vdd vss delay_stage
+xstage7  line6  s0 s1 s2 s3 s4 s5 s6 line7  vdd vss delay_stage
+xstage8  line7  s0 s1 s2 s3 s4 s5 s6 line8  vdd vss delay_stage
+xstage9  line8  s0 s1 s2 s3 s4 s5 s6 line9  vdd vss delay_stage
+xstage10 line9  s0 s1 s2 s3 s4 s5 s6 line10 vdd vss delay_stage
+xstage11 line10 s0 s1 s2 s3 s4 s5 s6 line11 vdd vss delay_stage
+xstage12 line11 s0 s1 s2 s3 s4 s5 s6 line12 vdd vss delay_stage
+xstage13 line12 s0 s1 s2 s3 s4 s5 s6 line13 vdd vss delay_stage
+xstage14 line13 s0 s1 s2 s3 s4 s5 s6 out    vdd vss delay_stage
 .ends strobe_line
 
 * sampling, retiming and 1:8 demux
@@ -19,11 +27,11 @@ xstage8 line7 s0 s1 s2 s3 s4 s5 out   vdd vss delay_stage
 *   d2_2  b2 b6           d2_3  b3 b7
 * and the word is w0..w7 = b0..b7. The divider phases after reset can shift
 * the word by an even number of bits, which word alignment removes.
-.subckt rx_back data_nrz data_nrzb clk_nrz s0 s1 s2 s3 s4 s5 rst
+.subckt rx_back data_nrz data_nrzb clk_nrz s0 s1 s2 s3 s4 s5 s6 rst
 + w0 w1 w2 w3 w4 w5 w6 w7 clk1g vdd vss
 
 * strobe and its complement
-xline clk_nrz s0 s1 s2 s3 s4 s5 strobe_delayed vdd vss strobe_line
+xline clk_nrz s0 s1 s2 s3 s4 s5 s6 strobe_delayed vdd vss strobe_line
 xstrobe strobe_delayed strobe strobe_b vdd vss clk_buffer
 
 * samplers on both strobe edges
@@ -53,7 +61,7 @@ xdemux_w3 d2_3 clk1g w3 w7 vdd vss demux2
 .subckt rx_lane rx_data rx_clk
 + tdr0 tdr1 tdr2 tdr3 tdr4 tdr5 tdf0 tdf1 tdf2 tdf3 tdf4 tdf5
 + tcr0 tcr1 tcr2 tcr3 tcr4 tcr5 tcf0 tcf1 tcf2 tcf3 tcf4 tcf5
-+ s0 s1 s2 s3 s4 s5 rst clr w0 w1 w2 w3 w4 w5 w6 w7 clk1g
++ s0 s1 s2 s3 s4 s5 s6 rst clr w0 w1 w2 w3 w4 w5 w6 w7 clk1g
 + overlap_data overlap_clk vdd vss
 
 * data electrode front end
@@ -69,6 +77,6 @@ xfall_clk rx_clk tcf0 tcf1 tcf2 tcf3 tcf4 tcf5 ibias_clk reset_clk vdd vss det_f
 xnrz_clk set_clk reset_clk clr clk_nrz clk_nrzb overlap_clk vdd vss nrz_latch
 
 * back end
-xback data_nrz data_nrzb clk_nrz s0 s1 s2 s3 s4 s5 rst
+xback data_nrz data_nrzb clk_nrz s0 s1 s2 s3 s4 s5 s6 rst
 + w0 w1 w2 w3 w4 w5 w6 w7 clk1g vdd vss rx_back
 .ends rx_lane

@@ -1,5 +1,7 @@
 """Lane bit recovery, eye, margins and energy."""
 
+import importlib.util
+
 import numpy as np
 import pytest
 
@@ -109,11 +111,14 @@ def test_capture_margins_levels():
 
 
 def test_codes_bits_lsb_first_and_range():
-    codes = lane.Codes(1, 2, 3, 4, 37)
-    assert codes.bits("s") == [1, 0, 1, 0, 0, 1]
+    codes = lane.Codes(1, 2, 3, 4, 101)
+    assert codes.bits("s") == [1, 0, 1, 0, 0, 1, 1]
     assert codes.bits("tdf") == [0, 1, 0, 0, 0, 0]
+    assert lane.Codes(0, 0, 0, 0, 127).bits("s") == [1] * 7
     with pytest.raises(ValueError):
         lane.Codes(64, 0, 0, 0, 0).bits("tdr")
+    with pytest.raises(ValueError):
+        lane.Codes(0, 0, 0, 0, 128).bits("s")
 
 
 def test_data_sources_carry_word_bits():
@@ -172,3 +177,112 @@ def test_strobe_offset_rejects_scattered_or_missing_crossings():
         lane.strobe_offset(scattered, edges, ui)
     with pytest.raises(ValueError):
         lane.strobe_offset(np.array([1e-9, 2e-9]), edges, ui)
+
+
+def clock_pair(time, delay, lost=(), runt_at=None):
+    """4 GHz input clock and its copy after delay, with chosen pulses lost and a runt added."""
+    period = strobe.PERIOD
+    source = square(time, period, strobe.FIRST_EDGE)
+    target = square(time, period, strobe.FIRST_EDGE + delay)
+    target[time < strobe.FIRST_EDGE + delay - 1e-12] = 0.0
+    for index in lost:
+        rise = strobe.FIRST_EDGE + delay + index * period
+        target[(time >= rise - 1e-12) & (time < rise + period / 2 + 1e-12)] = 0.0
+    if runt_at is not None:
+        target[(time >= runt_at) & (time < runt_at + 20e-12)] = VDD
+    return source, target
+
+
+def test_lost_edges_counts_lost_and_extra():
+    time = np.arange(0, 5e-9, 0.5e-12)
+    source, target = clock_pair(time, 300e-12)
+    print("  clean line, 300 ps delay")
+    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 4.5e-9) == 0
+
+    # two pulses swallowed in the line
+    source, target = clock_pair(time, 300e-12, lost=(5, 9))
+    print("  two pulses lost")
+    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 4.5e-9) == 2
+
+    # a runt in a low phase adds an edge
+    source, target = clock_pair(time, 300e-12, runt_at=strobe.FIRST_EDGE + 300e-12 + 10.6 * strobe.PERIOD)
+    print("  one runt added")
+    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 4.5e-9) == -1
+
+
+def test_lost_edges_needs_input_edges():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    with pytest.raises(spice.SimulationError):
+        strobe.lost_edges(time, np.zeros_like(time), np.zeros_like(time), VDD / 2, 0.0, 1.5e-9)
+
+
+def divided(time, clock, phase_jump_at=None):
+    """Divide-by-two of clock's rising edges, 20 ps late, optionally toggling once more at a time."""
+    edges = lane.measure.crossings(time, clock, VDD / 2, 1) + 20e-12
+    if phase_jump_at is not None:
+        edges = np.sort(np.append(edges, phase_jump_at))
+    state = np.zeros_like(time)
+    for edge in edges:
+        state[time >= edge] = 1 - state[time >= edge]
+    return state * VDD
+
+
+def test_divider_slips_steady_and_one_slip():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    clock = square(time, strobe.PERIOD, 100e-12)
+    print("  steady divider")
+    assert strobe.divider_slips(time, clock, divided(time, clock), VDD / 2, 0.5e-9) == 0
+
+    # one extra toggle moves the launching edge from odd to even once
+    print("  one extra toggle")
+    assert strobe.divider_slips(time, clock, divided(time, clock, 3.01e-9), VDD / 2, 0.5e-9) == 1
+
+
+def test_divider_slips_needs_divided_edges():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    clock = square(time, strobe.PERIOD, 100e-12)
+    with pytest.raises(spice.SimulationError):
+        strobe.divider_slips(time, clock, np.zeros_like(time), VDD / 2, 0.5e-9)
+
+
+def test_pulse_widths_finds_short_pulse():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    clock = square(time, strobe.PERIOD, 100e-12)
+    clock[(time > 1.135e-9) & (time < 1.23e-9)] = 0.0
+    widths = strobe.pulse_widths(time, clock, VDD / 2, 0.2e-9)
+    print(f"  shortest pulse {widths.min() * 1e12:.1f} ps")
+    assert widths.min() == pytest.approx(35e-12, abs=2e-12)
+    assert np.median(widths) == pytest.approx(125e-12, abs=2e-12)
+    with pytest.raises(spice.SimulationError):
+        strobe.pulse_widths(time, np.zeros_like(time), VDD / 2, 0.2e-9)
+
+
+def lane_bench():
+    """The lane bench module, which lives outside the package."""
+    spec = importlib.util.spec_from_file_location("lane_bench", spice.ROOT / "benches" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_choose_strobe_moves_against_the_offset_near_the_middle():
+    bench = lane_bench()
+    codes = np.array(bench.STROBE_TABLE)
+    table = (codes, 80e-12 + 3e-12 * codes)
+    assert bench.MIDDLE_STROBE == 64 and codes[-1] == 127
+
+    # a late strobe needs less delay: 30 ps less from code 64 is code 54
+    print("  strobe 30 ps late")
+    assert bench.choose_strobe(30e-12, table) == 54
+
+    # an early strobe needs more: code 74, nearer the middle than 32 or 116
+    print("  strobe 30 ps early")
+    assert bench.choose_strobe(-30e-12, table) == 74
+
+
+def test_choose_strobe_fails_without_reach():
+    bench = lane_bench()
+    codes = np.array(bench.STROBE_TABLE)
+    table = (codes, 80e-12 + 0.05e-12 * codes)
+    with pytest.raises(spice.SimulationError):
+        bench.choose_strobe(40e-12, table)
