@@ -8,7 +8,7 @@ WORD = 1e-9
 RESET_RELEASE = 1.5e-9
 FIRST_CHANGE = 3e-9 + 0.37 * strobe.PERIOD
 HOLD_WORDS = 4
-SETTLE = 2.5e-9
+SETTLE = 1e-9
 TIME_STEP = 1e-12
 
 
@@ -70,11 +70,16 @@ quit
 """
 
 
+NAMES = ["v(clk_nrz)", "v(xback.strobe)", "v(xback.strobe_b)", "v(xback.clk2g)", "v(clk1g)"]
+
+
 def analyse(codes, name, folder, vdd):
     """Slips and the shortest pulses of one run."""
     spice.run(deck(codes, f"strobe code change, {name}"), name, folder)
-    names = ["v(clk_nrz)", "v(xback.strobe)", "v(xback.strobe_b)", "v(xback.clk2g)", "v(clk1g)"]
-    waves = spice.read_wrdata(folder / "change.dat", names)
+    return figures(codes, name, spice.read_wrdata(folder / "change.dat", NAMES), vdd)
+
+
+def figures(codes, name, waves, vdd):
     time, source, target = waves["time"], waves["v(clk_nrz)"], waves["v(xback.strobe)"]
     level = vdd / 2
     start = RESET_RELEASE + SETTLE
