@@ -5,7 +5,8 @@ import numpy as np
 from clune import measure, spice, strobe
 
 WORD = 1e-9
-RESET_RELEASE = 1.5e-9
+CLOCK_START = 1e-9
+RESET_RELEASE = 2e-9
 FIRST_CHANGE = 3e-9 + 0.37 * strobe.PERIOD
 HOLD_WORDS = 4
 SETTLE = 1e-9
@@ -34,14 +35,14 @@ def deck(codes, title):
     return f"""* {title}
 {spice.preamble()}.include {spice.ROOT}/netlist/rx_lane.spice
 
-* supplies, the back end on its own
-vback vdd_back 0 {{vdd}}
+* supplies, the back end on its own, powered up from zero
+vback vdd_back 0 pwl(0 0 100p {{vdd}})
 
 * strobe code from the RX registers, one code a word clock
 {strobe.code_pwl(codes, change_times(codes))}
 
 * 4 GHz clock with real edges
-vclk clk_src 0 pulse(0 {{vdd}} {strobe.FIRST_EDGE * 1e12:g}p {edge * 1e12:g}p {edge * 1e12:g}p {(period / 2 - edge) * 1e12:g}p {period * 1e12:g}p)
+vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_START * 1e12:g}p {edge * 1e12:g}p {edge * 1e12:g}p {(period / 2 - edge) * 1e12:g}p {period * 1e12:g}p)
 rclk clk_src clk_nrz {{100*r_scale}}
 
 * quiet data into the samplers
@@ -57,7 +58,9 @@ xback data_nrz data_nrzb clk_nrz {strobe.code_ports()} rst
 + w0 w1 w2 w3 w4 w5 w6 w7 clk1g vdd_back 0 rx_back
 cword clk1g 0 {{1f*c_scale}}
 
-.tran {TIME_STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {2 * TIME_STEP * 1e12:g}p
+* Start from power-up, because at ff the latches' floating nodes leave the
+* back end without an operating point.
+.tran {TIME_STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {2 * TIME_STEP * 1e12:g}p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -83,8 +86,10 @@ def figures(codes, name, waves, vdd):
     time, source, target = waves["time"], waves["v(clk_nrz)"], waves["v(xback.strobe)"]
     level = vdd / 2
     start = RESET_RELEASE + SETTLE
+    begin = CLOCK_START - strobe.PERIOD / 2
     sent = measure.crossings(time, source, level, 1)
     arrived = measure.crossings(time, target, level, 1)
+    sent, arrived = sent[sent > begin], arrived[arrived > begin]
     if len(sent) < 2 or len(arrived) < 2:
         raise spice.SimulationError(f"{name}: the clock or the strobe does not run")
 
@@ -96,7 +101,7 @@ def figures(codes, name, waves, vdd):
     if np.ptp(delay) > 2e-12:
         raise spice.SimulationError(f"{name}: the final delay is not settled ({np.ptp(delay) * 1e12:.1f} ps spread)")
 
-    # whole periods in flight, from the first edge through the line at rest or from code 0's short delay
+    # whole periods in flight, from the first edge through the settled line or from code 0's short delay
     if codes[-1] == codes[0]:
         reference = arrived[0] - sent[0]
     elif codes[-1] == 0:
@@ -108,7 +113,7 @@ def figures(codes, name, waves, vdd):
     # count edges in and out, and the divider phases
     end = final[-1] + strobe.PERIOD / 2
     result = {
-        "lost": strobe.lost_edges(time, source, target, level, whole, end),
+        "lost": strobe.lost_edges(time, source, target, level, whole, begin, end),
         "slips_2g": strobe.divider_slips(time, target, waves["v(xback.clk2g)"], level, start),
         "slips_1g": strobe.divider_slips(time, waves["v(xback.clk2g)"], waves["v(clk1g)"], level, start),
     }

@@ -151,14 +151,16 @@ def pulse_widths(time, wave, level, start):
     return np.diff(edges)
 
 
-def lost_edges(time, source, target, level, delay, end):
-    """Input rising edges that never reached the target (negative for extra target edges).
+def lost_edges(time, source, target, level, delay, begin, end):
+    """Input rising edges after begin that never reached the target (negative for extra target edges).
 
-    Every input edge before end - delay must have left the line by end, so
-    end must sit in a settled stretch, away from the edges at both ends.
+    No edge may be in flight at begin, and every input edge before end - delay
+    must have left the line by end, so end must sit in a settled stretch, away
+    from the edges at both ends.
     """
     sent = measure.crossings(time, source, level, 1)
     arrived = measure.crossings(time, target, level, 1)
+    sent, arrived = sent[sent > begin], arrived[arrived > begin]
     if len(sent) < 2:
         raise spice.SimulationError("fewer than 2 input edges")
     return int(np.sum(sent < end - delay)) - int(np.sum(arrived < end))

@@ -197,23 +197,29 @@ def test_lost_edges_counts_lost_and_extra():
     time = np.arange(0, 5e-9, 0.5e-12)
     source, target = clock_pair(time, 300e-12)
     print("  clean line, 300 ps delay")
-    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 4.5e-9) == 0
+    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 0.0, 4.5e-9) == 0
 
     # two pulses swallowed in the line
     source, target = clock_pair(time, 300e-12, lost=(5, 9))
     print("  two pulses lost")
-    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 4.5e-9) == 2
+    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 0.0, 4.5e-9) == 2
 
     # a runt in a low phase adds an edge
     source, target = clock_pair(time, 300e-12, runt_at=strobe.FIRST_EDGE + 300e-12 + 10.6 * strobe.PERIOD)
     print("  one runt added")
-    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 4.5e-9) == -1
+    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 0.0, 4.5e-9) == -1
+
+    # a power-up runt before the clock starts counts only when begin is before it
+    print("  runt before begin")
+    source, target = clock_pair(time, 300e-12, runt_at=40e-12)
+    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 0.0, 4.5e-9) == -1
+    assert strobe.lost_edges(time, source, target, VDD / 2, 300e-12, 80e-12, 4.5e-9) == 0
 
 
 def test_lost_edges_needs_input_edges():
     time = np.arange(0, 2e-9, 0.5e-12)
     with pytest.raises(spice.SimulationError):
-        strobe.lost_edges(time, np.zeros_like(time), np.zeros_like(time), VDD / 2, 0.0, 1.5e-9)
+        strobe.lost_edges(time, np.zeros_like(time), np.zeros_like(time), VDD / 2, 0.0, 0.0, 1.5e-9)
 
 
 def divided(time, clock, phase_jump_at=None):
