@@ -25,6 +25,11 @@ def drop_codes():
 
 
 def change_times(codes):
+    """Code change times, one a word clock at a fixed phase of the input clock.
+
+    The line's delay moves by more than a clock period across the range, so
+    the changes still meet every phase of the edges inside the line.
+    """
     return [FIRST_CHANGE + index * WORD for index in range(len(codes) - 1)]
 
 
