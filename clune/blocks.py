@@ -25,8 +25,8 @@ SEARCH_STOP = 100e-12
 REST_AT = 9e-12
 
 # strobe line, every 4th code and the last
-STROBE_BITS = 6
-STROBE_STRIDE = 4
+STROBE_BITS = 7
+STROBE_STRIDE = 8
 
 # noise band at the RX node
 NOISE_START = 1e6

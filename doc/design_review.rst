@@ -227,3 +227,67 @@ No fault was found in the settling of the load gate after a code change
 (under 0.2 mV after 94 ps), in the energy (about 0.04 pJ/bit for four
 detectors and two bias cells), in the headroom of the steering switches, or
 in the wander of the bias line under PRBS7 (under 2 mV of threshold).
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first lane: a gate-offset trim in place of fin
+ratios, and every detector searched on its own count. One reviewer who had no
+part in it read the revised plan, the specification and the lane's figures.
+Findings are numbered on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - PRBS7 (x^7 + x^6 + 1) holds one run of seven ones in every 127 bits,
+       and the marker mask rarely hides it, so a checker that counts seven
+       equal bits as an error fails nearly every trial of a perfect lane.
+     - training times out everywhere
+     - Only seven or more zeros count. A line stuck at 1 already fails the
+       checker's recursion on every bit.
+     - logic bench cases with a clean PRBS7 line and a line stuck at 0 (not
+       built)
+   * - 13
+     - Comparing a detector's count with its partner's ties the pair
+       together. At ss, with offsets of +18 and -18 mV, the two windows
+       overlap over 10.5 codes, under the 12-code floor, and two detectors set
+       above every pulse agree at zero.
+     - training times out at ss on about one data pair in six
+     - The partner is held at the centre of the pair's coarse passes while a
+       detector's edges are searched, rising detectors of both pairs are
+       searched together and falling ones next, and a zero count never
+       passes.
+     - logic bench cases with unequal offsets within a pair and a pair set
+       above every pulse (not built)
+   * - 14
+     - A strobe range of one UI plus the widest window (about 236 ps at ff)
+       is about 360 ps at ss, and 63 steps of a 6-bit code then average
+       5.7 ps.
+     - strobe step row fails at ss
+     - A 7-bit strobe code.
+     - STROBE_ROW
+   * - 15
+     - With a 236 ps range at ff, whole and cut strobe windows all read zero
+       errors, so "fewest errors" is a three-way tie.
+     - training times out for most strobe phases at ff
+     - The coarse scan takes the centre of the longest error-free run with
+       an erroring code on each side, and tries the next run when an edge is
+       still missing.
+     - logic bench cases sweeping the window phase over one UI at ss and ff
+       (not built); the ``model`` bench writes the strobe pass window of
+       every code
+   * - 16
+     - One device feeds the trim string, and its 15 mV offset scales every
+       code's distance from code 0 by 1.55 up or 0.64 down per sigma in weak
+       inversion, so a weak feed at ff reaches only the weakest peak.
+     - upper window edge never found at ff on many lanes
+     - The string current is set by resistors of the string's own kind, and
+       the span is sized for a feed three sigma weak.
+     - TRIM_ROW

@@ -34,6 +34,13 @@ Clock buffer complement 5 to 10 ps ahead of its true output
    Cause: four serializer clock pins on a bare divider output. Fix: a clock
    buffer after each divider.
 
+TX bench found no operating point at ss and -20 degC
+   Cause: the serializer and divider latches are dynamic, so their inner nodes
+   are held only by leakage, which is tiny with slow devices when cold, and
+   gmin stepping, source stepping and the transient operating point all
+   failed. Fix: the bench starts from power-up with ``uic``, as the lane does.
+   The other corners print the same figures as before.
+
 Strobe line and receive back end
 --------------------------------
 
@@ -87,6 +94,55 @@ Constant-ratio trim from fin ratios
    gate is offset from its diode by a code-proportional voltage (a binary
    current DAC through a resistor), and the load current, exponential in
    that offset, gives a constant ratio per code.
+
+Every mismatch seed drew the same die
+   Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
+   seed it reads, so a seed line after the header did nothing. Fix: the trim
+   bench writes its seed line above the header include, and a draw check at
+   the start of the bench fails unless a seed repeats its draw and two seeds
+   and two instances differ.
+
+Capacitance fixtures had no AC operating point
+   Cause: six bistable NRZ latches made the matrix singular. Fix: the pulse
+   bench's capacitance fixtures load each detector output with 0.8 fF in
+   place of the latch, which sits behind the detector's output stages.
+
+Receiver input capacitance read high
+   Cause: at low frequency the 2 pF bias capacitor showed through the hold
+   path. Fix: the capacitance is read at 40 GHz, where it moves by under
+   0.1 fF up to 100 GHz.
+
+An idle detector firing at rest hid its partner's threshold
+   Cause: under mismatch the detector not being searched could fire at rest
+   and hold the latch. Fix: it is parked at code 63 and checked at rest, and a
+   die where it still fires is reported as not completed.
+
+Trim search did not settle in four runs
+   Cause: it interpolated between codes 0 and 63 on a curved characteristic.
+   Fix: the interpolated code and its neighbours, up to six runs.
+
+Model
+-----
+
+Operating point of a deck with several fixtures failed
+   Cause: one ``op`` over several plate-driver fixtures stalled at the
+   driver. Fix: each fixture's operating point is found alone and the node
+   sets are merged, and the data plate is grounded for the aggressor
+   response.
+
+Clock pair's unwanted excursion read 13.7 mV too high
+   Cause: a quiet UI that starts with the partner detector's edge counted
+   the previous edge's tail before the partner had acted. Fix: such a UI is
+   judged from the partner pulse's peak on.
+
+Sampler aperture read the scatter of settled samplers
+   Cause: a 10 % push-out criterion sat inside the 1.2 ps scatter of
+   copies that had settled. Fix: 25 % push-out, and the data offsets are
+   referred to the sampler's own clock after the clock buffer.
+
+Noise analysis of the front end failed
+   Cause: the fixture's PWL plate source has no AC value. Fix: a source of
+   the deck's own drives the noise analysis.
 
 Lane
 ----
