@@ -5,7 +5,7 @@ XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory'
 CELLS    := $(basename $(notdir $(wildcard circuits/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist venv lane check test plots clean
+.PHONY: all netlist venv lane check test plots clean trim-sweep code-change crossings
 
 all: netlist
 
@@ -40,6 +40,31 @@ test: venv
 
 check: netlist venv test
 	signoff run signoff/clune.toml
+
+# sweeps too long for CI; each run keeps its own folder under build/sweeps
+SIM      := signoff sim signoff/clune.toml
+CORNERS  := tt ss ff
+
+# every trim seed over all 64 codes, about 70 CPU-minutes a corner
+trim-sweep: netlist venv
+	for corner in $(CORNERS); do \
+	  env TRIM_SWEEP_SEEDS=20 $(SIM) trim --corner $$corner --out build/sweeps/trim_$$corner || exit 1; \
+	done
+
+# strobe code stepped across the range while the line runs, 35 to 45 CPU-minutes a corner
+code-change: netlist venv
+	$(SIM) code_change --corner ss --out build/sweeps/code_change_ss
+	$(SIM) code_change --corner ff --out build/sweeps/code_change_ff
+
+# each block's shortest bench, and the model, at the crossings of the specification's ranges
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+AT_slow_cold          := --corner ss --at temp=-20
+AT_fast_hot_low       := --corner ff --at temp=100 --at vdd=0.665
+AT_slow_fast_passives := --corner ss --at cc_scale=1.1 --at c_scale=0.9 --at r_scale=0.9
+AT_fast_slow_passives := --corner ff --at cc_scale=0.9 --at c_scale=1.1 --at r_scale=1.1
+crossings: netlist venv
+	$(foreach crossing,$(CROSSINGS),$(foreach bench,tx pulse detector delay model,\
+	  $(SIM) $(bench) $(AT_$(crossing)) --out build/sweeps/$(bench)_$(crossing) &&)) true
 
 clean:
 	rm -rf build

@@ -18,9 +18,10 @@ ct_a    pad_a    0 {56f*c_scale}
 ct_b    pad_b    0 {56f*c_scale}
 ct_c    pad_c    0 {56f*c_scale}
 
-* electrode and ESD load, RX side; the receivers add their own input capacitance
-cr_data rx_data 0 {56f*c_scale}
-cr_clk  rx_clk  0 {56f*c_scale}
+* electrode and ESD load, RX side
+* The receivers add about 1 fF of their own (pulse bench), so 59 fF makes the 60 fF node load.
+cr_data rx_data 0 {59f*c_scale}
+cr_clk  rx_clk  0 {59f*c_scale}
 cr_a    rx_a    0 {60f*c_scale}
 cr_b    rx_b    0 {60f*c_scale}
 cr_c    rx_c    0 {60f*c_scale}

@@ -76,8 +76,8 @@ def main():
           "not from the training logic, which is not built", flush=True)
 
     # estimate the received step for the first threshold guess
-    cc, c = 21e-15 * corner["cc_scale"], 56e-15 * corner["c_scale"]
-    step = vdd * cc / (cc + c + 3e-15 * corner["c_scale"] + 4e-15)
+    cc, c = detector.CHANNEL_CC * corner["cc_scale"], detector.CHANNEL_CR * corner["c_scale"]
+    step = vdd * cc / (cc + c + 3e-15 * corner["c_scale"] + 1e-15)
     guess = (0.74 * step + UNWANTED_BUDGET) / 2
     print(f"step estimate {step * 1e3:.1f} mV, first threshold {guess * 1e3:.1f} mV", flush=True)
     levels = {kind: detector.thresholds(kind, TABLE_CODES) for kind in detector.KINDS}

@@ -6,8 +6,8 @@ import numpy as np
 
 from clune import detector, measure, spice, strobe
 
-CHANNEL_CC = 21e-15
-CHANNEL_CR = 56e-15
+CHANNEL_CC = detector.CHANNEL_CC
+CHANNEL_CR = detector.CHANNEL_CR
 
 # edge responses
 RESPONSE_STOP = 900e-12

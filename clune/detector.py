@@ -34,7 +34,7 @@ IDLE_CODE_MISMATCH = 63
 QUIET_CODE = 32
 
 CHANNEL_CC = 21e-15
-CHANNEL_CR = 56e-15
+CHANNEL_CR = 59e-15
 
 # sampler input and wire beside each latch output
 LATCH_LOAD = "0.5f"
