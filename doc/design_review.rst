@@ -73,12 +73,15 @@ First review
      - ``lane`` capture margins: 101 to 112 ps at 2 GHz over the three
        corners (schematic)
    * - 8
-     - A strobe drop from code 63 to 0 shortens pulses in the line below what
+     - A strobe drop from the top code to 0 shortens pulses in the line below what
        the dividers count, and words rotate silently.
      - silent word rotation after BIST
      - One code per word clock downwards, alternating BIST rows, alignment
        after BIST.
-     - logic bench slew case (not built)
+     - ``code_change`` bench at ss and ff (schematic, outside CI): one
+       code per word clock across the range and back leaves the dividers on
+       time, a drop from 127 to 0 slips them at ss; logic bench slew case
+       (not built)
    * - 9
      - Marker ``16'h00FF`` reversed equals its own rotation, so a reversed
        bit order aligns.
@@ -140,11 +143,12 @@ Second review
        and only a window with both edges counts.
      - ``delay`` bench range at ff; logic bench (not built)
    * - 5
-     - A coarse strobe scan on every 8th code steps 40 ps at ss and can miss
-       a 30 ps window.
+     - A coarse strobe scan on every 8th code of a 6-bit line steps 40 ps at
+       ss and can miss a 30 ps window.
      - training times out on a good lane
-     - Coarse scan on every 4th code, strobe edges found before and after the
-       threshold search (1,784 word clocks in all).
+     - A 7-bit line (finding 14) with the coarse scan on every 8th of 128
+       codes, about 24 ps apart at ss, under the 30 ps window, and strobe edges found before and
+       after the threshold search.
      - ``model`` bench at ss over insertion delays (not built)
    * - 6
      - A lane trained cold loses its edges when the stack warms up, because a
@@ -272,7 +276,8 @@ Findings are numbered on from the first review.
        5.7 ps.
      - strobe step row fails at ss
      - A 7-bit strobe code.
-     - STROBE_ROW
+     - ``delay`` bench: strobe step at ss and range at ff over 128 codes
+       (schematic); the line reaches 254.9 ps at ff
    * - 15
      - With a 236 ps range at ff, whole and cut strobe windows all read zero
        errors, so "fewest errors" is a three-way tie.
@@ -288,6 +293,9 @@ Findings are numbered on from the first review.
        code's distance from code 0 by 1.55 up or 0.64 down per sigma in weak
        inversion, so a weak feed at ff reaches only the weakest peak.
      - upper window edge never found at ff on many lanes
-     - The string current is set by resistors of the string's own kind, and
-       the span is sized for a feed three sigma weak.
-     - TRIM_ROW
+     - The string current is the bias copy's own current or is set by
+       resistors of the string's kind, and the span is sized for a feed three
+       sigma weak.
+     - ``trim`` bench: each seed's span against the need (``trim_span``).
+       The present cells still carry the binary current DAC, so the fix is
+       open (``signoff/pending``)

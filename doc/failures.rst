@@ -65,6 +65,35 @@ Delay sweep measured edges still inside the line
    in flight. Fix: three cycles a code, the second measured, and the sweep
    fails if an edge leaves the line after the next code is set.
 
+Strobe range short of one UI plus the widest window at ff
+   Cause: eight stages and a 6-bit code reached 141 ps at ff, and a range of
+   about 236 ps there is about 360 ps at ss, which 63 steps can't cover under
+   5 ps. Fix: a 7-bit code over 14 stages, with an 18/18-fin driver and
+   loads 1.5 times the old stage's, giving 3.9 ps steps at ss and 254.9 ps
+   at ff.
+
+Delay sweep lost an edge at ss, code 89
+   Cause: with three cycles a code, the top codes' delay (about 450 ps at ss)
+   kept the measured edge in the line past the next code change. Fix: four
+   cycles a code, the second measured.
+
+Duty error of 23 ps and a non-monotonic code 64 at ss
+   Cause: the first cycle after a code change was measured, and switching
+   loads onto low stage outputs disturbs the edges in the line for about a
+   cycle. Fix: measure the second of four cycles.
+
+Largest strobe step 5.07 ps at ss with the 6-bit sizes shifted up a bit
+   Cause: the bare switch-and-keeper LSB of a 12-fin stage was about 1.6 load
+   units. Fix: driver and every load 1.5 times larger, so the LSB's own load
+   is one unit. A gate-switched MOS-capacitor LSB was tried and dropped: its
+   step stayed near 1.6 ps while the other bits' weights doubled along the
+   range, giving 6.2 ps and a non-monotonic code 64.
+
+Receive back end had no operating point at ff
+   Cause: floating latch nodes at -20 degC. Fix: the code change bench starts
+   from power-up with a supply ramp, the clock starts at 1 ns, and edges are
+   counted only after that.
+
 Edge-detector pair
 ------------------
 
@@ -94,6 +123,35 @@ Constant-ratio trim from fin ratios
    gate is offset from its diode by a code-proportional voltage (a binary
    current DAC through a resistor), and the load current, exponential in
    that offset, gives a constant ratio per code.
+
+Resistor-string trim with a 64-tap binary switch tree
+   Tried in place of the binary current DAC, which is non-monotonic under
+   mismatch. The load gate came from one tap of 63 equal resistors through a
+   six-level tree of 126 pass devices, with k = 4 split threshold devices and
+   a 16 fF coupling capacitor on the falling detector. It was monotonic on
+   every mismatch die measured (DC trip points, 20 seeds at tt), but it held
+   160 devices a detector against 28, the falling detector's offset stayed
+   near 20 mV (one sigma), code 63 reached only 198 mV at ff, and the
+   detector bench ran past its time limit. A pulse step over 8 mV just above
+   the ratio-1 code, where the pulse threshold rises about 1.8 times faster
+   than the DC one, forced a 4.2 mV gate step, which cost the range at ff.
+   Not adopted.
+
+Two-segment string trim
+   Tried next to cut the device count: a fine string of 8 R and a coarse one
+   of 7 x 8R in series, the diode's gate on a fine tap and the load's on a
+   coarse tap through two 8:1 trees, with the bias copy sinking the string
+   current at its foot. It held 62 and 68 devices and was monotonic by
+   construction, and the rising detector reached -61 to 306 mV at ff. Two
+   faults stopped it. Hung from a tail resistor, the string's current
+   followed the fine code and the step at a coarse boundary fell to 0.1 mV,
+   which the foot current source fixed. And at codes away from the quiet
+   code, the threshold search found no operating point from the quiet
+   code's node sets, while leaving the detector nodes free cost 1,000 to
+   1,600 iterations a pulse and let source stepping flip the falling
+   detector's latch, so neither the detector bench nor the trim bench could
+   measure the cells. Not adopted. Node sets taken for each coarse code group
+   are the next step.
 
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
