@@ -21,9 +21,15 @@ VARIANTS = {"front_end": ("rise", "fall"), "no_rise": ("fall",), "no_fall": ("ri
 
 def receiver_lines(name, detectors, channel):
     """RX node of one AC fixture with the bias and the chosen detectors, fed by a 1 A AC current or through its pad."""
-    code = " ".join(f"{{{level}*vdd}}" for level in detector.code_bits(detector.QUIET_CODE))
+    bits = detector.code_bits(detector.QUIET_CODE)
+    code = " ".join(f"code{bit}_{name}" for bit in range(len(bits)))
     node = f"rx_{name}"
     lines = [f"* capacitance fixture {name}"]
+
+    # Drive the code bits from sources, because a level written on a subcircuit pin is a floating net named
+    # after the expression. Such a net leaves the code gates wherever gate leakage puts them (0.52 V at tt).
+    if detectors:
+        lines += [f"vcode{bit}_{name} code{bit}_{name} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)]
 
     # pads at AC ground, or a 1 V AC plate for the divider
     if channel:

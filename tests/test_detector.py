@@ -1,5 +1,7 @@
 # Detector measurement helpers
 
+import importlib.util
+
 import pytest
 
 from clune import detector, spice
@@ -189,3 +191,28 @@ def test_node_figures_bad_reading_fails(name):
         detector.node_figures({**AC, name: -1.0}, corner)
     with pytest.raises(ValueError):
         detector.node_figures({key: value for key, value in AC.items() if key != name}, corner)
+
+
+def pulse_bench():
+    """The pulse bench module, which lives outside the package."""
+    spec = importlib.util.spec_from_file_location("pulse_bench", spice.ROOT / "benches" / "pulse.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_capacitance_fixture_drives_its_code():
+    print("every code pin of a capacitance fixture is a net driven at the quiet code")
+    lines = pulse_bench().receiver_lines("node", ("rise", "fall"), True)
+    sources = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("vcode"):
+            sources[words[1]] = words[3]
+    assert sources == {f"code{bit}_node": f"{{{level}*vdd}}"
+                       for bit, level in enumerate(detector.code_bits(detector.QUIET_CODE))}
+    for line in lines:
+        if line.startswith(("xrise_", "xfall_")):
+            pins = line.split()[2:8]
+            print(f"  {line.split()[0]}: {' '.join(pins)}")
+            assert pins == [f"code{bit}_node" for bit in range(6)]
