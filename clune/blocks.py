@@ -34,6 +34,9 @@ NOISE_STOP = 1e12
 
 SHAPES = ("driver", "ramp")
 
+# plate-side nets of a fixture, which differ between its driver and ramp versions
+PLATE_SIDE = ("xdrv_", "pad_", "in_", "src_")
+
 
 def front_end(circuit_lines):
     """Deck head with the corner, the cells and the channel."""
@@ -112,14 +115,37 @@ def edge_responses(folder):
     return responses
 
 
-def operating_points(fixtures, name, folder):
+def operating_points(fixtures, name, folder, twins=None):
     """Nodesets of several fixtures, each fixture's operating point found on its own.
 
     A deck of several fixtures often fails to find one operating point at ss,
-    while every fixture alone converges.
+    while every fixture alone converges. A fixture that twins maps to an earlier
+    fixture with the same receiver starts from that fixture's receiver voltages.
     """
-    return "".join(detector.operating_point(front_end(text), f"{name}_op_{key}", folder)
-                   for key, text in fixtures.items())
+    twins = twins or {}
+    found = {}
+    for key, text in fixtures.items():
+        start = receiver_start(found[twins[key]], twins[key], key) if key in twins else ""
+        found[key] = detector.operating_point(front_end(text + start), f"{name}_op_{key}", folder)
+    return "".join(found.values())
+
+
+def receiver_start(nodesets, source, target):
+    """Nodesets of one fixture's receiver renamed for another fixture; the plate side and shared nets are left out."""
+    lines = []
+    for line in nodesets.splitlines():
+        match = re.fullmatch(r"\.nodeset v\(([\w.]+)\)=(\S+)", line.strip())
+        if not match:
+            raise spice.SimulationError(f"garbled nodeset line: {line!r}")
+        node, value = match.groups()
+        if node.startswith(PLATE_SIDE):
+            continue
+        renamed, count = re.subn(rf"_{source}(?=\.|$)", f"_{target}", node)
+        if count == 1:
+            lines.append(f".nodeset v({renamed})={value}")
+    if not lines:
+        raise spice.SimulationError(f"fixture {source} has no receiver nodesets")
+    return "\n".join(lines) + "\n"
 
 
 def crossing_time(t, v, level, direction, what):
@@ -223,7 +249,10 @@ def shape_thresholds(kind, codes, folder):
         fixtures[fixture_name(code, "driver")] = detector.fixture(fixture_name(code, "driver"), rising, rise_code, fall_code)
         fixtures[fixture_name(code, "ramp")] = ramp_fixture(fixture_name(code, "ramp"), rising, rise_code, fall_code)
     circuit = front_end("".join(fixtures.values()))
-    nodesets = operating_points(fixtures, f"shape_{kind}", folder)
+    # Start each ramp fixture from its driver twin, because the ramp fixture's own operating point can fail
+    # from a cold start (ss with cc_scale=1.1, c_scale=0.9, r_scale=0.9) while the receiver is the same.
+    twins = {fixture_name(code, "ramp"): fixture_name(code, "driver") for code in codes}
+    nodesets = operating_points(fixtures, f"shape_{kind}", folder, twins)
     log = spice.run(shape_search_deck(kind, codes, (circuit, nodesets)), f"shape_{kind}", folder)
     levels = parse_shapes(log, codes)
 

@@ -50,6 +50,29 @@ def test_replace_once_needs_exactly_one_match():
         blocks.replace_once(text + text, r"^xdrv_a .*plate_driver$", "x", "ramp")
 
 
+def test_receiver_start_renames_the_receiver_only():
+    print("driver fixture nodesets as the start of its ramp twin")
+    nodesets = "\n".join([
+        ".nodeset v(vdd)=0.665",
+        ".nodeset v(pad_d34)=0.665",
+        ".nodeset v(in_d34)=0.665",
+        ".nodeset v(xdrv_d34.a)=0",
+        ".nodeset v(rx_d34)=0.261",
+        ".nodeset v(xrise_d34.x)=0.5",
+        ".nodeset v(xrise_d3.x)=0.4",
+    ]) + "\n"
+    start = blocks.receiver_start(nodesets, "d34", "r34").splitlines()
+    assert start == [".nodeset v(rx_r34)=0.261", ".nodeset v(xrise_r34.x)=0.5"]
+
+
+@pytest.mark.parametrize("nodesets", ["", ".nodeset v(pad_d34)=0.665\n", ".nodeset v(rx_d34)=\n",
+                                      "v(rx_d34)=0.26\n"])
+def test_receiver_start_garbled_fails(nodesets):
+    print(f"nodesets {nodesets!r}")
+    with pytest.raises(spice.SimulationError):
+        blocks.receiver_start(nodesets, "d34", "r34")
+
+
 def test_strobe_codes_cover_both_ends():
     print("strobe codes measured")
     codes = blocks.strobe_codes()
