@@ -165,6 +165,12 @@ Capacitance fixtures had no AC operating point
    bench's capacitance fixtures load each detector output with 0.8 fF in
    place of the latch, which sits behind the detector's output stages.
 
+Capacitance fixtures had no operating point at ff with slow passives
+   Cause: the code levels were written straight onto the detectors' code
+   pins, so they became two floating nets shared by all six fixtures, and
+   every detector's code gates sat wherever gate leakage put them. Fix: each
+   fixture's code bits are driven by their own sources at the quiet code.
+
 Receiver input capacitance read high
    Cause: at low frequency the 2 pF bias capacitor showed through the hold
    path. Fix: the capacitance is read at 40 GHz, where it moves by under
@@ -202,8 +208,21 @@ Noise analysis of the front end failed
    Cause: the fixture's PWL plate source has no AC value. Fix: a source of
    the deck's own drives the noise analysis.
 
+Shape-fit ramp fixture had no operating point at ss with fast passives
+   Cause: from a cold start Newton went to NaN in the ramp fixture, although
+   its driver twin, identical at DC on the receive side, converged. Fix: each
+   ramp fixture's operating point starts from its driver twin's receiver
+   voltages.
+
 Lane
 ----
+
+RX node 3 fF lighter than the specification's 60 fF
+   Cause: the channel fixture loaded each RX electrode with 56 fF and left
+   4 fF to the receivers, but the bias cell and detector pair add only about
+   1 fF (pulse bench, AC at 40 GHz), so received peaks were about 3.5 %
+   high. Fix: 59 fF on the RX electrodes, which the pulse bench shows as a
+   60.1 fF node load and a flat divider of 0.250 at tt.
 
 No operating point for the whole lane
    Cause: with about 1,300 devices, latches and bias loops, ngspice's gmin

@@ -14,9 +14,11 @@ edges and one for falling edges, setting and resetting a latch that restores
 NRZ. Each detector's threshold is n·UT·ln(X) for a mirror ratio X set by a
 6-bit code. The code offsets the load mirror's gate from its diode by a
 binary-weighted current through a resistor, so X grows by the same ratio at
-every code. The threshold moves by about 1.7 to 2.2 mV a code over most of
-the range, and the largest step across 30 to 90 mV is 4.3 mV, at ff
-(`detector` bench, schematic).
+every code. Without mismatch the largest step across 30 to 90 mV is 4.2 mV,
+at ff (`detector` bench, all 64 codes, schematic). Under the specification's
+15 mV of threshold mismatch per device this trim is not fit for silicon: the
+`trim` bench finds it non-monotonic and the falling detector's offset wider
+than its span (see Results).
 
 ## Block diagram
 
@@ -39,7 +41,7 @@ the range, and the largest step across 30 to 90 mV is 4.3 mV, at ff
 | Rising detector | `det_rise` | NMOS current-mirror threshold detector |
 | Falling detector | `det_fall` | PMOS complement, AC-coupled |
 | NRZ latch | `nrz_latch` | set/reset latch with a sticky overlap flag |
-| Delay stage | `delay_stage` | one stage of the 8-stage strobe line |
+| Delay stage | `delay_stage` | one stage of the 14-stage strobe line, 7-bit code |
 | StrongARM | `strongarm` | sampler |
 | SR latch | `sr_latch` | holds each sample |
 | Retiming latch | `latch_d` | retimes the even stream |
@@ -51,33 +53,137 @@ hand-written SPICE in `netlist/`, and the channel fixture is
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists), simulated in
-ngspice by `signoff run signoff/clune.toml`, with the bench named in the last
-column. Figures at a corner where no row holds that bench (the strobe line at
-tt, the TX at tt and ff, and the pulse) come from
-`signoff sim signoff/clune.toml BENCH --corner C` on the same netlists. The
-lane's codes come from measurement at each corner, not from the training
-logic, which is not built. A transient run of 304 bits proves no
+Every figure below comes from the schematic (no layout exists) unless it is
+marked as the model's. Each was made by `signoff sim signoff/clune.toml BENCH
+--corner C` on the netlists of this tree, with the bench named in the last
+column, and `signoff run signoff/clune.toml` repeats every bench that a row
+holds. The lane's codes come from measurement at each corner, not from the
+training logic, which is not built. A transient run of 304 bits proves no
 low error rate, and ngspice's devices are silent in transient.
+
+### Lane
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 | 0 | 0 | 0 | `lane` |
 | Bits compared | 304 | 304 | 304 | at least 254 | `lane` |
-| Eye width at the sampler input | 0.957 UI | 0.923 UI | 0.971 UI | at least 0.55 UI at ss | `lane` |
-| Lane energy, IP supplies | 0.141 pJ/bit | 0.114 pJ/bit | 0.145 pJ/bit | at most 0.8 pJ/bit at tt | `lane` |
-| Capture margin at 2 GHz | 107 ps | 101 ps | 112 ps | at least 60 ps | `lane` |
-| Capture margin at 1 GHz | 239 ps | 233 ps | 242 ps | | `lane` |
-| Weakest wanted peak at the RX data node | 128 mV | 99 mV | 162 mV | | `lane` pre-run |
-| Largest unwanted excursion | 22.6 mV | 20.9 mV | 23.5 mV | | `lane` pre-run |
-| Lowest threshold code | 11.6 mV | 15.8 mV | 10.3 mV | at most 30 mV | `detector` |
-| Highest threshold code | 127.9 mV | 114.3 mV | 139.6 mV | at least 90 mV | `detector` |
-| Largest threshold step, 30 to 90 mV | 3.0 mV | 3.4 mV | 4.3 mV | at most 8 mV | `detector` |
-| Rise and fall detector delay at an 85 mV pulse | 18.0, 15.3 ps | 23.8, 20.2 ps | 13.9, 12.1 ps | within 8 ps of each other | `detector` |
-| Strobe step | 3.9 ps | 4.25 ps | 3.9 ps | at most 5 ps at ss | `delay` |
-| Strobe range | 167 ps | 215 ps | 141 ps | at least 125 ps at ff | `delay` |
-| Plate edge, 10 to 90 % | 8.7 ps | 12.6 ps | 6.4 ps | | `tx` |
-| Received pulse peak, one plate edge | 138 mV | 108 mV | 172 mV | | `pulse` |
+| Eye width at the sampler input | 0.958 UI | 0.921 UI | 0.968 UI | at least 0.55 UI at ss | `lane` |
+| Model eye at the lane's codes | 0.893 UI | 0.821 UI | 0.932 UI | | `lane`, model |
+| Eye agreement, model against transistors | 6.8 % | 10.8 % | 3.8 % | at most 20 % | `lane` |
+| Lane energy, IP supplies | 0.161 pJ/bit | 0.150 pJ/bit | 0.214 pJ/bit | at most 0.8 pJ/bit at tt | `lane` |
+| Capture margin at 2 GHz | 107 ps | 100 ps | 111 ps | at least 60 ps | `lane` |
+| Capture margin at 1 GHz | 239 ps | 232 ps | 242 ps | | `lane` |
+| Codes: data rise, data fall, strobe | 30, 24, 55 | 23, 16, 77 | 35, 30, 70 | | `lane` |
+
+### Blocks
+
+| Figure | tt | ss | ff | Limit or budget | Run |
+|---|---|---|---|---|---|
+| Lowest threshold at or above 0 mV | 11.6 mV | 15.6 mV | 10.3 mV | at most 30 mV | `detector` |
+| Highest threshold | 127.4 mV | 113.8 mV | 138.8 mV | at least 90 mV | `detector` |
+| Largest threshold step, 30 to 90 mV | 3.8 mV | 3.3 mV | 4.2 mV | at most 8 mV | `detector` |
+| Rise and fall detector delay at an 85 mV pulse | 18.0, 15.7 ps | 23.9, 20.2 ps | 14.1, 12.1 ps | within 8 ps of each other | `detector` |
+| Node time constant | 35.2 ps | 43.2 ps | 29.0 ps | 25 to 45 ps | `detector` |
+| Bias and one detector pair, supply current | 236 uA | 203 uA | 286 uA | | `detector` |
+| Strobe step | 3.6 ps | 3.9 ps | 4.1 ps | at most 5 ps at ss | `delay` |
+| Strobe range, codes 0 to 127 | 301 ps | 385 ps | 255 ps | at least 125 ps at ff | `delay` |
+| Strobe line duty error | 2.9 ps | 4.8 ps | 2.6 ps | at most 5 ps | `delay` |
+| Strobe line energy | 0.061 pJ/bit | 0.050 pJ/bit | 0.080 pJ/bit | 0.08 pJ/bit at tt | `delay` |
+| Plate edge, 10 to 90 % | 8.7 ps | 12.6 ps | 6.4 ps | at most 15 ps at ss | `tx` |
+| Received peak, one plate edge | 134 mV | 105 mV | 167 mV | | `pulse` |
+| Peak over the plate swing | 0.192 | 0.158 | 0.227 | | `pulse` |
+| Flat divider, settled step over the swing | 0.250 | 0.214 | 0.289 | about 0.25 | `pulse` |
+| RX node load, electrode, ESD and receivers | 60.1 fF | 65.9 fF | 54.2 fF | 60 fF ±10 % | `pulse` |
+| Receiver input capacitance, bias and pair | 1.08 fF | 1.04 fF | 1.14 fF | at most 4 fF a detector | `pulse` |
+
+The pulse bench reads the capacitances by an AC analysis of the real cells at
+40 GHz, where the bias line's 2 pF no longer shows through the hold path.
+
+### Threshold trim under mismatch
+
+The `trim` bench draws 15 mV of threshold offset on every device of the RX
+front end (bias, both detectors, NRZ latch) for each of 20 fixed seeds,
+trims each detector to the code nearest 60 mV with the channel's own pulse,
+and sweeps all 64 codes on the first 5 seeds. `make trim-sweep` sweeps all
+64 codes on every seed. TRIM_TABLE
+
+### Model
+
+The peak-distortion model (`clune/model.py`) reads the blocks that the
+`model` bench measures at the corner: the edge responses of the wanted and
+an aggressor plate at the RX node, each detector's threshold at all 64 codes
+with two pulse shapes, its delay against overdrive, the NRZ latch and
+sampler timing, and the strobe delay against code. It superposes the edge
+responses over six UIs of data history and two of each aggressor with the
+worst signs, and passes the node waveform through a first-order detector
+response whose time constant is fitted to thresholds taken with the plate
+driver's edge and with an ideal 11 ps ramp. That is how it accounts for the
+wanted edge carrying aggressor edges and the previous edge's tail. The BER
+figure is an estimate: Gaussian voltage noise from a `.noise` run of the
+front end, and a stated 1 ps rms of random jitter on each of the data and
+clock paths.
+
+| Figure, model | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Weakest wanted excursion, both aggressors at full swing | 106.1 mV | 77.6 mV | 137.2 mV | `model` |
+| Largest unwanted excursion | 19.3 mV | 18.6 mV | 19.6 mV | `model` |
+| Voltage margin at the best codes, worst detector | 42.2 mV | 29.2 mV | 56.8 mV | `model` |
+| Data detector windows, rise and fall | 46, 44 codes | 35, 28 codes | 57, 57 codes | `model` |
+| Eye at the sampler input, best codes | 0.908 UI | 0.858 UI | 0.940 UI | `model` |
+| Strobe window | 105 codes | 98 codes | 110 codes | `model` |
+| Timing margin | 50.9 ps | 47.9 ps | 53.6 ps | `model` |
+| Noise at the RX node | 228 uV rms | 248 uV rms | 218 uV rms | `model` |
+| BER estimate, log10 | -283 | -251 | -313 | `model` |
+| Shape fit, rms error of the rising detector | 0.014 | 0.127 | 0.016 | `model` |
+
+The shape fit is poor at ss: the ratio of ramp to driver threshold there
+changes with the code (from about 0.83 at 25 mV to 1.10), which one time
+constant can't follow. The model bench writes the pass window of every
+detector and strobe code, as `$readmemh` files with a CSV beside each, into
+its run folder.
+
+### Crossed corners
+
+Each block's shortest bench ran once at the crossings that the
+specification's ranges allow, with `signoff sim signoff/clune.toml BENCH
+--corner C --at ...` (`make crossings` repeats them). Slow and cold is ss at
+-20 degC, fast and hot at low supply is ff at 100 degC and 0.665 V, and the
+passives crossings take the opposite passive spread to the transistors. The
+lane was not run at the crossings.
+
+| Figure | slow, cold | fast, hot, 0.665 V | slow, fast passives | fast, slow passives | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors at the TX plate | 0 | 0 | 0 | 0 | `tx` |
+| Plate edge, 10 to 90 % | 10.5 ps | 8.1 ps | 11.6 ps | 7.0 ps | `tx` |
+| Received peak | 109.8 mV | 145.2 mV | 137.1 mV | 127.7 mV | `pulse` |
+| Lowest and highest threshold | 10.8, 104.7 mV | 12.9, 130.1 mV | 11.4, 112.7 mV | 10.9, 134.1 mV | `detector` |
+| Largest threshold step, 30 to 90 mV | 2.8 mV | 4.0 mV | 3.6 mV | 3.8 mV | `detector` |
+| Rise and fall delay at 85 mV | 21.1, 17.8 ps | 17.1, 14.7 ps | 21.7, 18.0 ps | 15.5, 13.5 ps | `detector` |
+| Node time constant | 42.6 ps | 30.5 ps | 34.9 ps | 37.1 ps | `detector` |
+| Strobe step and range | 3.3 ps, 304 ps | 5.0 ps, 324 ps | | | `delay` |
+| Model eye and voltage margin | 0.869 UI, 30.6 mV | 0.924 UI, 49.4 mV | 0.897 UI, 46.9 mV | 0.907 UI, 33.0 mV | `model` |
+
+The TX bench found no operating point at slow and cold until it was made to
+start from power-up, and that case is now the project row
+`tx_errors_slow_cold`. The pulse bench's capacitance fixtures and the
+model's shape fixtures found no operating point at the passives crossings
+until their starting points were mended (`doc/failures.rst`). Note that the
+strobe step at fast, hot and 0.665 V (4.97 ps) sits at the 5 ps that the
+specification holds at ss.
+
+### Strobe code changes
+
+The `code_change` bench runs the strobe line, the strobe buffer, the samplers
+and the RX dividers while the strobe code steps one code per word clock
+from 127 to 0 and back, as training moves it. It runs outside CI
+(`make code-change`, 35 to 45 minutes a corner).
+
+| Figure | ss | ff | Run |
+|---|---|---|---|
+| Divider slips and lost edges, one code per word clock | 0 | 0 | `code_change` |
+| Shortest strobe pulse, one code per word clock | 80.0 ps | 74.6 ps | `code_change` |
+| Divider slips, a drop from 127 to 0 in one word | 2 | 0 | `code_change` |
+| Shortest strobe pulse after that drop | 14.6 ps | 16.3 ps | `code_change` |
 
 The channel pulse at the RX data node (`pulse` bench, tt):
 
@@ -87,13 +193,9 @@ The eye at the sampler input (`lane` bench, tt), folded on the strobe edges:
 
 ![Eye at typical](doc/img/eye_tt.png)
 
-The training logic, the peak-distortion model, the trim bench with mismatch,
-the doubled-load study, the BIST margin map, the OpenROAD flow and the
-datasheet are not built yet. `signoff/pending` lists them with every open
-row. Note that every figure above is without device mismatch. A review of
-the threshold trim with 15 mV of mismatch found the DAC non-monotonic and the
-falling detector's offset wider than its trim span
-(`doc/design_review.rst`), so the trim is not yet fit for silicon.
+The training logic, the doubled-load study, the BIST margin map, the
+OpenROAD flow and the datasheet are not built yet. `signoff/pending` lists
+them with every open row.
 
 ## Getting started
 
@@ -118,23 +220,39 @@ make check
 
 `make plots` draws the channel pulse and the eye at typical into `doc/img/`.
 A single bench runs at one corner with
-`signoff sim signoff/clune.toml BENCH --corner tt`.
+`signoff sim signoff/clune.toml BENCH --corner tt`, and at a crossing of the
+specification's ranges with `--at temp=-20`, `--at vdd=0.665` and the like.
+
+Three sweeps are too long for CI and run as make targets, each into its own
+folder under `build/sweeps`:
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make trim-sweep` | the trim bench with all 64 codes on every seed, at tt, ss and ff | about 70 CPU-minutes a corner |
+| `make code-change` | the code change bench at ss and ff | 35 to 45 minutes a corner |
+| `make crossings` | the tx, pulse, detector, delay and model benches at four crossings | about 20 minutes a crossing |
+
+A whole `make check` takes about 40 minutes on 8 cores, most of it the three
+transistor lanes and the trim bench's seeds.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `tx` | TX with the channel, PRBS7 on 73 bits | errors, plate edge, clock skew, duty error, energy |
-| `pulse` | one plate edge into the channel and the RX front end | peak, divider, width |
-| `detector` | threshold of 34 codes of each detector with the channel's pulse, and the delays at the weakest slow-corner pulse | threshold range, step, monotonic, delays |
-| `delay` | strobe line over all 64 codes | step, range, insertion delay, duty error |
-| `lane` | the whole lane on transistors with both aggressors switching | bits, errors, eye width, energy, capture margins |
+| `pulse` | one plate edge into the channel and the RX front end, and an AC analysis of the node | peak, peak over the swing, flat divider, node and receiver capacitance, width |
+| `detector` | threshold of all 64 codes of each detector with the channel's pulse, signed below 0 mV, and the delays at the weakest slow-corner pulse | threshold range, step, monotonic, delays |
+| `trim` | 20 fixed seeds of 15 mV mismatch on the RX front end, each trimmed to 60 mV | residual, seeds, step and monotonic under mismatch, span against the need, offsets |
+| `delay` | strobe line over all 128 codes | step, range, insertion delay, duty error, energy |
+| `code_change` | strobe line and RX back end while the code steps one code per word clock, and a whole-range drop | slips, lost edges, shortest pulse |
+| `model` | the block measurements of the model, then the model | excursions, margins, windows, eye, BER estimate |
+| `lane` | the whole lane on transistors with both aggressors switching, then the model at the lane's codes | bits, errors, eye width, energy, capture margins, eye agreement |
 
 The lane bench sets its codes from measurement at the corner: a threshold
 table of each detector kind, then a short pre-run of the lane for the channel
 peaks and the strobe position. The training logic that will set the codes is
-not built yet, and neither is the model. `signoff/pending` lists every row and
-part that is open.
+not built yet. Benches share no results and write no cache, so the lane
+bench measures the model's blocks again before it compares the eyes.
 
 ## Documents
 
