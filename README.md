@@ -105,7 +105,17 @@ The `trim` bench draws 15 mV of threshold offset on every device of the RX
 front end (bias, both detectors, NRZ latch) for each of 20 fixed seeds,
 trims each detector to the code nearest 60 mV with the channel's own pulse,
 and sweeps all 64 codes on the first 5 seeds. `make trim-sweep` sweeps all
-64 codes on every seed. TRIM_TABLE
+64 codes on every seed.
+
+TRIM_TABLE
+
+`make trim-sweep` at tt (all 64 codes on all 20 seeds) stopped at the
+bench's time-out of that run, 30 minutes, with 16 seeds done; the time-out
+is now 90 minutes. On those 16 seeds (32 detectors) the worst residual after
+trim was 60.6 mV and 7 detectors missed 15 mV. Code 0 sat above the 22.6 mV
+unwanted excursion on 16 detectors and code 63 below the 128 mV weakest peak
+on 16, so half the dies could not show both window edges. Every figure here
+is from the schematic with the present binary-DAC trim.
 
 ### Model
 
@@ -154,7 +164,7 @@ lane was not run at the crossings.
 | Figure | slow, cold | fast, hot, 0.665 V | slow, fast passives | fast, slow passives | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors at the TX plate | 0 | 0 | 0 | 0 | `tx` |
-| Plate edge, 10 to 90 % | 10.5 ps | 8.1 ps | 11.6 ps | 7.0 ps | `tx` |
+| Plate edge, 10 to 90 % | 10.5 ps | 8.1 ps | 11.7 ps | 7.1 ps | `tx` |
 | Received peak | 109.8 mV | 145.2 mV | 137.1 mV | 127.7 mV | `pulse` |
 | Lowest and highest threshold | 10.8, 104.7 mV | 12.9, 130.1 mV | 11.4, 112.7 mV | 10.9, 134.1 mV | `detector` |
 | Largest threshold step, 30 to 90 mV | 2.8 mV | 4.0 mV | 3.6 mV | 3.8 mV | `detector` |
