@@ -39,7 +39,8 @@ First review
      - training fails at ss
      - Data codes come from their own search (see second review, case 1) and
        the coarse strobe scan takes the fewest errors.
-     - ``model`` bench at ss and a logic bench case (not built)
+     - ``model`` bench at ss: data windows of 35 and 28 codes (model);
+       training on it and a logic bench case (not built)
    * - 4
      - Walking the clock code from one reset value trips at rest on a
        trimmable die and covers four codes in its time.
@@ -53,8 +54,10 @@ First review
      - margin row fails at ss
      - Constant-ratio trim code reaching below 15 mV at ss and above 110 mV
        at ff.
-     - ``detector`` bench: lowest code 15.8 mV at ss, highest 139.6 mV at
-       ff, monotonic (schematic); ``model`` margin row (not built)
+     - ``detector`` bench over all 64 codes: lowest code 15.6 mV at ss,
+       highest 138.8 mV at ff, monotonic (schematic); ``model`` bench margin
+       at the best codes 29.2 mV at ss (model); margin row at trained codes
+       (not built)
    * - 6
      - A falling detector built as "input current below the reference over
        X" has 12 to 18 times less drive than the rising one, so the pair's
@@ -126,7 +129,8 @@ Second review
      - The self-synchronising checker reads a data line stuck at 0 as
        error-free, so a threshold above every peak passes.
      - dead region reads as open eye
-     - Seven equal bits outside the marker mask count as an error.
+     - Seven or more zeros outside the marker mask count as an error (runs of
+       ones do not, see finding 12).
      - logic bench case whose channel holds the line at 0 (not built)
    * - 3
      - With a bottom code near 15 mV at ss, a detector offset above about
@@ -134,22 +138,25 @@ Second review
      - about one lane in five fails training
      - The trim reaches below the unwanted excursion by more than the
        offset room, and the window floor is 12 codes.
-     - ``detector`` bench lowest code at ss; logic bench (not built)
+     - ``detector`` bench: lowest code 15.6 mV at ss (schematic), so the
+       case stays open with the trim redesign; logic bench (not built)
    * - 4
      - A strobe range of exactly one UI cannot show both edges of a wide eye
        at ff, so the fine search centres in a fragment.
      - 10 ps of margin where 40 ps was available
      - The line's range at ff covers one UI plus the widest strobe window,
        and only a window with both edges counts.
-     - ``delay`` bench range at ff; logic bench (not built)
+     - ``delay`` bench: 254.9 ps at ff over 128 codes (schematic), one UI
+       plus 130 ps; logic bench (not built)
    * - 5
      - A coarse strobe scan on every 8th code of a 6-bit line steps 40 ps at
        ss and can miss a 30 ps window.
      - training times out on a good lane
      - A 7-bit line (finding 14) with the coarse scan on every 8th of 128
-       codes, about 24 ps apart at ss, under the 30 ps window, and strobe edges found before and
-       after the threshold search.
-     - ``model`` bench at ss over insertion delays (not built)
+       codes, about 24 ps apart at ss, under the 30 ps window, and strobe
+       edges found before and after the threshold search.
+     - ``model`` bench: strobe window of 98 codes at ss (model); training
+       over insertion delays (not built)
    * - 6
      - A lane trained cold loses its edges when the stack warms up, because a
        code's threshold rises 1.47 times from -20 to 100 degC.
@@ -168,8 +175,9 @@ binary-weighted DAC current through a resistor instead, which gives a
 constant ratio per code. One reviewer who had no part in the design worked
 this change through with ngspice runs of the detector fixture, including ten
 mismatch seeds of 15 mV at tt and ss (all 64 codes) and at ff (eight codes).
-These runs are outside the project's benches. The project's own trim bench,
-with 20 seeds, is not built.
+These runs were outside the project's benches. The project's ``trim`` bench
+(20 seeds of 15 mV, all 64 codes on 5 of them) now measures the same trim,
+and the column on the right gives what it shows.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +196,9 @@ with 20 seeds, is not built.
      - step and monotonic rows fail on real dies
      - A resistor string between load diode and load gate with a switched
        tap, monotonic by construction, or thermometer unit legs.
-     - trim bench with all 64 codes (not built)
+     - ``trim`` bench: not monotonic and steps far over 8 mV under mismatch
+       (``trim_monotonic``, ``trim_step``); two string trims tried, neither
+       adopted (``doc/failures.rst``); open
    * - 2
      - The offset at the RX node is about 65 mV (one sigma) for the falling
        detector and 33 mV for the rising one, against a code span of about
@@ -197,7 +207,8 @@ with 20 seeds, is not built.
      - trim residual row fails; some lanes dead
      - Split the mirror and amplifier devices into parallel instances, widen
        the span and start it below 0 mV.
-     - trim bench (not built)
+     - ``trim`` bench: residual after trim and span against the need
+       (``trim_residual``, ``trim_span``); open
    * - 3
      - At ss a detector offset of +6 to +10 mV hides the window's lower edge.
        At ff the top code (139.6 mV) sits below the weakest peak (about 150
@@ -205,7 +216,8 @@ with 20 seeds, is not built.
      - training times out at ss and ff
      - Extend the span at both ends, or accept a window clipped at code 63
        whose lower edge is found and which meets the floor.
-     - ``detector`` bench range; ``model`` bench (not built)
+     - ``detector`` bench range: highest code 138.8 mV at ff against a
+       weakest peak of 137 to 162 mV (``model`` bench and first lane); open
    * - 4
      - A fixed code's threshold changes by 1.08 to 1.12 times from -20 to
        100 degC, not 1.47, but moves by up to 8 mV over the supply tolerance,
@@ -219,13 +231,14 @@ with 20 seeds, is not built.
        to 48 codes of one die's range.
      - margin lost
      - As for findings 1 and 2.
-     - trim bench (not built)
+     - ``trim`` bench: codes below 0 mV are now measured with the opposite
+       pulse; open
    * - 6
      - The detector bench measures codes 0, 1, 4j-1, 4j, 62 and 63, so it
        never checks a carry such as 5 to 6, where mismatched dies dropped.
      - a step or drop can go unseen
      - Measure all 64 codes in the mismatch bench.
-     - trim bench (not built)
+     - ``detector`` bench and ``trim`` bench measure all 64 codes
 
 No fault was found in the settling of the load gate after a code change
 (under 0.2 mV after 94 ps), in the energy (about 0.04 pJ/bit for four
