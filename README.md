@@ -110,8 +110,8 @@ and sweeps all 64 codes on the first 5 seeds. `make trim-sweep` sweeps all
 TRIM_TABLE
 
 `make trim-sweep` at tt (all 64 codes on all 20 seeds) stopped at the
-bench's time-out of that run, 30 minutes, with 16 seeds done; the time-out
-is now 90 minutes. On those 16 seeds (32 detectors) the worst residual after
+bench's time-out of that run, 30 minutes, with 32 of its 40 detectors done;
+the time-out is now 90 minutes. On those 32 detectors the worst residual after
 trim was 60.6 mV and 7 detectors missed 15 mV. Code 0 sat above the 22.6 mV
 unwanted excursion on 16 detectors and code 63 below the 128 mV weakest peak
 on 16, so half the dies could not show both window edges. Every figure here
@@ -170,7 +170,7 @@ lane was not run at the crossings.
 | Largest threshold step, 30 to 90 mV | 2.8 mV | 4.0 mV | 3.6 mV | 3.8 mV | `detector` |
 | Rise and fall delay at 85 mV | 21.1, 17.8 ps | 17.1, 14.7 ps | 21.7, 18.0 ps | 15.5, 13.5 ps | `detector` |
 | Node time constant | 42.6 ps | 30.5 ps | 34.9 ps | 37.1 ps | `detector` |
-| Strobe step and range | 3.3 ps, 304 ps | 5.0 ps, 324 ps | | | `delay` |
+| Strobe step and range | 3.3 ps, 304 ps | 5.0 ps, 324 ps | not run | not run | `delay` |
 | Model eye and voltage margin | 0.869 UI, 30.6 mV | 0.924 UI, 49.4 mV | 0.897 UI, 46.9 mV | 0.907 UI, 33.0 mV | `model` |
 
 The TX bench found no operating point at slow and cold until it was made to
