@@ -105,9 +105,30 @@ The `trim` bench draws 15 mV of threshold offset on every device of the RX
 front end (bias, both detectors, NRZ latch) for each of 20 fixed seeds,
 trims each detector to the code nearest 60 mV with the channel's own pulse,
 and sweeps all 64 codes on the first 5 seeds. `make trim-sweep` sweeps all
-64 codes on every seed.
+64 codes on every seed. The draws repeat with their seed and differ between
+seeds and between instances (14.79 mV sigma over the draw check).
 
-TRIM_TABLE
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Seeds completed, of 20 | 14 | 12 | 14 | at least 20 | `trim` |
+| Worst residual after trim to 60 mV | 60.6 mV | 58.2 mV | 64.0 mV | at most 15 mV | `trim` |
+| Worst step, 30 to 90 mV, swept seeds | 34.5 mV | 38.7 mV | 33.4 mV | at most 8 mV | `trim` |
+| Monotonic on the swept seeds | no | no | no | yes | `trim` |
+| Span margin against the need, worst seed | -98.0 mV | -97.3 mV | -125.1 mV | at least 0 mV | `trim` |
+| Offset sigma at the RX node, rise and fall | 30.8, 80.2 mV | 21.6, 74.0 mV | 38.9, 75.9 mV | about 15 mV | `trim` |
+| Seeds swept over all 64 codes, of 5 | 4 | 4 | 4 | | `trim` |
+
+These figures come from the `trim` bench in `signoff run signoff/clune.toml`
+(schematic). A seed that does not complete has a detector that fires at rest
+at code 0 and stays on through the largest opposite pulse, or an idle partner
+that fires at rest at its highest code and holds the latch, so the residual
+and offsets above leave out the worst dies. The present trim fails every row
+of this table. It is a binary current DAC of single-fin legs, each carrying
+40 to 66 % of current error, and the falling detector's gate offset, seen at
+the RX node through the division of its 2.5 fF coupling capacitor, is far
+wider than its span. A resistor
+string tapped by the code, split threshold devices and a wider span are the
+fix, and two such designs that were tried are in `doc/failures.rst`.
 
 `make trim-sweep` at tt (all 64 codes on all 20 seeds) stopped at the
 bench's time-out of that run, 30 minutes, with 32 of its 40 detectors done;
@@ -242,8 +263,9 @@ folder under `build/sweeps`:
 | `make code-change` | the code change bench at ss and ff | 35 to 45 minutes a corner |
 | `make crossings` | the tx, pulse, detector, delay and model benches at four crossings | about 20 minutes a crossing |
 
-A whole `make check` takes about 40 minutes on 8 cores, most of it the three
-transistor lanes and the trim bench's seeds.
+A whole `.ci/run` took 31 minutes on 8 cores (214 CPU-minutes), most of it
+the three transistor lanes and the trim bench's seeds. A 2-core machine takes
+about three times longer.
 
 ## Benches
 
