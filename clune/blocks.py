@@ -25,7 +25,7 @@ SEARCH_STOP = 100e-12
 REST_AT = 9e-12
 
 # strobe line, every 4th code and the last
-STROBE_BITS = 7
+STROBE_BITS = strobe.BITS
 STROBE_STRIDE = 8
 
 # noise band at the RX node
