@@ -180,7 +180,10 @@ specification's ranges allow, with `signoff sim signoff/clune.toml BENCH
 --corner C --at ...` (`make crossings` repeats them). Slow and cold is ss at
 -20 degC, fast and hot at low supply is ff at 100 degC and 0.665 V, and the
 passives crossings take the opposite passive spread to the transistors. The
-lane was not run at the crossings.
+lane bench stopped at slow and cold and at fast with slow passives before its
+pre-run: the operating point of its two front-end fixtures in one deck found
+no solution ("timestep too small" at a plate driver), the fault that the
+model bench mends by finding each fixture's operating point alone.
 
 | Figure | slow, cold | fast, hot, 0.665 V | slow, fast passives | fast, slow passives | Run |
 |---|---|---|---|---|---|
@@ -193,6 +196,8 @@ lane was not run at the crossings.
 | Node time constant | 42.6 ps | 30.5 ps | 34.9 ps | 37.1 ps | `detector` |
 | Strobe step and range | 3.3 ps, 304 ps | 5.0 ps, 324 ps | not run | not run | `delay` |
 | Model eye and voltage margin | 0.869 UI, 30.6 mV | 0.924 UI, 49.4 mV | 0.897 UI, 46.9 mV | 0.907 UI, 33.0 mV | `model` |
+| Lane: errors in 304 bits, eye | stopped | 0, 0.963 UI | 0, 0.949 UI | stopped | `lane` |
+| Lane: model eye, agreement | | 0.914 UI, 5.1 % | 0.885 UI, 6.8 % | | `lane` |
 
 The TX bench found no operating point at slow and cold until it was made to
 start from power-up, and that case is now the project row
