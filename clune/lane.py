@@ -106,11 +106,16 @@ def front_end_ic(codes, folder):
     so it starts from power-up with uic. The bias lines and the falling
     detector's coupling node settle over nanoseconds, so their rest voltages
     come from a small operating-point run of each front end with its codes.
+    Each front end is solved on its own, because at ss and -20 C a deck with
+    both stalls at a plate driver.
     """
-    circuit = spice.preamble() + f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
-    circuit += detector.fixture("data", True, codes.data_rise, codes.data_fall)
-    circuit += detector.fixture("clk", True, codes.clock_rise, codes.clock_fall)
-    nodesets = detector.operating_point(circuit, "front_end_op", folder)
+    head = spice.preamble() + f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
+    fronts = {
+        "data": detector.fixture("data", True, codes.data_rise, codes.data_fall),
+        "clk": detector.fixture("clk", True, codes.clock_rise, codes.clock_fall),
+    }
+    nodesets = "".join(detector.operating_point(head + text, f"front_end_op_{name}", folder)
+                       for name, text in fronts.items())
     lines = []
     for line in nodesets.splitlines():
         node, value = line[len(".nodeset v("):].split(")=")

@@ -238,3 +238,9 @@ Strobe placed on the data crossings with zero errors
    counted 0 errors in 304 bits with an eye of 0.02 UI, because the samplers
    decide a few ps after their clock edge. Fix: the strobe is placed half a
    UI from the data crossings' mean phase, taken on the unit circle.
+
+Lane stopped before its pre-run at two crossings
+   Cause: the initial conditions of both RX front ends came from one
+   operating point of two detector fixtures in one deck, which stalled at a
+   plate driver at ss and -20 C and at ff with slow passives. Fix: each front
+   end's operating point is found alone and the two are merged.

@@ -179,11 +179,9 @@ Each block's shortest bench ran once at the crossings that the
 specification's ranges allow, with `signoff sim signoff/clune.toml BENCH
 --corner C --at ...` (`make crossings` repeats them). Slow and cold is ss at
 -20 degC, fast and hot at low supply is ff at 100 degC and 0.665 V, and the
-passives crossings take the opposite passive spread to the transistors. The
-lane bench stopped at slow and cold and at fast with slow passives before its
-pre-run: the operating point of its two front-end fixtures in one deck found
-no solution ("timestep too small" at a plate driver), the fault that the
-model bench mends by finding each fixture's operating point alone.
+passives crossings take the opposite passive spread to the transistors. Every
+figure in the table below is from the schematic, and every block met its rows
+and budgets at every crossing.
 
 | Figure | slow, cold | fast, hot, 0.665 V | slow, fast passives | fast, slow passives | Run |
 |---|---|---|---|---|---|
@@ -194,16 +192,17 @@ model bench mends by finding each fixture's operating point alone.
 | Largest threshold step, 30 to 90 mV | 2.8 mV | 4.0 mV | 3.6 mV | 3.8 mV | `detector` |
 | Rise and fall delay at 85 mV | 21.1, 17.8 ps | 17.1, 14.7 ps | 21.7, 18.0 ps | 15.5, 13.5 ps | `detector` |
 | Node time constant | 42.6 ps | 30.5 ps | 34.9 ps | 37.1 ps | `detector` |
-| Strobe step and range | 3.3 ps, 304 ps | 5.0 ps, 324 ps | not run | not run | `delay` |
+| Strobe step and range | 3.3 ps, 304 ps | 5.0 ps, 324 ps | 4.5 ps, 383 ps | 3.5 ps, 256 ps | `delay` |
 | Model eye and voltage margin | 0.869 UI, 30.6 mV | 0.924 UI, 49.4 mV | 0.897 UI, 46.9 mV | 0.907 UI, 33.0 mV | `model` |
-| Lane: errors in 304 bits, eye | stopped | 0, 0.963 UI | 0, 0.949 UI | stopped | `lane` |
-| Lane: model eye, agreement | | 0.914 UI, 5.1 % | 0.885 UI, 6.8 % | | `lane` |
+| Lane: errors in 304 bits, eye | 0, 0.928 UI | 0, 0.963 UI | 0, 0.949 UI | 0, 0.962 UI | `lane` |
+| Lane: model eye, agreement | 0.837 UI, 9.9 % | 0.914 UI, 5.1 % | 0.885 UI, 6.8 % | 0.874 UI, 9.1 % | `lane` |
+| Lane: energy | 0.121 pJ/bit | | | 0.209 pJ/bit | `lane` |
 
 The TX bench found no operating point at slow and cold until it was made to
 start from power-up, and that case is now the project row
-`tx_errors_slow_cold`. The pulse bench's capacitance fixtures and the
-model's shape fixtures found no operating point at the passives crossings
-until their starting points were mended (`doc/failures.rst`). Note that the
+`tx_errors_slow_cold`. The pulse bench's capacitance fixtures, the model's
+shape fixtures and the lane's front-end operating point found no solution at
+some crossings until their starting points were mended (`doc/failures.rst`). Note that the
 strobe step at fast, hot and 0.665 V (4.97 ps) sits at the 5 ps that the
 specification holds at ss.
 
