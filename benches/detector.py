@@ -1,5 +1,7 @@
 # Edge-detector pair bench
 
+from concurrent.futures import ThreadPoolExecutor
+
 from clune import detector, spice
 
 CODES = list(detector.CODES)
@@ -13,11 +15,14 @@ def main():
     folder = spice.run_dir()
     print(f"detector bench at {corner}, all {len(CODES)} codes of each detector", flush=True)
 
-    # signed thresholds with the channel's own pulse, negative where a code fires at rest
+    # signed thresholds with the channel's own pulse, negative where a code fires at rest, both detectors at once
+    print("searching rise and fall thresholds", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {kind: pool.submit(detector.search, kind, CODES, folder / kind) for kind in detector.KINDS}
+        found = {kind: jobs[kind].result() for kind in detector.KINDS}
     levels = {}
     for kind in detector.KINDS:
-        print(f"searching {kind} thresholds", flush=True)
-        levels[kind], pulses, _ = detector.search(kind, CODES, folder)
+        levels[kind], pulses, _ = found[kind]
         for code, level in zip(CODES, levels[kind]):
             note = ", fires at rest" if level < 0 else ""
             print(f"  {kind} code {code:2d}: {level:6.1f} mV{note}", flush=True)

@@ -153,7 +153,7 @@ def main():
     nodesets = {}
     for kind in detector.KINDS:
         circuit = detector.search_circuit(kind, idle=detector.IDLE_CODE_MISMATCH)
-        nodesets[kind] = detector.operating_point(circuit, f"rest_{kind}", folder)
+        nodesets[kind] = detector.operating_point(circuit, f"rest_{kind}", folder, detector.SEARCH_FREE)
 
     # every seed, sweeps first
     order = sorted(((seed, kind) for seed in SEEDS for kind in detector.KINDS),

@@ -39,6 +39,17 @@ CHANNEL_CR = 59e-15
 # sampler input and wire beside each latch output
 LATCH_LOAD = "0.5f"
 
+# the NRZ latch's set or reset input, for fixtures whose detector fires at rest
+LATCH_INPUT = "0.8f"
+
+# Quiet codes this close above the highest code that fires at rest are read on the detector output
+# without the latch too, because their operating point sits near the output stage's trip and, with
+# the latch, sometimes fails.
+EDGE_CODES = 2
+
+# every code moves the code lines, so search nodesets leave them free
+SEARCH_FREE = ("tr", "tf")
+
 # threshold window of the step row
 WINDOW_MV = (30.0, 90.0)
 
@@ -49,10 +60,14 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def fixture(name, rising, rise_code, fall_code, supply="vdd"):
-    """One plate driver, the data path of the channel, bias, detector pair and NRZ latch."""
+def fixture(name, rising, rise_code, fall_code, supply="vdd", latch=True, opposite=False):
+    """One plate driver, the data path of the channel, bias, detector pair and NRZ latch.
+
+    Without the latch, each detector output carries the latch's input capacitance instead. An opposite
+    fixture drives the other plate edge.
+    """
     start, end = EDGE_AT * 1e12, (EDGE_AT + EDGE) * 1e12
-    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    low, high = ("0", "{vdd}") if rising != opposite else ("{vdd}", "0")
     rise_bits = " ".join(f"tr{bit}_{name}" for bit in range(6))
     fall_bits = " ".join(f"tf{bit}_{name}" for bit in range(6))
     vdd = spice.corner_params()["vdd"]
@@ -80,11 +95,16 @@ def fixture(name, rising, rise_code, fall_code, supply="vdd"):
         f"xbias_{name} rx_{name} ibias_{name} {supply} 0 rx_bias",
         f"xrise_{name} rx_{name} {rise_bits} ibias_{name} set_{name} {supply} 0 det_rise",
         f"xfall_{name} rx_{name} {fall_bits} ibias_{name} reset_{name} {supply} 0 det_fall",
-        f"xnrz_{name} set_{name} reset_{name} vdd q_{name} qb_{name} ov_{name} vdd 0 nrz_latch",
-        f"cq_{name} q_{name} 0 {LATCH_LOAD}",
-        f"cqb_{name} qb_{name} 0 {LATCH_LOAD}",
-        f".nodeset v(q_{name})={q_start} v(qb_{name})={qb_start}",
     ]
+    if latch:
+        lines += [
+            f"xnrz_{name} set_{name} reset_{name} vdd q_{name} qb_{name} ov_{name} vdd 0 nrz_latch",
+            f"cq_{name} q_{name} 0 {LATCH_LOAD}",
+            f"cqb_{name} qb_{name} 0 {LATCH_LOAD}",
+            f".ic v(q_{name})={q_start} v(qb_{name})={qb_start}",
+        ]
+    else:
+        lines += [f"cset_{name} set_{name} 0 {LATCH_INPUT}", f"creset_{name} reset_{name} 0 {LATCH_INPUT}"]
     return "\n".join(lines) + "\n"
 
 
@@ -102,8 +122,11 @@ def scale_lines(name, k):
     ]
 
 
-def operating_point(circuit, name, folder):
-    """Node voltages of the circuit at rest, as .nodeset lines for the decks that follow."""
+def operating_point(circuit, name, folder, free=()):
+    """Node voltages of the circuit at rest, as .nodeset lines for the decks that follow.
+
+    Nodes whose names start with one of the free prefixes are left out.
+    """
     deck = f"* {name} operating point\n{circuit}.control\nop\nprint all\n.endc\n.end\n"
     log = spice.run(deck, name, folder)
     lines = []
@@ -111,19 +134,30 @@ def operating_point(circuit, name, folder):
         node = match.group(1)
         if "#" in node or node.startswith(("q_", "qb_")) or re.search(r"\.(t\d|pg|ng)$", node):
             continue
+        if node.startswith(tuple(free)):
+            continue
         lines.append(f".nodeset v({node})={float(match.group(2)):.6g}")
     if not lines:
         raise spice.SimulationError(f"{name}: no node voltages in the operating point")
     return "\n".join(lines) + "\n"
 
 
-def clip_lines(vector):
-    return [f"let {vector} = {vector}*({vector} gt -{K_MAX})*({vector} lt {K_MAX}) "
-            f"+ {K_MAX}*({vector} ge {K_MAX}) - {K_MAX}*({vector} le -{K_MAX})"]
+# signed coupling each search deck may try: every pulse, wanted pulses only, opposite pulses only
+BOUNDS = {"both": (-K_MAX, K_MAX), "quiet": (0.0, K_MAX), "fired": (-K_MAX, 0.0)}
 
 
-def trial_lines(name, rising):
-    """Control lines of one pulse at the signed coupling k; they set hit and the signed peak."""
+def clip_lines(vector, mode="both"):
+    low, high = BOUNDS[mode]
+    return [f"let {vector} = {vector}*({vector} gt {low})*({vector} lt {high}) "
+            f"+ {high}*({vector} ge {high}) + {low}*({vector} le {low})"]
+
+
+def trial_lines(name, rising, latch=True, mode="both"):
+    """Control lines of one pulse at the signed coupling k; they set hit and the signed peak.
+
+    Without the latch, a detector that fires at rest hits when its output stays high through an
+    opposite pulse, and one that is quiet at rest hits when its output rises past half the supply.
+    """
     vdd = spice.corner_params()["vdd"]
     start, end = EDGE_AT * 1e12, (EDGE_AT + EDGE) * 1e12
     low, high = (0, vdd) if rising else (vdd, 0)
@@ -131,18 +165,26 @@ def trial_lines(name, rising):
     opposite = f"alter @vsrc_{name}[pwl] = [ 0 {high} {start:g}p {high} {end:g}p {low} ]"
     output = f"set_{name}" if rising else f"reset_{name}"
     lines = ["let ka = abs(k)"] + scale_lines(name, "ka")
-    lines += ["if k lt 0", opposite, "else", wanted, "end"]
+    lines += [opposite] if mode == "fired" else ["if k lt 0", opposite, "else", wanted, "end"]
     lines += [
         f"tran 1p {STOP * 1e12:g}p",
         f"meas tran m_base find v(rx_{name}) at={REST_AT * 1e12:g}p",
         f"meas tran m_top max v(rx_{name})",
         f"meas tran m_bottom min v(rx_{name})",
-        f"meas tran m_q find v(q_{name}) at={(STOP - 1e-12) * 1e12:g}p",
         f"meas tran m_out min v({output}) from={REST_AT * 1e12:g}p to={STOP * 1e12:g}p",
         "let trials = trials + 1",
     ]
 
+    if not latch and mode == "fired":
+        return lines + [f"let hit = m_out gt {vdd / 2}",
+                        "let peak = m_bottom - m_base" if rising else "let peak = m_base - m_top"]
+    if not latch:
+        return lines + [f"meas tran m_out_top max v({output}) from={REST_AT * 1e12:g}p to={STOP * 1e12:g}p",
+                        f"let hit = m_out_top gt {vdd / 2}",
+                        "let peak = m_top - m_base" if rising else "let peak = m_base - m_bottom"]
+
     # an opposite edge must turn the detector's own output off, since the latch stays set
+    lines += [f"meas tran m_q find v(q_{name}) at={(STOP - 1e-12) * 1e12:g}p"]
     lines += [
         "if k lt 0",
         f"let hit = m_out gt {vdd / 2}",
@@ -155,10 +197,10 @@ def trial_lines(name, rising):
     return lines
 
 
-def bisect_lines(name, rising):
+def bisect_lines(name, rising, latch=True, mode="both"):
     """Halve the bracket lo to hi until it is narrower than the resolution."""
     lines = ["let n = 0", f"while ((hi-lo) gt {RESOLUTION}) and (n lt {BISECT_STEPS})", "let k = (lo+hi)/2"]
-    lines += trial_lines(name, rising)
+    lines += trial_lines(name, rising, latch, mode)
     lines += [
         "if hit",
         "let hi = k", "let peak_hi = peak", "let hi_tried = 1",
@@ -171,19 +213,19 @@ def bisect_lines(name, rising):
     return lines
 
 
-def widen_lines(name, rising, end):
+def widen_lines(name, rising, end, latch=True, mode="both"):
     """Try an end of the bracket never pulsed, and move it out while it is on the wrong side."""
     other = "hi" if end == "lo" else "lo"
     sign = "-" if end == "lo" else "+"
     wrong = "hit" if end == "lo" else "not hit"
     lines = ["let g = 0", "let span = 2*w", f"while ({end}_tried eq 0) and (g lt {WIDEN_STEPS})", f"let k = {end}"]
-    lines += trial_lines(name, rising)
+    lines += trial_lines(name, rising, latch, mode)
     lines += [
         f"if {wrong}",
         f"let {other} = {end}", f"let peak_{other} = peak", f"let {other}_tried = 1",
         f"let {end} = {end} {sign} span",
     ]
-    lines += clip_lines(end)
+    lines += clip_lines(end, mode)
     lines += [
         "let span = 2*span",
         "else",
@@ -212,7 +254,7 @@ def twin_code(code, before):
     return None
 
 
-def search_deck(kind, codes, circuit, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH):
+def search_deck(kind, codes, circuit, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH, latch=True, mode="both"):
     """One ngspice run that finds the signed threshold of every code, each from a bracket predicted by the codes before."""
     rising = kind == "rise"
     vdd = spice.corner_params()["vdd"]
@@ -241,13 +283,13 @@ def search_deck(kind, codes, circuit, first_guess=FIRST_GUESS, first_width=FIRST
         else:
             control += [f"let kg = k_last + (k_last-k_prior)*({code}-c_last)/(c_last-c_prior)",
                         f"let w = {HALF_WIDTH} + {HALF_WIDTH_PER_CODE}*abs({code}-c_last)"]
-        control += ["let lo = kg - w", "let hi = kg + w"] + clip_lines("lo") + clip_lines("hi")
+        control += ["let lo = kg - w", "let hi = kg + w"] + clip_lines("lo", mode) + clip_lines("hi", mode)
         control += ["let lo_tried = 0", "let hi_tried = 0", "let peak_lo = 0", "let peak_hi = 0", "let trials = 0"]
 
         # bisect, move an end that was never pulsed, and bisect again if it moved
-        control += bisect_lines(name, rising)
-        control += widen_lines(name, rising, "lo") + widen_lines(name, rising, "hi")
-        control += bisect_lines(name, rising)
+        control += bisect_lines(name, rising, latch, mode)
+        control += widen_lines(name, rising, "lo", latch, mode) + widen_lines(name, rising, "hi", latch, mode)
+        control += bisect_lines(name, rising, latch, mode)
         control += [
             f"echo SEARCH {code} $&lo $&hi $&peak_lo $&peak_hi $&lo_tried $&hi_tried $&trials",
             "let k_prior = k_last",
@@ -325,8 +367,11 @@ def threshold_from_bracket(lo, hi, peak_lo, peak_hi, lo_tried=True, hi_tried=Tru
     return 0.5 * (peak_lo + peak_hi) * 1e3
 
 
-def search_circuit(kind, seed=None, idle=None):
-    """Preamble and fixture of a search, with mismatch drawn from the seed when one is given."""
+def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=False):
+    """Preamble and fixture of a search, with mismatch drawn from the seed when one is given.
+
+    codes, when given, sets the searched detector's code in place of the idle one.
+    """
     params = {} if seed is None else {"mm_sigma": MISMATCH_SIGMA}
     circuit = spice.preamble(params)
 
@@ -336,14 +381,55 @@ def search_circuit(kind, seed=None, idle=None):
     circuit += f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
     if idle is None:
         idle = QUIET_CODE if seed is None else IDLE_CODE_MISMATCH
-    return circuit + fixture("s", kind == "rise", idle, idle)
+    rise_code, fall_code = idle, idle
+    if codes is not None:
+        rise_code, fall_code = (codes, idle) if kind == "rise" else (idle, codes)
+    return circuit + fixture("s", kind == "rise", rise_code, fall_code, latch=latch, opposite=opposite)
+
+
+def firing_codes(kind, codes, folder, seed=None, name=None):
+    """The codes at which the detector fires at rest, from one operating point at each code.
+
+    The fixture has no latch, because a latch held set by a detector behind the tap trees makes the
+    operating point fail, while the detector with the latch's input load alone converges.
+    """
+    vdd = spice.corner_params()["vdd"]
+    name = name or f"rest_{kind}"
+    own = "tr" if kind == "rise" else "tf"
+    output = "set_s" if kind == "rise" else "reset_s"
+    control = [".control"]
+    for code in codes:
+        control += [f"alter v{own}{bit}_s = {level * vdd}" for bit, level in enumerate(code_bits(code))]
+        control += ["op", f"echo REST {code} $&v({output})"]
+    control += [".endc", ".end"]
+    deck = f"* {kind} detector at rest\n" + search_circuit(kind, seed, latch=False) + "\n".join(control) + "\n"
+    return parse_rest(spice.run(deck, name, folder), codes, vdd)
+
+
+def parse_rest(log, codes, vdd):
+    """Codes whose REST line reads the detector output above half the supply."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == "REST":
+            try:
+                if len(words) != 3:
+                    raise ValueError
+                found[int(words[1])] = float(words[2])
+            except ValueError:
+                raise spice.SimulationError(f"garbled rest line: {line!r}") from None
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise spice.SimulationError(f"no operating point at rest for codes {missing}")
+    return {code for code in codes if found[code] > vdd / 2}
 
 
 def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH,
            nodesets=None):
     """(signed thresholds in mV, pulses run, received mV per unit k) of the codes, in the order given.
 
-    Without nodesets, the fixture's own operating point at rest supplies them.
+    Without nodesets, the fixture's own operating point at rest supplies them. Codes at which the
+    detector fires at rest are searched in a fixture without the latch, on the detector's output.
     """
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
@@ -352,13 +438,41 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
         raise ValueError("codes must be distinct and at least one")
     folder = folder or spice.run_dir()
     name = name or f"thr_{kind}"
+    fired = firing_codes(kind, codes, folder, seed, f"{name}_rest")
+    edge = [code for code in codes if code not in fired and fired and code - max(fired) <= EDGE_CODES]
+    quiet = [code for code in codes if code not in fired and code not in edge]
+    found, trials, scales = {}, 0, []
 
-    # settle every node once at a quiet code so each pulse starts from a close guess
-    circuit = search_circuit(kind, seed)
-    if nodesets is None:
-        nodesets = operating_point(circuit, f"{name}_op", folder)
-    log = spice.run(search_deck(kind, codes, circuit + nodesets, first_guess, first_width), name, folder)
-    return parse_search(log, codes)
+    # the quiet codes next to those that fire at rest, without the latch
+    if edge:
+        circuit = search_circuit(kind, seed, latch=False, codes=min(edge))
+        sets = operating_point(circuit, f"{name}_edge_op", folder, SEARCH_FREE)
+        deck = search_deck(kind, edge, circuit + sets, first_width, first_width, latch=False, mode="quiet")
+        levels, count, _ = parse_search(spice.run(deck, f"{name}_edge", folder), edge)
+        found.update(zip(edge, levels))
+        trials += count
+
+    # quiet codes: wanted pulses from the operating point of a quiet code, the latch in place
+    if quiet:
+        circuit = search_circuit(kind, seed)
+        sets = nodesets if nodesets is not None else operating_point(circuit, f"{name}_op", folder, SEARCH_FREE)
+        log = spice.run(search_deck(kind, quiet, circuit + sets, first_guess, first_width, mode="quiet"), name, folder)
+        levels, count, scale = parse_search(log, quiet)
+        found.update(zip(quiet, levels))
+        trials += count
+        scales += [scale] if scale is not None else []
+
+    # codes that fire at rest: opposite pulses, highest code first, from the operating point of the highest
+    if fired:
+        order = sorted(fired, reverse=True)
+        circuit = search_circuit(kind, seed, latch=False, codes=order[0], opposite=True)
+        sets = operating_point(circuit, f"{name}_fired_op", folder, SEARCH_FREE)
+        deck = search_deck(kind, order, circuit + sets, -first_width, first_width, latch=False, mode="fired")
+        log = spice.run(deck, f"{name}_fired", folder)
+        levels, count, _ = parse_search(log, order)
+        found.update(zip(order, levels))
+        trials += count
+    return [found[code] for code in codes], trials, (scales[0] if scales else None)
 
 
 def thresholds(kind, codes, folder=None, seed=None):

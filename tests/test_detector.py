@@ -97,6 +97,47 @@ def test_search_deck_edges_and_reads():
     assert rise.count("echo SEARCH") == 3
 
 
+def test_search_deck_without_latch_reads_the_output():
+    print("without the latch each detector is judged on its own output")
+    fired = detector.search_deck("rise", [2, 1, 0], "* circuit\n", latch=False, mode="fired")
+    quiet = detector.search_deck("fall", [3, 4], "* circuit\n", latch=False, mode="quiet")
+    assert "v(q_s)" not in fired and "v(q_s)" not in quiet
+    assert "let hit = m_out gt 0.35" in fired and "m_out_top" not in fired
+    assert "meas tran m_out_top max v(reset_s)" in quiet and "let hit = m_out_top gt 0.35" in quiet
+    assert "if k lt 0" not in fired and "alter @vsrc_s[pwl] = [ 0 0.7 10p 0.7 22p 0 ]" in fired
+    assert fired.count("echo SEARCH") == 3
+
+
+def test_search_bounds_by_mode():
+    print("a quiet search never tries an opposite pulse, a fired one never a wanted pulse")
+    assert detector.BOUNDS["quiet"][0] == 0.0 and detector.BOUNDS["fired"][1] == 0.0
+    assert "lo*(lo gt 0.0)*(lo lt 3.0) + 3.0*(lo ge 3.0) + 0.0*(lo le 0.0)" in detector.clip_lines("lo", "quiet")[0]
+
+
+def test_fixture_without_latch_loads_the_outputs():
+    print("fixture with and without the NRZ latch")
+    with_latch = detector.fixture("s", True, 5, 6)
+    without = detector.fixture("s", True, 5, 6, latch=False)
+    assert "nrz_latch" in with_latch and ".ic v(q_s)=0 v(qb_s)=0.7" in with_latch
+    assert "nrz_latch" not in without and "v(q_s)" not in without
+    assert f"cset_s set_s 0 {detector.LATCH_INPUT}" in without
+    assert f"creset_s reset_s 0 {detector.LATCH_INPUT}" in without
+
+
+def test_parse_rest_known_answer():
+    print("codes that fire at rest from their output levels")
+    log = "REST 0 0.69\nREST 1 0.40\nREST 2 0.2\nREST 3 1e-06\n"
+    assert detector.parse_rest(log, [0, 1, 2, 3], 0.7) == {0, 1}
+    assert detector.parse_rest(log, [3, 2, 1, 0], 0.7) == {0, 1}
+
+
+@pytest.mark.parametrize("log", ["", "REST 0 0.69\n", "REST 0 0.69\nREST 1\n", "REST 0 0.69\nREST 1 high\n"])
+def test_parse_rest_garbled_fails(log):
+    print(f"rest log {log!r}")
+    with pytest.raises(spice.SimulationError):
+        detector.parse_rest(log, [0, 1], 0.7)
+
+
 def test_window_rows_known_answer():
     print("rows from two known threshold lists")
     rise = [5.0, 28.0, 33.0, 40.0, 120.0]
