@@ -137,21 +137,46 @@ Resistor-string trim with a 64-tap binary switch tree
    than the DC one, forced a 4.2 mV gate step, which cost the range at ff.
    Not adopted.
 
-Two-segment string trim
-   Tried next to cut the device count: a fine string of 8 R and a coarse one
-   of 7 x 8R in series, the diode's gate on a fine tap and the load's on a
-   coarse tap through two 8:1 trees, with the bias copy sinking the string
-   current at its foot. It held 62 and 68 devices and was monotonic by
-   construction, and the rising detector reached -61 to 306 mV at ff. Two
-   faults stopped it. Hung from a tail resistor, the string's current
+Two-segment string trim, first sizing
+   The trim now in the cells: a fine string of 8 units and coarse segments
+   below it, the diode's gate on a fine tap and the load's on a coarse tap
+   through two 8:1 trees, with the bias copy sinking the string current at
+   its foot. Hung from a tail resistor at first, the string's current
    followed the fine code and the step at a coarse boundary fell to 0.1 mV,
-   which the foot current source fixed. And at codes away from the quiet
-   code, the threshold search found no operating point from the quiet
-   code's node sets, while leaving the detector nodes free cost 1,000 to
-   1,600 iterations a pulse and let source stepping flip the falling
-   detector's latch, so neither the detector bench nor the trim bench could
-   measure the cells. Not adopted. Node sets taken for each coarse code group
-   are the next step.
+   which the foot current source fixed. With units of 360 and 280 ohm and a
+   load of 3/2 of the diode, the pulse threshold rose about twice as fast as
+   the gate offset just above the code where the load current equals IA, so
+   the rising detector stepped 9.2 mV a code there at ff and the falling one
+   10.7 mV at tt. Fix: units of 255 and 150 ohm, a load of 9/8 of the diode
+   so that about five codes fire at rest, and the upper three coarse segments
+   1.5, 2.5 and 3.5 times wider to keep the range at ff.
+
+Threshold search found no operating point at codes that fire at rest
+   Cause: with the tap-tree cells, a fixture whose NRZ latch is held set by a
+   detector firing at rest returned NaN on every node from the operating
+   point at two of three such codes, from any node sets tried and with other
+   solver options, while the detector alone, the latch alone and the same
+   fixture without the latch converged, and the binary-DAC cells sized to
+   fire at rest converged at every code. A search that instead stepped the
+   code 600 ps before each pulse read 30 mV high, because the load gate
+   settles through its tree with a time constant near 0.4 ns. Fix: an
+   operating point of every code without the latch finds the codes that fire
+   at rest, and those codes and the two quiet codes above them are searched
+   on the detector output with the latch's 0.8 fF input load in its place.
+
+Falling search read every code as 0 mV
+   Cause: with the tap-tree cells the operating point took the gmin-stepping
+   path, which dropped the latch's node set, so the falling fixture's latch
+   started flipped and every pulse read as a hit. Fix: the latch's start
+   state is an initial condition, held while the transient's operating point
+   is found.
+
+Opposite pulses moved the plate driver off its node sets
+   Cause: a search pulse of the other polarity starts the plate driver from
+   the other rail, which the node sets of the wanted polarity did not fit.
+   Fix: a search deck tries only wanted pulses on codes quiet at rest and
+   only opposite pulses on codes that fire at rest, so its node sets always
+   fit the plate driver.
 
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
