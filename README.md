@@ -12,13 +12,16 @@ for Wireless Capacitive Coupling Transmission in 3-D-Integrated Massively
 Parallel CMOS Imager" (Section II.B), built as a pair: one detector for rising
 edges and one for falling edges, setting and resetting a latch that restores
 NRZ. Each detector's threshold is n·UT·ln(X) for a mirror ratio X set by a
-6-bit code. The code offsets the load mirror's gate from its diode by a
-binary-weighted current through a resistor, so X grows by the same ratio at
-every code. Without mismatch the largest step across 30 to 90 mV is 4.2 mV,
-at ff (`detector` bench, all 64 codes, schematic). Under the specification's
-15 mV of threshold mismatch per device this trim is not fit for silicon: the
-`trim` bench finds it non-monotonic and the falling detector's offset wider
-than its span (see Results).
+6-bit code. The code moves the load mirror's gate against its diode's gate
+along a resistor string that carries the bias copy's current: the diode's
+gate sits on one of 8 fine taps and the load's gate on one of 8 coarse taps,
+each through an 8:1 tree of pass devices. Every code adds one unit of gate
+offset, so the threshold rises with the code on every die (resistors carry
+no mismatch, and the taps draw no current). Each device that sets the
+threshold is split into 1-fin devices with their own mismatch draws, 8 a
+device (9 in each load), so each contributes 15/√8 = 5.3 mV. About five codes
+at the bottom of the range fire at rest, which leaves room for a detector
+offset of either sign.
 
 ## Block diagram
 
