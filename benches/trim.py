@@ -107,8 +107,8 @@ def die(seed, kind, offset_code, nodesets, folder):
         else:
             first = [*trim.FIRST_CODES, offset_code]
             result = (*local_trim(kind, seed, first, folder, name, nodesets), False)
-    except detector.OutOfRange as error:
-        return str(error)
+    except spice.SimulationError as error:
+        return str(error).splitlines()[0]
     measured, pulses, swept = result
     code, level = trim.nearest(measured, TARGET_MV)
     print(f"  seed {seed:2d} {kind}: code 0 {measured[0]:6.1f} mV, code 63 {measured[63]:6.1f} mV, "
