@@ -332,51 +332,48 @@ N 3340 800 3440 800 {}
 N 3440 800 3640 800 {}
 N 3640 800 3840 800 {}
 N 3840 800 3840 1200 {}
-C {res.sym} 3840 1300 0 0 {name=Rs1 m=1 value="\{150*r_scale\}"}
-T {150 ohm: about 1.3 mV a code on ng at tt} 3855 1290 0 0 0.15 0.15 {}
+C {res.sym} 3840 1300 0 0 {name=Rs1 m=1 value="\{200*r_scale\}"}
+T {200 ohm: about 1.8 mV a code on ng at tt} 3855 1290 0 0 0.15 0.15 {}
 N 3840 1200 3840 1270 {}
 N 3840 1330 3840 1400 {}
-C {res.sym} 3840 1500 0 0 {name=Rs2 m=1 value="\{150*r_scale\}"}
+C {res.sym} 3840 1500 0 0 {name=Rs2 m=1 value="\{200*r_scale\}"}
 N 3840 1400 3840 1470 {}
 N 3840 1530 3840 1600 {}
-C {res.sym} 3840 1700 0 0 {name=Rs3 m=1 value="\{150*r_scale\}"}
+C {res.sym} 3840 1700 0 0 {name=Rs3 m=1 value="\{200*r_scale\}"}
 N 3840 1600 3840 1670 {}
 N 3840 1730 3840 1800 {}
-C {res.sym} 3840 1900 0 0 {name=Rs4 m=1 value="\{150*r_scale\}"}
+C {res.sym} 3840 1900 0 0 {name=Rs4 m=1 value="\{200*r_scale\}"}
 N 3840 1800 3840 1870 {}
 N 3840 1930 3840 2000 {}
-C {res.sym} 3840 2100 0 0 {name=Rs5 m=1 value="\{150*r_scale\}"}
+C {res.sym} 3840 2100 0 0 {name=Rs5 m=1 value="\{200*r_scale\}"}
 N 3840 2000 3840 2070 {}
 N 3840 2130 3840 2200 {}
-C {res.sym} 3840 2300 0 0 {name=Rs6 m=1 value="\{150*r_scale\}"}
+C {res.sym} 3840 2300 0 0 {name=Rs6 m=1 value="\{200*r_scale\}"}
 N 3840 2200 3840 2270 {}
 N 3840 2330 3840 2400 {}
-C {res.sym} 3840 2500 0 0 {name=Rs7 m=1 value="\{150*r_scale\}"}
+C {res.sym} 3840 2500 0 0 {name=Rs7 m=1 value="\{200*r_scale\}"}
 N 3840 2400 3840 2470 {}
 N 3840 2530 3840 2600 {}
-C {res.sym} 3840 2700 0 0 {name=Rs8 m=1 value="\{150*r_scale\}"}
+C {res.sym} 3840 2700 0 0 {name=Rs8 m=1 value="\{200*r_scale\}"}
 N 3840 2600 3840 2670 {}
 N 3840 2730 3840 2800 {}
-C {res.sym} 3840 2900 0 0 {name=Rs9 m=1 value="\{1200*r_scale\}"}
-T {1200 ohm: eight codes} 3855 2890 0 0 0.15 0.15 {}
+C {res.sym} 3840 2900 0 0 {name=Rs9 m=1 value="\{1600*r_scale\}"}
+T {1600 ohm: eight codes} 3855 2890 0 0 0.15 0.15 {}
 N 3840 2800 3840 2870 {}
 N 3840 2930 3840 3000 {}
-C {res.sym} 3840 3100 0 0 {name=Rs10 m=1 value="\{1200*r_scale\}"}
+C {res.sym} 3840 3100 0 0 {name=Rs10 m=1 value="\{1600*r_scale\}"}
 N 3840 3000 3840 3070 {}
 N 3840 3130 3840 3200 {}
-C {res.sym} 3840 3300 0 0 {name=Rs11 m=1 value="\{1200*r_scale\}"}
+C {res.sym} 3840 3300 0 0 {name=Rs11 m=1 value="\{1600*r_scale\}"}
 N 3840 3200 3840 3270 {}
 N 3840 3330 3840 3400 {}
-C {res.sym} 3840 3500 0 0 {name=Rs12 m=1 value="\{1800*r_scale\}"}
-T {1800 ohm: wider steps above code 32, past the trim window} 3855 3490 0 0 0.15 0.15 {}
+C {res.sym} 3840 3500 0 0 {name=Rs12 m=1 value="\{1600*r_scale\}"}
 N 3840 3400 3840 3470 {}
 N 3840 3530 3840 3600 {}
-C {res.sym} 3840 3700 0 0 {name=Rs13 m=1 value="\{3600*r_scale\}"}
-T {3600 ohm: wider steps above code 40, past the trim window} 3855 3690 0 0 0.15 0.15 {}
+C {res.sym} 3840 3700 0 0 {name=Rs13 m=1 value="\{1600*r_scale\}"}
 N 3840 3600 3840 3670 {}
 N 3840 3730 3840 3800 {}
-C {res.sym} 3840 3900 0 0 {name=Rs14 m=1 value="\{5400*r_scale\}"}
-T {5400 ohm: wider steps above code 48, past the trim window} 3855 3890 0 0 0.15 0.15 {}
+C {res.sym} 3840 3900 0 0 {name=Rs14 m=1 value="\{1600*r_scale\}"}
 N 3840 3800 3840 3870 {}
 N 3840 3930 3840 4000 {}
 C {capa.sym} 3640 830 0 0 {name=Cw_bottom m=1 value="\{0.15f*c_scale*wire_scale_det\}"}

@@ -249,51 +249,48 @@ N 2400 800 2400 1200 {}
 C {capa.sym} 2200 830 0 0 {name=Cw_top m=1 value="\{0.15f*c_scale*wire_scale_det\}"}
 C {lab_pin.sym} 2200 860 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 800 0 0 {name=l70 sig_type=std_logic lab=top}
-C {res.sym} 2400 1300 0 0 {name=Rs1 m=1 value="\{255*r_scale\}"}
-T {255 ohm: about 2.3 mV a code on pg at tt} 2415 1290 0 0 0.15 0.15 {}
+C {res.sym} 2400 1300 0 0 {name=Rs1 m=1 value="\{340*r_scale\}"}
+T {340 ohm: about 3 mV a code on pg at tt} 2415 1290 0 0 0.15 0.15 {}
 N 2400 1200 2400 1270 {}
 N 2400 1330 2400 1400 {}
-C {res.sym} 2400 1500 0 0 {name=Rs2 m=1 value="\{255*r_scale\}"}
+C {res.sym} 2400 1500 0 0 {name=Rs2 m=1 value="\{340*r_scale\}"}
 N 2400 1400 2400 1470 {}
 N 2400 1530 2400 1600 {}
-C {res.sym} 2400 1700 0 0 {name=Rs3 m=1 value="\{255*r_scale\}"}
+C {res.sym} 2400 1700 0 0 {name=Rs3 m=1 value="\{340*r_scale\}"}
 N 2400 1600 2400 1670 {}
 N 2400 1730 2400 1800 {}
-C {res.sym} 2400 1900 0 0 {name=Rs4 m=1 value="\{255*r_scale\}"}
+C {res.sym} 2400 1900 0 0 {name=Rs4 m=1 value="\{340*r_scale\}"}
 N 2400 1800 2400 1870 {}
 N 2400 1930 2400 2000 {}
-C {res.sym} 2400 2100 0 0 {name=Rs5 m=1 value="\{255*r_scale\}"}
+C {res.sym} 2400 2100 0 0 {name=Rs5 m=1 value="\{340*r_scale\}"}
 N 2400 2000 2400 2070 {}
 N 2400 2130 2400 2200 {}
-C {res.sym} 2400 2300 0 0 {name=Rs6 m=1 value="\{255*r_scale\}"}
+C {res.sym} 2400 2300 0 0 {name=Rs6 m=1 value="\{340*r_scale\}"}
 N 2400 2200 2400 2270 {}
 N 2400 2330 2400 2400 {}
-C {res.sym} 2400 2500 0 0 {name=Rs7 m=1 value="\{255*r_scale\}"}
+C {res.sym} 2400 2500 0 0 {name=Rs7 m=1 value="\{340*r_scale\}"}
 N 2400 2400 2400 2470 {}
 N 2400 2530 2400 2600 {}
-C {res.sym} 2400 2700 0 0 {name=Rs8 m=1 value="\{255*r_scale\}"}
+C {res.sym} 2400 2700 0 0 {name=Rs8 m=1 value="\{340*r_scale\}"}
 N 2400 2600 2400 2670 {}
 N 2400 2730 2400 2800 {}
-C {res.sym} 2400 2900 0 0 {name=Rs9 m=1 value="\{2040*r_scale\}"}
-T {2040 ohm: eight codes} 2415 2890 0 0 0.15 0.15 {}
+C {res.sym} 2400 2900 0 0 {name=Rs9 m=1 value="\{2720*r_scale\}"}
+T {2720 ohm: eight codes} 2415 2890 0 0 0.15 0.15 {}
 N 2400 2800 2400 2870 {}
 N 2400 2930 2400 3000 {}
-C {res.sym} 2400 3100 0 0 {name=Rs10 m=1 value="\{2040*r_scale\}"}
+C {res.sym} 2400 3100 0 0 {name=Rs10 m=1 value="\{2720*r_scale\}"}
 N 2400 3000 2400 3070 {}
 N 2400 3130 2400 3200 {}
-C {res.sym} 2400 3300 0 0 {name=Rs11 m=1 value="\{2040*r_scale\}"}
+C {res.sym} 2400 3300 0 0 {name=Rs11 m=1 value="\{2720*r_scale\}"}
 N 2400 3200 2400 3270 {}
 N 2400 3330 2400 3400 {}
-C {res.sym} 2400 3500 0 0 {name=Rs12 m=1 value="\{3060*r_scale\}"}
-T {3060 ohm: wider steps above code 32, past the trim window} 2415 3490 0 0 0.15 0.15 {}
+C {res.sym} 2400 3500 0 0 {name=Rs12 m=1 value="\{2720*r_scale\}"}
 N 2400 3400 2400 3470 {}
 N 2400 3530 2400 3600 {}
-C {res.sym} 2400 3700 0 0 {name=Rs13 m=1 value="\{6120*r_scale\}"}
-T {6120 ohm: wider steps above code 40, past the trim window} 2415 3690 0 0 0.15 0.15 {}
+C {res.sym} 2400 3700 0 0 {name=Rs13 m=1 value="\{2720*r_scale\}"}
 N 2400 3600 2400 3670 {}
 N 2400 3730 2400 3800 {}
-C {res.sym} 2400 3900 0 0 {name=Rs14 m=1 value="\{9180*r_scale\}"}
-T {9180 ohm: wider steps above code 48, past the trim window} 2415 3890 0 0 0.15 0.15 {}
+C {res.sym} 2400 3900 0 0 {name=Rs14 m=1 value="\{2720*r_scale\}"}
 N 2400 3800 2400 3870 {}
 N 2400 3930 2400 4000 {}
 N 2400 1200 2540 1200 {}

@@ -19,7 +19,7 @@ each through an 8:1 tree of pass devices. Every code adds one unit of gate
 offset, so the threshold rises with the code on every die (resistors carry
 no mismatch, and the taps draw no current). Each device that sets the
 threshold is split into 1-fin devices with their own mismatch draws, 8 a
-device (9 in each load), so each contributes 15/√8 = 5.3 mV. About five codes
+device, so each contributes 15/√8 = 5.3 mV. About seven codes
 at the bottom of the range fire at rest, which leaves room for a detector
 offset of either sign.
 
