@@ -70,8 +70,10 @@ def sweep_rows(levels):
     if len(levels) != 64:
         raise ValueError(f"a sweep needs 64 thresholds, not {len(levels)}")
     steps = detector.window_steps(list(CODES), levels)
+    if not steps:
+        raise ValueError("no adjacent codes of the sweep reach into the step window")
     monotonic = all(b > a for a, b in zip(levels, levels[1:]))
-    return (max(steps) if steps else 0.0), int(monotonic)
+    return max(steps), int(monotonic)
 
 
 def span_margin(measured, lower_need_mv, upper_need_mv):

@@ -61,6 +61,12 @@ def test_sweep_rows_known_answer():
         trim.sweep_rows(levels[:63])
 
 
+def test_sweep_rows_outside_the_window_fails():
+    print("a sweep that never reaches 30 to 90 mV gives no step, not a zero")
+    with pytest.raises(ValueError):
+        trim.sweep_rows([100.0 + code for code in range(64)])
+
+
 def test_span_margin_in_both_orders():
     print("span margin takes the worse end")
     assert trim.span_margin({0: 10.0, 63: 140.0}, 22.6, 128.0) == pytest.approx(12.0)
