@@ -86,14 +86,14 @@ def local_trim(kind, seed, first_codes, folder, name, nodesets=None):
 def searched(kind, codes, folder, seed, name, guess=detector.FIRST_GUESS, width=detector.FIRST_HALF_WIDTH, nodesets=None):
     """detector.search from shared rest nodesets, retried once from the die's own operating point."""
     try:
-        return detector.search(kind, codes, folder, seed, name, guess, width, nodesets)
+        return detector.search(kind, codes, folder, seed, name, guess, width, nodesets, beyond=True)
     except detector.OutOfRange:
         raise
     except spice.SimulationError as error:
         if nodesets is None:
             raise
         print(f"  {name}: {str(error).splitlines()[0]}; retrying from the die's own operating point", flush=True)
-        return detector.search(kind, codes, folder, seed, f"{name}_own", guess, width)
+        return detector.search(kind, codes, folder, seed, f"{name}_own", guess, width, beyond=True)
 
 
 def die(seed, kind, offset_code, nodesets, folder):

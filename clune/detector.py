@@ -1,5 +1,6 @@
 """Edge-detector pair measurements."""
 
+import math
 import re
 
 from clune import spice
@@ -49,6 +50,12 @@ EDGE_CODES = 2
 
 # every code moves the code lines, so search nodesets leave them free
 SEARCH_FREE = ("tr", "tf")
+
+# BSIM-CMG's thermal nodes have no DC path with self-heating off (shmod = 0), so the matrix of every
+# search trial was singular and each operating point went through gmin stepping, about 0.4 s a trial.
+# A 1 Tohm shunt on every node makes it regular: the operating point and a pulse read the same to
+# seven digits at tt, and a trial takes half the time.
+SHUNT = ".option rshunt=1e12\n"
 
 # threshold window of the step row
 WINDOW_MV = (30.0, 90.0)
@@ -304,10 +311,12 @@ def search_deck(kind, codes, circuit, first_guess=FIRST_GUESS, first_width=FIRST
     return f"* {kind} detector threshold search\n" + circuit + "\n".join(control) + "\n"
 
 
-def parse_search(log, codes):
+def parse_search(log, codes, beyond=False):
     """(signed thresholds in mV, pulses, received mV per unit k) from the SEARCH lines of a log.
 
     There is one threshold for every code asked for. The scale is None when no bracket lay above k = 0.
+    A code beyond the largest pulse of either polarity raises OutOfRange or, with beyond, reads as
+    -inf or +inf.
     """
     found = {}
     trials = 0
@@ -325,6 +334,10 @@ def parse_search(log, codes):
             raise spice.SimulationError(f"garbled search line: {line!r}") from None
         try:
             found[code] = threshold_from_bracket(lo, hi, peak_lo, peak_hi, lo_tried > 0, hi_tried > 0)
+        except OutOfRange as error:
+            if not beyond:
+                raise OutOfRange(f"code {code}: {error}") from None
+            found[code] = beyond_bound(code, lo_tried > 0, hi_tried > 0, peak_lo, peak_hi)
         except spice.SimulationError as error:
             raise type(error)(f"code {code}: {error}") from None
         trials += int(count)
@@ -350,6 +363,20 @@ class OutOfRange(spice.SimulationError):
     """A code whose threshold lies beyond the largest pulse of either polarity."""
 
 
+def beyond_bound(code, lo_tried, hi_tried, peak_lo, peak_hi):
+    """-inf for a code that stayed on through the largest opposite pulse, +inf for one that no pulse fired.
+
+    The pulse that bounds the threshold is printed, since the infinity carries only its side.
+    """
+    if hi_tried and not lo_tried:
+        print(f"  code {code}: below {peak_hi * 1e3:.1f} mV, the largest opposite pulse", flush=True)
+        return -math.inf
+    if lo_tried and not hi_tried:
+        print(f"  code {code}: above {peak_lo * 1e3:.1f} mV, the largest pulse", flush=True)
+        return math.inf
+    raise spice.SimulationError(f"code {code}: no pulse of either polarity was tried")
+
+
 def threshold_from_bracket(lo, hi, peak_lo, peak_hi, lo_tried=True, hi_tried=True):
     """Signed received peak in mV halfway between the last pulse that missed and the first that fired.
 
@@ -373,7 +400,7 @@ def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=
     codes, when given, sets the searched detector's code in place of the idle one.
     """
     params = {} if seed is None else {"mm_sigma": MISMATCH_SIGMA}
-    circuit = spice.preamble(params)
+    circuit = spice.preamble(params) + SHUNT
 
     # signoff's header sets its own seed and ngspice keeps the first one it reads, so this one goes first
     if seed is not None:
@@ -425,11 +452,12 @@ def parse_rest(log, codes, vdd):
 
 
 def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH,
-           nodesets=None):
+           nodesets=None, beyond=False):
     """(signed thresholds in mV, pulses run, received mV per unit k) of the codes, in the order given.
 
     Without nodesets, the fixture's own operating point at rest supplies them. Codes at which the
     detector fires at rest are searched in a fixture without the latch, on the detector's output.
+    With beyond, a code past the largest pulse of either polarity reads as -inf or +inf.
     """
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
@@ -448,7 +476,7 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
         circuit = search_circuit(kind, seed, latch=False, codes=min(edge))
         sets = operating_point(circuit, f"{name}_edge_op", folder, SEARCH_FREE)
         deck = search_deck(kind, edge, circuit + sets, first_width, first_width, latch=False, mode="quiet")
-        levels, count, _ = parse_search(spice.run(deck, f"{name}_edge", folder), edge)
+        levels, count, _ = parse_search(spice.run(deck, f"{name}_edge", folder), edge, beyond)
         found.update(zip(edge, levels))
         trials += count
 
@@ -457,7 +485,7 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
         circuit = search_circuit(kind, seed)
         sets = nodesets if nodesets is not None else operating_point(circuit, f"{name}_op", folder, SEARCH_FREE)
         log = spice.run(search_deck(kind, quiet, circuit + sets, first_guess, first_width, mode="quiet"), name, folder)
-        levels, count, scale = parse_search(log, quiet)
+        levels, count, scale = parse_search(log, quiet, beyond)
         found.update(zip(quiet, levels))
         trials += count
         scales += [scale] if scale is not None else []
@@ -469,7 +497,7 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
         sets = operating_point(circuit, f"{name}_fired_op", folder, SEARCH_FREE)
         deck = search_deck(kind, order, circuit + sets, -first_width, first_width, latch=False, mode="fired")
         log = spice.run(deck, f"{name}_fired", folder)
-        levels, count, _ = parse_search(log, order)
+        levels, count, _ = parse_search(log, order, beyond)
         found.update(zip(order, levels))
         trials += count
     return [found[code] for code in codes], trials, (scales[0] if scales else None)
@@ -494,7 +522,7 @@ def delays(peak_mv, rise_code, fall_code, folder=None):
     folder = folder or spice.run_dir()
     vdd = spice.corner_params()["vdd"]
     half = vdd / 2
-    circuit = spice.preamble() + f".include {spice.ROOT}/benches/channel.spice\n"
+    circuit = spice.preamble() + SHUNT + f".include {spice.ROOT}/benches/channel.spice\n"
     circuit += "vdd vdd 0 {vdd}\nvdet vdet 0 {vdd}\n"
     circuit += fixture("r", True, rise_code, fall_code, supply="vdet") + fixture("f", False, rise_code, fall_code)
     nodesets = operating_point(circuit, "delay_op", folder)

@@ -47,7 +47,7 @@ def next_codes(measured, target_mv):
         return []
 
     # interpolate between the nearest measured codes below and above the target
-    ordered = sorted(measured.items())
+    ordered = sorted((c, level) for c, level in measured.items() if math.isfinite(level))
     guess = code
     for (code_a, level_a), (code_b, level_b) in zip(ordered, ordered[1:]):
         if level_a <= target_mv <= level_b and level_b > level_a:
@@ -66,13 +66,19 @@ def residual(measured, target_mv):
 
 
 def sweep_rows(levels):
-    """(worst step across the window, 1 if monotonic) of one detector swept over all 64 codes."""
+    """(worst step across the window, 1 if monotonic) of one detector swept over all 64 codes.
+
+    Codes beyond the largest pulse read as -inf below the range and +inf above it. Their order among
+    themselves is not measured, so a run of them at an end of the range counts as rising.
+    """
     if len(levels) != 64:
         raise ValueError(f"a sweep needs 64 thresholds, not {len(levels)}")
+    if any(math.isnan(level) for level in levels):
+        raise ValueError("a threshold is NaN")
     steps = detector.window_steps(list(CODES), levels)
     if not steps:
         raise ValueError("no adjacent codes of the sweep reach into the step window")
-    monotonic = all(b > a for a, b in zip(levels, levels[1:]))
+    monotonic = all(b > a or (a == b and math.isinf(a)) for a, b in zip(levels, levels[1:]))
     return max(steps), int(monotonic)
 
 

@@ -1,6 +1,7 @@
 # Detector measurement helpers
 
 import importlib.util
+import math
 
 import pytest
 
@@ -77,6 +78,20 @@ def test_parse_search_garbled_fails(log):
     print(f"garbled search log {log!r}")
     with pytest.raises(spice.SimulationError):
         detector.parse_search(log, [0])
+
+
+def test_parse_search_beyond_the_pulses():
+    print("a code that stays on through the largest opposite pulse, and one that no pulse fires")
+    log = ("SEARCH 1 -3.0 -2.9 -0.160 -0.150 0 1 9\n"
+           "SEARCH 62 2.9 3.0 0.240 0.250 1 0 9\n"
+           "IDLE 0.0\n")
+    with pytest.raises(detector.OutOfRange):
+        detector.parse_search(log, [1, 62])
+    levels, pulses, _ = detector.parse_search(log, [1, 62], beyond=True)
+    assert levels == [-math.inf, math.inf]
+    assert pulses == 18
+    with pytest.raises(spice.SimulationError):
+        detector.parse_search("SEARCH 1 -3.0 -2.9 -0.160 -0.150 0 0 9\nIDLE 0.0\n", [1], beyond=True)
 
 
 def test_idle_detector_at_rest_fails():

@@ -61,6 +61,27 @@ def test_sweep_rows_known_answer():
         trim.sweep_rows(levels[:63])
 
 
+def test_sweep_rows_with_codes_beyond_the_pulses():
+    print("codes beyond the largest pulses at the ends of the range count as rising, one out of place does not")
+    levels = [LINEAR[code] for code in range(64)]
+    levels[0] = levels[1] = -math.inf
+    levels[62] = levels[63] = math.inf
+    assert trim.sweep_rows(levels) == (pytest.approx(2.0), 1)
+    levels[30] = -math.inf
+    step, monotonic = trim.sweep_rows(levels)
+    assert step == math.inf
+    assert monotonic == 0
+    with pytest.raises(ValueError):
+        trim.sweep_rows([math.nan] + levels[1:])
+
+
+def test_next_codes_past_a_code_beyond_the_pulses():
+    print("a code below the largest opposite pulse is no end to interpolate from")
+    measured = {0: -math.inf, 63: LINEAR[63]}
+    assert trim.next_codes(measured, 61.0) == [62]
+    assert trim.span_margin(measured, 20.0, 100.0) == pytest.approx(LINEAR[63] - 100.0)
+
+
 def test_sweep_rows_outside_the_window_fails():
     print("a sweep that never reaches 30 to 90 mV gives no step, not a zero")
     with pytest.raises(ValueError):
