@@ -129,24 +129,46 @@ def scale_lines(name, k):
     ]
 
 
+NODE_VALUE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
 def operating_point(circuit, name, folder, free=()):
     """Node voltages of the circuit at rest, as .nodeset lines for the decks that follow.
 
-    Nodes whose names start with one of the free prefixes are left out.
+    Nodes whose names start with one of the free prefixes are left out, and so are the code-dependent
+    gate nodes, which each search deck takes from its own code's operating point.
     """
     deck = f"* {name} operating point\n{circuit}.control\nop\nprint all\n.endc\n.end\n"
     log = spice.run(deck, name, folder)
-    lines = []
-    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+    values = {}
+    for line in log.splitlines():
+        match = NODE_VALUE.match(line)
+        if not match:
+            continue
         node = match.group(1)
         if "#" in node or node.startswith(("q_", "qb_")) or re.search(r"\.(t\d|pg|ng)$", node):
             continue
         if node.startswith(tuple(free)):
             continue
-        lines.append(f".nodeset v({node})={float(match.group(2)):.6g}")
-    if not lines:
+        values[node] = float(match.group(2))
+    if not values:
         raise spice.SimulationError(f"{name}: no node voltages in the operating point")
-    return "\n".join(lines) + "\n"
+    return nodeset_lines(values)
+
+
+def nodeset_lines(values):
+    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in values.items())
+
+
+def parse_nodesets(text):
+    """Node voltages from .nodeset lines."""
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\.nodeset v\(([\w.]+)\)=([-+0-9.eE]+)", line.strip())
+        if not match:
+            raise spice.SimulationError(f"garbled nodeset line: {line!r}")
+        values[match.group(1)] = float(match.group(2))
+    return values
 
 
 # signed coupling each search deck may try: every pulse, wanted pulses only, opposite pulses only
@@ -414,8 +436,8 @@ def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=
     return circuit + fixture("s", kind == "rise", rise_code, fall_code, latch=latch, opposite=opposite)
 
 
-def firing_codes(kind, codes, folder, seed=None, name=None):
-    """The codes at which the detector fires at rest, from one operating point at each code.
+def rest_points(kind, codes, folder, seed=None, name=None):
+    """(codes at which the detector fires at rest, receiver node voltages by code), one operating point a code.
 
     The fixture has no latch, because a latch held set by a detector behind the tap trees makes the
     operating point fail, while the detector with the latch's input load alone converges.
@@ -427,10 +449,11 @@ def firing_codes(kind, codes, folder, seed=None, name=None):
     control = [".control"]
     for code in codes:
         control += [f"alter v{own}{bit}_s = {level * vdd}" for bit, level in enumerate(code_bits(code))]
-        control += ["op", f"echo REST {code} $&v({output})"]
+        control += ["op", f"echo REST {code} $&v({output})", f"echo POINT {code}", "print all"]
     control += [".endc", ".end"]
     deck = f"* {kind} detector at rest\n" + search_circuit(kind, seed, latch=False) + "\n".join(control) + "\n"
-    return parse_rest(spice.run(deck, name, folder), codes, vdd)
+    log = spice.run(deck, name, folder)
+    return parse_rest(log, codes, vdd), parse_points(log, codes)
 
 
 def parse_rest(log, codes, vdd):
@@ -451,13 +474,97 @@ def parse_rest(log, codes, vdd):
     return {code for code in codes if found[code] > vdd / 2}
 
 
+# receiver nodes, whose voltages at rest move with the code
+RX_CELLS = ("xrise_s.", "xfall_s.", "xbias_s.")
+RX_NETS = ("rx_s", "ibias_s", "set_s", "reset_s")
+
+
+def parse_points(log, codes):
+    """Receiver node voltages printed after each POINT line, by code."""
+    points, current = {}, None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["POINT"]:
+            try:
+                if len(words) != 2:
+                    raise ValueError
+                current = int(words[1])
+            except ValueError:
+                raise spice.SimulationError(f"garbled point line: {line!r}") from None
+            points[current] = {}
+            continue
+        match = NODE_VALUE.match(line)
+        if match and current is not None and "#" not in match.group(1):
+            node = match.group(1)
+            if node.startswith(RX_CELLS) or node in RX_NETS:
+                points[current][node] = float(match.group(2))
+    missing = [code for code in codes if not points.get(code)]
+    if missing:
+        raise spice.SimulationError(f"no receiver node voltages at rest for codes {missing}")
+    return points
+
+
+def predict(code, done, first_guess, first_width):
+    """Centre and half width of the next code's bracket from the codes searched before it, as (code, k).
+
+    The first code takes the first guess, the second a typical slope, a code at a carry the step of its
+    twin, and any other the line through the last two codes.
+    """
+    if not done:
+        return first_guess, first_width
+    c_last, k_last = done[-1]
+    width = HALF_WIDTH + HALF_WIDTH_PER_CODE * abs(code - c_last)
+    if len(done) == 1:
+        return k_last + SLOPE_GUESS * (code - c_last), width
+    before = [c for c, _ in done]
+    twin = twin_code(code, before)
+    if twin is not None:
+        ks = dict(done)
+        return k_last + ks[twin] - ks[twin - 1], HALF_WIDTH
+    c_prior, k_prior = done[-2]
+    return k_last + (k_last - k_prior) * (code - c_last) / (c_last - c_prior), width
+
+
+def search_midpoint(log, code):
+    """Coupling k halfway across the final bracket of a code."""
+    for line in log.splitlines():
+        words = line.split()
+        if words[:2] == ["SEARCH", str(code)] and len(words) == 9:
+            try:
+                return 0.5 * (float(words[2]) + float(words[3]))
+            except ValueError:
+                break
+    raise spice.SimulationError(f"no search line for code {code}")
+
+
+def search_codes(kind, codes, circuit, base, points, folder, name, guess, width, latch, mode, beyond):
+    """Search codes one deck a code, each deck starting from its own code's operating point.
+
+    Nodesets from another code leave the receiver's gate nodes far off, and every pulse's operating
+    point then went through gmin stepping, five times the cost of a pulse.
+    """
+    levels, trials, scales, done = [], 0, [], []
+    for code in codes:
+        centre, half = predict(code, done, guess, width)
+        sets = nodeset_lines({**base, **points[code]})
+        deck = search_deck(kind, [code], circuit + sets, centre, half, latch=latch, mode=mode)
+        log = spice.run(deck, f"{name}_{code:02d}", folder)
+        found, count, scale = parse_search(log, [code], beyond)
+        levels += found
+        trials += count
+        scales += [scale] if scale is not None else []
+        done.append((code, search_midpoint(log, code)))
+    return levels, trials, scales
+
+
 def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH,
            nodesets=None, beyond=False):
     """(signed thresholds in mV, pulses run, received mV per unit k) of the codes, in the order given.
 
-    Without nodesets, the fixture's own operating point at rest supplies them. Codes at which the
-    detector fires at rest are searched in a fixture without the latch, on the detector's output.
-    With beyond, a code past the largest pulse of either polarity reads as -inf or +inf.
+    Without nodesets, the fixture's own operating point at rest supplies those of the plate driver and
+    latch; the receiver's come from each code's own operating point. Codes at which the detector fires
+    at rest are searched in a fixture without the latch, on the detector's output. With beyond, a code
+    past the largest pulse of either polarity reads as -inf or +inf.
     """
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
@@ -466,7 +573,7 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
         raise ValueError("codes must be distinct and at least one")
     folder = folder or spice.run_dir()
     name = name or f"thr_{kind}"
-    fired = firing_codes(kind, codes, folder, seed, f"{name}_rest")
+    fired, points = rest_points(kind, codes, folder, seed, f"{name}_rest")
     edge = [code for code in codes if code not in fired and fired and code - max(fired) <= EDGE_CODES]
     quiet = [code for code in codes if code not in fired and code not in edge]
     found, trials, scales = {}, 0, []
@@ -474,33 +581,32 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
     # the quiet codes next to those that fire at rest, without the latch
     if edge:
         circuit = search_circuit(kind, seed, latch=False, codes=min(edge))
-        sets = operating_point(circuit, f"{name}_edge_op", folder, SEARCH_FREE)
-        deck = search_deck(kind, edge, circuit + sets, first_width, first_width, latch=False, mode="quiet")
-        levels, count, _ = parse_search(spice.run(deck, f"{name}_edge", folder), edge, beyond)
+        base = parse_nodesets(operating_point(circuit, f"{name}_edge_op", folder, SEARCH_FREE))
+        levels, count, _ = search_codes(kind, edge, circuit, base, points, folder, f"{name}_edge",
+                                        first_width, first_width, False, "quiet", beyond)
         found.update(zip(edge, levels))
         trials += count
 
-    # quiet codes: wanted pulses from the operating point of a quiet code, the latch in place
+    # quiet codes: wanted pulses, the latch in place
     if quiet:
         circuit = search_circuit(kind, seed)
         sets = nodesets if nodesets is not None else operating_point(circuit, f"{name}_op", folder, SEARCH_FREE)
-        log = spice.run(search_deck(kind, quiet, circuit + sets, first_guess, first_width, mode="quiet"), name, folder)
-        levels, count, scale = parse_search(log, quiet, beyond)
+        levels, count, scales = search_codes(kind, quiet, circuit, parse_nodesets(sets), points, folder, name,
+                                             first_guess, first_width, True, "quiet", beyond)
         found.update(zip(quiet, levels))
         trials += count
-        scales += [scale] if scale is not None else []
 
-    # codes that fire at rest: opposite pulses, highest code first, from the operating point of the highest
+    # codes that fire at rest: opposite pulses, highest code first
     if fired:
         order = sorted(fired, reverse=True)
         circuit = search_circuit(kind, seed, latch=False, codes=order[0], opposite=True)
-        sets = operating_point(circuit, f"{name}_fired_op", folder, SEARCH_FREE)
-        deck = search_deck(kind, order, circuit + sets, -first_width, first_width, latch=False, mode="fired")
-        log = spice.run(deck, f"{name}_fired", folder)
-        levels, count, _ = parse_search(log, order, beyond)
+        base = parse_nodesets(operating_point(circuit, f"{name}_fired_op", folder, SEARCH_FREE))
+        levels, count, _ = search_codes(kind, order, circuit, base, points, folder, f"{name}_fired",
+                                        -first_width, first_width, False, "fired", beyond)
         found.update(zip(order, levels))
         trials += count
-    return [found[code] for code in codes], trials, (scales[0] if scales else None)
+    scale = sorted(scales)[len(scales) // 2] if scales else None
+    return [found[code] for code in codes], trials, scale
 
 
 def thresholds(kind, codes, folder=None, seed=None):
