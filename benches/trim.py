@@ -17,6 +17,11 @@ NEEDS_MV = {"tt": (22.6, 128.0), "ss": (20.9, 99.0), "ff": (23.5, 162.0)}
 # TRIM_SWEEP_SEEDS=20 sweeps every seed (about 70 CPU-minutes a corner).
 SWEEP_SEEDS = int(os.environ.get("TRIM_SWEEP_SEEDS", "5"))
 
+# The string's feed three sigma of its mean weak and strong, with the rest of the die at nominal; 15 mV is
+# the specification's mismatch per device, as in every seed.
+FEED_SIGMAS = 3
+FEED_SIGMA_MV = 15.0
+
 # ngspice workers, one run folder and one thread each
 WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
 
@@ -116,6 +121,24 @@ def die(seed, kind, offset_code, nodesets, folder):
     return result
 
 
+def feed_check(lower_need, upper_need, folder):
+    """Code 63 with the feed weak and code 0 with it strong, both detectors, and the least margin to the need."""
+    _, netlist = spice.signoff_files()
+    text = netlist.read_text()
+    figures, margins = {}, []
+    for label, sigmas, code in (("weak", -FEED_SIGMAS, 63), ("strong", FEED_SIGMAS, 0)):
+        cells = folder / f"cells_feed_{label}.spice"
+        cells.write_text(trim.shift_feed(text, sigmas, FEED_SIGMA_MV))
+        for kind in detector.KINDS:
+            name = f"feed_{label}_{kind}"
+            level = detector.search(kind, [code], folder / name, name=name, beyond=True, cells=cells)[0][0]
+            figures[f"{name}_code{code}_mv"] = level
+            margins.append(level - upper_need if code == 63 else lower_need - level)
+            print(f"  feed {label} {kind}: code {code} at {level:.1f} mV", flush=True)
+    figures["feed_margin_mv"] = trim.worst(margins, "min")
+    return figures
+
+
 def main():
     corner = spice.corner_params()["corner"]
     if corner not in NEEDS_MV:
@@ -147,6 +170,9 @@ def main():
         code = offset_codes[kind]
         print(f"nominal {kind}: code 0 {nominal[kind][0]:.1f} mV, code 63 {nominal[kind][63]:.1f} mV, "
               f"code {code} at {nominal[kind][code]:.1f} mV", flush=True)
+
+    # string feed three sigma weak and strong
+    figures.update(feed_check(lower_need, upper_need, folder))
 
     # Start every die from the rest nodesets of the mismatch-free fixture, because a die's own operating
     # point run alone sometimes fails to converge where a transient from close nodesets does not.

@@ -46,7 +46,7 @@ LATCH_INPUT = "0.8f"
 # Quiet codes this close above the highest code that fires at rest are read on the detector output
 # without the latch too, because their operating point sits near the output stage's trip and, with
 # the latch, sometimes fails.
-EDGE_CODES = 2
+EDGE_CODES = 0
 
 # every code moves the code lines, so search nodesets leave them free
 SEARCH_FREE = ("tr", "tf")
@@ -416,13 +416,14 @@ def threshold_from_bracket(lo, hi, peak_lo, peak_hi, lo_tried=True, hi_tried=Tru
     return 0.5 * (peak_lo + peak_hi) * 1e3
 
 
-def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=False):
+def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=False, cells=None):
     """Preamble and fixture of a search, with mismatch drawn from the seed when one is given.
 
-    codes, when given, sets the searched detector's code in place of the idle one.
+    codes, when given, sets the searched detector's code in place of the idle one. cells replaces
+    signoff's cell netlist.
     """
     params = {} if seed is None else {"mm_sigma": MISMATCH_SIGMA}
-    circuit = spice.preamble(params) + SHUNT
+    circuit = spice.preamble(params, cells) + SHUNT
 
     # signoff's header sets its own seed and ngspice keeps the first one it reads, so this one goes first
     if seed is not None:
@@ -436,7 +437,7 @@ def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=
     return circuit + fixture("s", kind == "rise", rise_code, fall_code, latch=latch, opposite=opposite)
 
 
-def rest_points(kind, codes, folder, seed=None, name=None):
+def rest_points(kind, codes, folder, seed=None, name=None, cells=None):
     """(codes at which the detector fires at rest, receiver node voltages by code), one operating point a code.
 
     The fixture has no latch, because a latch held set by a detector behind the tap trees makes the
@@ -451,7 +452,7 @@ def rest_points(kind, codes, folder, seed=None, name=None):
         control += [f"alter v{own}{bit}_s = {level * vdd}" for bit, level in enumerate(code_bits(code))]
         control += ["op", f"echo REST {code} $&v({output})", f"echo POINT {code}", "print all"]
     control += [".endc", ".end"]
-    deck = f"* {kind} detector at rest\n" + search_circuit(kind, seed, latch=False) + "\n".join(control) + "\n"
+    deck = f"* {kind} detector at rest\n" + search_circuit(kind, seed, latch=False, cells=cells) + "\n".join(control) + "\n"
     log = spice.run(deck, name, folder)
     return parse_rest(log, codes, vdd), parse_points(log, codes)
 
@@ -558,13 +559,13 @@ def search_codes(kind, codes, circuit, base, points, folder, name, guess, width,
 
 
 def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH,
-           nodesets=None, beyond=False):
+           nodesets=None, beyond=False, cells=None):
     """(signed thresholds in mV, pulses run, received mV per unit k) of the codes, in the order given.
 
     Without nodesets, the fixture's own operating point at rest supplies those of the plate driver and
     latch; the receiver's come from each code's own operating point. Codes at which the detector fires
     at rest are searched in a fixture without the latch, on the detector's output. With beyond, a code
-    past the largest pulse of either polarity reads as -inf or +inf.
+    past the largest pulse of either polarity reads as -inf or +inf. cells replaces signoff's cell netlist.
     """
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
@@ -573,14 +574,14 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
         raise ValueError("codes must be distinct and at least one")
     folder = folder or spice.run_dir()
     name = name or f"thr_{kind}"
-    fired, points = rest_points(kind, codes, folder, seed, f"{name}_rest")
+    fired, points = rest_points(kind, codes, folder, seed, f"{name}_rest", cells)
     edge = [code for code in codes if code not in fired and fired and code - max(fired) <= EDGE_CODES]
     quiet = [code for code in codes if code not in fired and code not in edge]
     found, trials, scales = {}, 0, []
 
     # the quiet codes next to those that fire at rest, without the latch
     if edge:
-        circuit = search_circuit(kind, seed, latch=False, codes=min(edge))
+        circuit = search_circuit(kind, seed, latch=False, codes=min(edge), cells=cells)
         base = parse_nodesets(operating_point(circuit, f"{name}_edge_op", folder, SEARCH_FREE))
         levels, count, _ = search_codes(kind, edge, circuit, base, points, folder, f"{name}_edge",
                                         first_width, first_width, False, "quiet", beyond)
@@ -589,7 +590,7 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
 
     # quiet codes: wanted pulses, the latch in place
     if quiet:
-        circuit = search_circuit(kind, seed)
+        circuit = search_circuit(kind, seed, cells=cells)
         sets = nodesets if nodesets is not None else operating_point(circuit, f"{name}_op", folder, SEARCH_FREE)
         levels, count, scales = search_codes(kind, quiet, circuit, parse_nodesets(sets), points, folder, name,
                                              first_guess, first_width, True, "quiet", beyond)
@@ -599,7 +600,7 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
     # codes that fire at rest: opposite pulses, highest code first
     if fired:
         order = sorted(fired, reverse=True)
-        circuit = search_circuit(kind, seed, latch=False, codes=order[0], opposite=True)
+        circuit = search_circuit(kind, seed, latch=False, codes=order[0], opposite=True, cells=cells)
         base = parse_nodesets(operating_point(circuit, f"{name}_fired_op", folder, SEARCH_FREE))
         levels, count, _ = search_codes(kind, order, circuit, base, points, folder, f"{name}_fired",
                                         -first_width, first_width, False, "fired", beyond)

@@ -49,9 +49,10 @@ def corner_params():
     }
 
 
-def preamble(extra_params=None):
-    """Header and cells from signoff, then the project defaults."""
-    header, cells = signoff_files()
+def preamble(extra_params=None, cells=None):
+    """Header and cells from signoff, then the project defaults. cells replaces signoff's cell netlist."""
+    header, signoff_cells = signoff_files()
+    cells = cells or signoff_cells
     params = {"mm_sigma": 0, "wire_scale": 1, "wire_scale_det": 1}
     params.update(extra_params or {})
     lines = [f".include {header}", f".include {cells}"]

@@ -12,6 +12,12 @@ SEARCH_RUNS = 6
 FIRST_CODES = (0, 63)
 NEAR = 2
 
+# every device that drives the far end of a detector's trim string feeds it
+FEED_NET = "ctap7"
+FEED_CELLS = ("det_rise", "det_fall")
+RAILS = ("vdd", "vss")
+DELVTRAND = re.compile(r"delvtrand=(\{[^}]*\}|\S+)", re.I)
+
 DRAW = re.compile(r"^\s*@(\w)\.([\w.]+)\[delvtrand\]\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -143,3 +149,52 @@ def parse_draws(log):
     if not draws:
         raise ValueError("no delvtrand values in the log")
     return draws
+
+
+def feed_devices(netlist_text):
+    """Names of the MOS devices from a rail into the trim string's far end, by detector cell.
+
+    Pass devices of a tap tree can have their drain there too, but never their source on a rail.
+    """
+    devices, current = {}, None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = words[1] if words[1] in FEED_CELLS else None
+            if current:
+                devices[current] = []
+        elif head == ".ends":
+            current = None
+        elif current and head[0] in "nm" and "delvtrand" in line.lower() and len(words) > 5 and words[1] == FEED_NET \
+                and words[3] in RAILS:
+            devices[current].append(words[0])
+    missing = [cell for cell in FEED_CELLS if not devices.get(cell)]
+    if missing:
+        raise ValueError(f"no device drives {FEED_NET} in {', '.join(missing)}")
+    return devices
+
+
+def shift_feed(netlist_text, sigmas, sigma_mv):
+    """The netlist with every feed device's delvtrand set to sigmas times the sigma of the feed's mean.
+
+    A negative shift weakens the feed. The rest of the netlist is returned unchanged.
+    """
+    devices = feed_devices(netlist_text)
+    lines, current = [], None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            current = words[1]
+        elif head == ".ends":
+            current = None
+        elif current in devices and words[0] in devices[current]:
+            shift = sigmas * sigma_mv * 1e-3 / math.sqrt(len(devices[current]))
+            line, count = DELVTRAND.subn(f"delvtrand={shift:.6g}", line)
+            if count != 1:
+                raise ValueError(f"no single delvtrand on {words[0]}")
+        lines.append(line)
+    return "\n".join(lines) + "\n"

@@ -136,3 +136,42 @@ def test_parse_draws():
     assert trim.parse_draws(log) == {"n.xrise_a.nm1": -0.015, "n.xrise_b.nm1": 0.002}
     with pytest.raises(ValueError):
         trim.parse_draws("@n.xrise_a.nm1[delvtrand] = x\n")
+
+
+FEED_NETLIST = """* cells
+.subckt det_rise in thr0 thr1 thr2 thr3 thr4 thr5 ibias out vdd vss
+NM3a ctap7 ibias vss vss nmos_lvt nfin=1 delvtrand={mm_sigma*agauss(0,1,1)}
+NM3b ctap7 ibias vss vss nmos_lvt nfin=1 delvtrand={mm_sigma*agauss(0,1,1)}
+NM3c ctap7 ibias vss vss nmos_lvt nfin=1 delvtrand={mm_sigma*agauss(0,1,1)}
+NM3d ctap7 ibias vss vss nmos_lvt nfin=1 delvtrand={mm_sigma*agauss(0,1,1)}
+NM4a top dg vdd vdd pmos_lvt nfin=1 delvtrand={mm_sigma*agauss(0,1,1)}
+NMcoarse0_7 ctap7 t3 coarse1_3 vss nmos_slvt nfin=1 delvtrand={mm_sigma*agauss(0,1,1)}
+Rs1 top ctap7 {365*r_scale} m=1
+.ends det_rise
+.subckt det_fall in thr0 thr1 thr2 thr3 thr4 thr5 ibias out vdd vss
+NM5a ctap7 pb vdd vdd pmos_lvt nfin=1 delvtrand={mm_sigma*agauss(0,1,1)}
+NM3a pb ibias vss vss nmos_lvt nfin=2 delvtrand={mm_sigma*agauss(0,1,1)}
+NM6a bottom dg vss vss nmos_lvt nfin=1 delvtrand={mm_sigma*agauss(0,1,1)}
+.ends det_fall
+.subckt nrz_latch set reset clr q qb overlap vdd vss
+NM1 ctap7 setb vdd vdd pmos_lvt nfin=6 delvtrand={mm_sigma*agauss(0,1,1)}
+.ends nrz_latch
+"""
+
+
+def test_feed_devices_and_shift():
+    print("feed devices are those that drive the string's far end; three sigma of their mean")
+    assert trim.feed_devices(FEED_NETLIST) == {"det_rise": ["NM3a", "NM3b", "NM3c", "NM3d"], "det_fall": ["NM5a"]}
+    shifted = trim.shift_feed(FEED_NETLIST, -3, 15.0)
+    lines = {line.split()[0]: line for line in shifted.splitlines() if line.startswith("NM")}
+    assert "delvtrand=-0.0225 " in shifted.splitlines()[2] + " "
+    assert "NM3a pb ibias vss vss nmos_lvt nfin=2 delvtrand={mm_sigma*agauss(0,1,1)}" in shifted
+    assert "delvtrand=-0.045 " in lines["NM5a"] + " "
+    assert all("agauss" in lines[name] for name in ("NM4a", "NM6a", "NM1", "NMcoarse0_7"))
+    assert trim.shift_feed(FEED_NETLIST, 3, 15.0).count("delvtrand=0.0225") == 4
+
+
+def test_feed_devices_missing_fails():
+    print("a detector with no device on the string's far end fails")
+    with pytest.raises(ValueError):
+        trim.feed_devices(FEED_NETLIST.replace("NM5a ctap7", "NM5a ctap6"))
