@@ -43,11 +43,6 @@ LATCH_LOAD = "0.5f"
 # the NRZ latch's set or reset input, for fixtures whose detector fires at rest
 LATCH_INPUT = "0.8f"
 
-# Quiet codes this close above the highest code that fires at rest are read on the detector output
-# without the latch too, because their operating point sits near the output stage's trip and, with
-# the latch, sometimes fails.
-EDGE_CODES = 0
-
 # every code moves the code lines, so search nodesets leave them free
 SEARCH_FREE = ("tr", "tf")
 
@@ -185,7 +180,7 @@ def trial_lines(name, rising, latch=True, mode="both"):
     """Control lines of one pulse at the signed coupling k; they set hit and the signed peak.
 
     Without the latch, a detector that fires at rest hits when its output stays high through an
-    opposite pulse, and one that is quiet at rest hits when its output rises past half the supply.
+    opposite pulse.
     """
     vdd = spice.corner_params()["vdd"]
     start, end = EDGE_AT * 1e12, (EDGE_AT + EDGE) * 1e12
@@ -208,9 +203,7 @@ def trial_lines(name, rising, latch=True, mode="both"):
         return lines + [f"let hit = m_out gt {vdd / 2}",
                         "let peak = m_bottom - m_base" if rising else "let peak = m_base - m_top"]
     if not latch:
-        return lines + [f"meas tran m_out_top max v({output}) from={REST_AT * 1e12:g}p to={STOP * 1e12:g}p",
-                        f"let hit = m_out_top gt {vdd / 2}",
-                        "let peak = m_top - m_base" if rising else "let peak = m_base - m_bottom"]
+        raise ValueError("only codes that fire at rest are searched without the latch")
 
     # an opposite edge must turn the detector's own output off, since the latch stays set
     lines += [f"meas tran m_q find v(q_{name}) at={(STOP - 1e-12) * 1e12:g}p"]
@@ -391,10 +384,10 @@ def beyond_bound(code, lo_tried, hi_tried, peak_lo, peak_hi):
     The pulse that bounds the threshold is printed, since the infinity carries only its side.
     """
     if hi_tried and not lo_tried:
-        print(f"  code {code}: below {peak_hi * 1e3:.1f} mV, the largest opposite pulse", flush=True)
+        print(f"  code {code}: below {peak_hi * 1e3:.1f} mV, the largest opposite pulse tried", flush=True)
         return -math.inf
     if lo_tried and not hi_tried:
-        print(f"  code {code}: above {peak_lo * 1e3:.1f} mV, the largest pulse", flush=True)
+        print(f"  code {code}: above {peak_lo * 1e3:.1f} mV, the largest pulse tried", flush=True)
         return math.inf
     raise spice.SimulationError(f"code {code}: no pulse of either polarity was tried")
 
@@ -575,18 +568,8 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
     folder = folder or spice.run_dir()
     name = name or f"thr_{kind}"
     fired, points = rest_points(kind, codes, folder, seed, f"{name}_rest", cells)
-    edge = [code for code in codes if code not in fired and fired and code - max(fired) <= EDGE_CODES]
-    quiet = [code for code in codes if code not in fired and code not in edge]
+    quiet = [code for code in codes if code not in fired]
     found, trials, scales = {}, 0, []
-
-    # the quiet codes next to those that fire at rest, without the latch
-    if edge:
-        circuit = search_circuit(kind, seed, latch=False, codes=min(edge), cells=cells)
-        base = parse_nodesets(operating_point(circuit, f"{name}_edge_op", folder, SEARCH_FREE))
-        levels, count, _ = search_codes(kind, edge, circuit, base, points, folder, f"{name}_edge",
-                                        first_width, first_width, False, "quiet", beyond)
-        found.update(zip(edge, levels))
-        trials += count
 
     # quiet codes: wanted pulses, the latch in place
     if quiet:
