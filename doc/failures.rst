@@ -150,8 +150,35 @@ Two-segment string trim
    code's node sets, while leaving the detector nodes free cost 1,000 to
    1,600 iterations a pulse and let source stepping flip the falling
    detector's latch, so neither the detector bench nor the trim bench could
-   measure the cells. Not adopted. Node sets taken for each coarse code group
-   are the next step.
+   measure the cells. Not adopted.
+
+Two-segment string trim, measured and resized
+   The same string was taken up again. Its operating point failed for two
+   reasons. A fixture whose latch is held set by a detector that fires at rest
+   returned NaN on every node, although the detector alone, the latch alone
+   and the fixture without the latch all converged. And the falling fixture's
+   latch started flipped, because the gmin-stepping path dropped its node
+   set. All 64 codes became measurable at tt, ss and ff once codes that fire at
+   rest, and the two quiet codes above them, were searched on the detector
+   output with the latch's 0.8 fF input load in its place, the latch's start
+   state was held as an initial condition, and each search deck tried one
+   pulse polarity only. With each load matched to its diode (8 split 1-fin
+   devices each), units of 255 and 150 ohm and the top three coarse segments
+   1.5 to 4.5 times wider, code 0 and code 63 sat at -113 and 241 to 245 mV at
+   ff and at -123 and 230 mV at ss (threshold searches of the detector
+   fixture, schematic, without mismatch). With a load of 9/8 of the diode,
+   the detector bench at tt gave a largest step of 4.9 mV across 30 to 90 mV,
+   delays of 17.9 and 14.0 ps and 69 uA for the bias and pair against 236 uA.
+   A review of the resized cells found the faults that keep it out. A
+   widened segment's carry lands inside 30 to 90 mV at ss (10.9 mV from code
+   39 to 40 on the rising detector, detector bench). The
+   single 12-fin bias diode sets the string current of both detectors, so its
+   15 mV offset scales the span by up to 1.7 times and took the string's foot
+   out of saturation at ff on one die. With uniform segments of 340 and 200
+   ohm instead, the falling detector reached only 189 mV at ff. Not adopted.
+   A split bias diode and coarse segments that widen only above every die's
+   30 to 90 mV are the next step, and the trim bench has not yet run on this
+   string.
 
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
