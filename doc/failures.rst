@@ -176,9 +176,19 @@ Two-segment string trim, measured and resized
    15 mV offset scales the span by up to 1.7 times and took the string's foot
    out of saturation at ff on one die. With uniform segments of 340 and 200
    ohm instead, the falling detector reached only 189 mV at ff. Not adopted.
-   A split bias diode and coarse segments that widen only above every die's
-   30 to 90 mV are the next step, and the trim bench has not yet run on this
-   string.
+
+   The carry into each coarse segment was also 30 to 50 % larger than a fine
+   step (rising detector at ff, 7.2 against 5.4 mV), because the diode's gate
+   sits up to 7 fine units below its drain and its output conductance (gm/gds
+   near 14) shrinks every fine step by about 7 %. Fine units 8 % above an
+   eighth of a coarse segment, with the fine string's last resistor closing
+   the first segment, made the carries match. With that, uniform coarse
+   segments of 365 and 215 ohm and a load of 10/8 of the diode, code 0 and
+   code 63 sat at -117 and 238 mV (rising) and -93 and 236 mV (falling) at ff,
+   with a largest step of 6.7 mV across 30 to 90 mV (threshold searches of
+   the detector fixture, schematic, without mismatch). This sizing with a
+   split bias diode is the next step. The trim bench has not yet run on any
+   sizing of this string.
 
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
