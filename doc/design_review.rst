@@ -197,7 +197,7 @@ and the column on the right gives what it shows.
      - A resistor string between load diode and load gate with a switched
        tap, monotonic by construction, or thermometer unit legs.
      - ``trim`` bench: not monotonic and steps far over 8 mV under mismatch
-       (``trim_monotonic``, ``trim_step``); two string trims tried, neither
+       (``trim_monotonic``, ``trim_step``); the string trims tried so far were not
        adopted (``doc/failures.rst``); open
    * - 2
      - The offset at the RX node is about 65 mV (one sigma) for the falling

@@ -128,7 +128,7 @@ of this table. It is a binary current DAC of single-fin legs, each carrying
 the RX node through the division of its 2.5 fF coupling capacitor, is far
 wider than its span. A resistor
 string tapped by the code, split threshold devices and a wider span are the
-fix, and two such designs that were tried are in `doc/failures.rst`.
+fix, and the string designs tried so far are in `doc/failures.rst`.
 
 `make trim-sweep` at tt (all 64 codes on all 20 seeds) stopped at the
 bench's time-out of that run, 30 minutes, with 32 of its 40 detectors done;
