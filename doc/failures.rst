@@ -186,9 +186,16 @@ Two-segment string trim, measured and resized
    segments of 365 and 215 ohm and a load of 10/8 of the diode, code 0 and
    code 63 sat at -117 and 238 mV (rising) and -93 and 236 mV (falling) at ff,
    with a largest step of 6.7 mV across 30 to 90 mV (threshold searches of
-   the detector fixture, schematic, without mismatch). This sizing with a
-   split bias diode is the next step. The trim bench has not yet run on any
-   sizing of this string.
+   the detector fixture, schematic, without mismatch). With a split bias
+   diode added, the trim bench was started on this sizing and stopped before
+   it finished. At tt and ss, the 6 swept detectors it completed were
+   trimmed to within 1.3 mV of 60 mV, with code 0 at -22 to -141 mV and code
+   63 at 172 to 264 mV. Two faults of the search remain. On two dies at tt
+   code 0 lay beyond the largest opposite pulse (k = 3), so the die counted
+   as not completed. And at ff the nominal die's search stopped at an
+   operating point that failed with the latch in place, at a quiet code far
+   from the codes that fire at rest. Both must be mended before the trim bench
+   can judge this string.
 
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
