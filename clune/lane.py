@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from clune import detector, measure, prbs, spice, strobe
+from clune import blocks, detector, measure, prbs, spice, strobe
 
 UI = 125e-12
 WORD = 8 * UI
@@ -109,13 +109,11 @@ def front_end_ic(codes, folder):
     Each front end is solved on its own, because at ss and -20 C a deck with
     both stalls at a plate driver.
     """
-    head = spice.preamble() + f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n"
     fronts = {
         "data": detector.fixture("data", True, codes.data_rise, codes.data_fall),
         "clk": detector.fixture("clk", True, codes.clock_rise, codes.clock_fall),
     }
-    nodesets = "".join(detector.operating_point(head + text, f"front_end_op_{name}", folder)
-                       for name, text in fronts.items())
+    nodesets = blocks.operating_points(fronts, "front_end", folder)
     lines = []
     for line in nodesets.splitlines():
         node, value = line[len(".nodeset v("):].split(")=")
