@@ -202,8 +202,8 @@ The TX bench found no operating point at slow and cold until it was made to
 start from power-up, and that case is now the project row
 `tx_errors_slow_cold`. The pulse bench's capacitance fixtures, the model's
 shape fixtures and the lane's front-end operating point found no solution at
-some crossings until their starting points were mended (`doc/failures.rst`). Note that the
-strobe step at fast, hot and 0.665 V (4.97 ps) sits at the 5 ps that the
+some crossings until their starting points were mended (`doc/failures.rst`).
+Note that the strobe step at fast, hot and 0.665 V (4.97 ps) sits at the 5 ps that the
 specification holds at ss.
 
 ### Strobe code changes
