@@ -143,40 +143,57 @@ Two-segment string trim, first sizing
    through two 8:1 trees, with the bias copy sinking the string current at
    its foot. Hung from a tail resistor at first, the string's current
    followed the fine code and the step at a coarse boundary fell to 0.1 mV,
-   which the foot current source fixed. With units of 360 and 280 ohm and a
-   load of 3/2 of the diode, the pulse threshold rose about twice as fast as
-   the gate offset just above the code where the load current equals IA, so
-   the rising detector stepped 9.2 mV a code there at ff and the falling one
-   10.7 mV at tt. Fix: units of 255 and 150 ohm, a load of 9/8 of the diode
-   so that about five codes fire at rest, and the upper three coarse segments
-   1.5, 2.5 and 3.5 times wider to keep the range at ff.
+   which the foot current source fixed. And at codes away from the quiet
+   code, the threshold search found no operating point from the quiet
+   code's node sets, while leaving the detector nodes free cost 1,000 to
+   1,600 iterations a pulse and let source stepping flip the falling
+   detector's latch, so neither the detector bench nor the trim bench could
+   measure the cells. Not adopted.
 
-Threshold search found no operating point at codes that fire at rest
-   Cause: with the tap-tree cells, a fixture whose NRZ latch is held set by a
-   detector firing at rest returned NaN on every node from the operating
-   point at two of three such codes, from any node sets tried and with other
-   solver options, while the detector alone, the latch alone and the same
-   fixture without the latch converged, and the binary-DAC cells sized to
-   fire at rest converged at every code. A search that instead stepped the
-   code 600 ps before each pulse read 30 mV high, because the load gate
-   settles through its tree with a time constant near 0.4 ns. Fix: an
-   operating point of every code without the latch finds the codes that fire
-   at rest, and those codes and the two quiet codes above them are searched
-   on the detector output with the latch's 0.8 fF input load in its place.
+Two-segment string trim, measured and resized
+   The same string was taken up again. Its operating point failed for two
+   reasons. A fixture whose latch is held set by a detector that fires at rest
+   returned NaN on every node, although the detector alone, the latch alone
+   and the fixture without the latch all converged. And the falling fixture's
+   latch started flipped, because the gmin-stepping path dropped its node
+   set. All 64 codes became measurable at tt, ss and ff once codes that fire at
+   rest, and the two quiet codes above them, were searched on the detector
+   output with the latch's 0.8 fF input load in its place, the latch's start
+   state was held as an initial condition, and each search deck tried one
+   pulse polarity only. With each load matched to its diode (8 split 1-fin
+   devices each), units of 255 and 150 ohm and the top three coarse segments
+   1.5 to 4.5 times wider, code 0 and code 63 sat at -113 and 241 to 245 mV at
+   ff and at -123 and 230 mV at ss (threshold searches of the detector
+   fixture, schematic, without mismatch). With a load of 9/8 of the diode,
+   the detector bench at tt gave a largest step of 4.9 mV across 30 to 90 mV,
+   delays of 17.9 and 14.0 ps and 69 uA for the bias and pair against 236 uA.
+   A review of the resized cells found the faults that keep it out. A
+   widened segment's carry lands inside 30 to 90 mV at ss (10.9 mV from code
+   39 to 40 on the rising detector, detector bench). The
+   single 12-fin bias diode sets the string current of both detectors, so its
+   15 mV offset scales the span by up to 1.7 times and took the string's foot
+   out of saturation at ff on one die. With uniform segments of 340 and 200
+   ohm instead, the falling detector reached only 189 mV at ff. Not adopted.
 
-Falling search read every code as 0 mV
-   Cause: with the tap-tree cells the operating point took the gmin-stepping
-   path, which dropped the latch's node set, so the falling fixture's latch
-   started flipped and every pulse read as a hit. Fix: the latch's start
-   state is an initial condition, held while the transient's operating point
-   is found.
-
-Opposite pulses moved the plate driver off its node sets
-   Cause: a search pulse of the other polarity starts the plate driver from
-   the other rail, which the node sets of the wanted polarity did not fit.
-   Fix: a search deck tries only wanted pulses on codes quiet at rest and
-   only opposite pulses on codes that fire at rest, so its node sets always
-   fit the plate driver.
+   The carry into each coarse segment was also 30 to 50 % larger than a fine
+   step (rising detector at ff, 7.2 against 5.4 mV), because the diode's gate
+   sits up to 7 fine units below its drain and its output conductance (gm/gds
+   near 14) shrinks every fine step by about 7 %. Fine units 8 % above an
+   eighth of a coarse segment, with the fine string's last resistor closing
+   the first segment, made the carries match. With that, uniform coarse
+   segments of 365 and 215 ohm and a load of 10/8 of the diode, code 0 and
+   code 63 sat at -117 and 238 mV (rising) and -93 and 236 mV (falling) at ff,
+   with a largest step of 6.7 mV across 30 to 90 mV (threshold searches of
+   the detector fixture, schematic, without mismatch). With a split bias
+   diode added, the trim bench was started on this sizing and stopped before
+   it finished. At tt and ss, the 6 swept detectors it completed were
+   trimmed to within 1.3 mV of 60 mV, with code 0 at -22 to -141 mV and code
+   63 at 172 to 264 mV. Two faults of the search remain. On two dies at tt
+   code 0 lay beyond the largest opposite pulse (k = 3), so the die counted
+   as not completed. And at ff the nominal die's search stopped at an
+   operating point that failed with the latch in place, at a quiet code far
+   from the codes that fire at rest. Both must be mended before the trim bench
+   can judge this string.
 
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first

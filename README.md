@@ -131,7 +131,7 @@ of this table. It is a binary current DAC of single-fin legs, each carrying
 the RX node through the division of its 2.5 fF coupling capacitor, is far
 wider than its span. A resistor
 string tapped by the code, split threshold devices and a wider span are the
-fix, and two such designs that were tried are in `doc/failures.rst`.
+fix, and the string designs tried so far are in `doc/failures.rst`.
 
 `make trim-sweep` at tt (all 64 codes on all 20 seeds) stopped at the
 bench's time-out of that run, 30 minutes, with 32 of its 40 detectors done;
@@ -205,8 +205,8 @@ The TX bench found no operating point at slow and cold until it was made to
 start from power-up, and that case is now the project row
 `tx_errors_slow_cold`. The pulse bench's capacitance fixtures, the model's
 shape fixtures and the lane's front-end operating point found no solution at
-some crossings until their starting points were mended (`doc/failures.rst`). Note that the
-strobe step at fast, hot and 0.665 V (4.97 ps) sits at the 5 ps that the
+some crossings until their starting points were mended (`doc/failures.rst`).
+Note that the strobe step at fast, hot and 0.665 V (4.97 ps) sits at the 5 ps that the
 specification holds at ss.
 
 ### Strobe code changes
