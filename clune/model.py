@@ -1,5 +1,6 @@
 """Peak-distortion model of the CLUNE lane."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -464,7 +465,9 @@ def run(folder, codes=None, report=print):
 
     # detector thresholds against code
     table = list(detector.CODES)
-    levels = {kind: np.asarray(detector.thresholds(kind, table, folder), float) for kind in KINDS}
+    with ThreadPoolExecutor(max_workers=len(KINDS)) as pool:
+        jobs = {kind: pool.submit(detector.thresholds, kind, table, folder / f"thresholds_{kind}") for kind in KINDS}
+        levels = {kind: np.asarray(jobs[kind].result(), float) for kind in KINDS}
     count = len(table)
     levels = {kind: every_code(table, levels[kind], count) for kind in KINDS}
     ut = BOLTZMANN_OVER_Q * (spice.corner_params()["temp"] + 273.15) * 1e3

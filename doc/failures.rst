@@ -138,7 +138,7 @@ Resistor-string trim with a 64-tap binary switch tree
    Not adopted.
 
 Two-segment string trim, first sizing
-   The trim now in the cells: a fine string of 8 units and coarse segments
+   A fine string of 8 units and coarse segments
    below it, the diode's gate on a fine tap and the load's on a coarse tap
    through two 8:1 trees, with the bias copy sinking the string current at
    its foot. Hung from a tail resistor at first, the string's current
@@ -162,9 +162,10 @@ Two-segment string trim, measured and resized
    state was held as an initial condition, and each search deck tried one
    pulse polarity only. With each load matched to its diode (8 split 1-fin
    devices each), units of 255 and 150 ohm and the top three coarse segments
-   1.5 to 4.5 times wider, code 0 and code 63 sat at -113 and 241 to 245 mV at
-   ff and at -123 and 230 mV at ss (threshold searches of the detector
-   fixture, schematic, without mismatch). With a load of 9/8 of the diode,
+   1.5 to 4.5 times wider, code 0 and code 63 sat at -113 and 241 to 245 mV
+   with the ff models and at -123 and 230 mV with the ss models (threshold
+   searches of the detector fixture, schematic, without mismatch, at 0.7 V,
+   25 degC and nominal passives, not at the locked corners). With a load of 9/8 of the diode,
    the detector bench at tt gave a largest step of 4.9 mV across 30 to 90 mV,
    delays of 17.9 and 14.0 ps and 69 uA for the bias and pair against 236 uA.
    A review of the resized cells found the faults that keep it out. A
@@ -173,7 +174,8 @@ Two-segment string trim, measured and resized
    single 12-fin bias diode sets the string current of both detectors, so its
    15 mV offset scales the span by up to 1.7 times and took the string's foot
    out of saturation at ff on one die. With uniform segments of 340 and 200
-   ohm instead, the falling detector reached only 189 mV at ff. Not adopted.
+   ohm instead, the falling detector reached only 189 mV with the ff models at
+   0.7 V and 25 degC. Not adopted.
 
    The carry into each coarse segment was also 30 to 50 % larger than a fine
    step (rising detector at ff, 7.2 against 5.4 mV), because the diode's gate
@@ -182,9 +184,10 @@ Two-segment string trim, measured and resized
    eighth of a coarse segment, with the fine string's last resistor closing
    the first segment, made the carries match. With that, uniform coarse
    segments of 365 and 215 ohm and a load of 10/8 of the diode, code 0 and
-   code 63 sat at -117 and 238 mV (rising) and -93 and 236 mV (falling) at ff,
-   with a largest step of 6.7 mV across 30 to 90 mV (threshold searches of
-   the detector fixture, schematic, without mismatch). With a split bias
+   code 63 sat at -117 and 238 mV (rising) and -93 and 236 mV (falling) with
+   the ff models, with a largest step of 6.7 mV across 30 to 90 mV (threshold
+   searches of the detector fixture, schematic, without mismatch, at 0.7 V,
+   25 degC and nominal passives; the locked ff corner is below). With a split bias
    diode added, the trim bench was started on this sizing and stopped before
    it finished. At tt and ss, the 6 swept detectors it completed were
    trimmed to within 1.3 mV of 60 mV, with code 0 at -22 to -141 mV and code

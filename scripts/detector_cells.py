@@ -209,7 +209,7 @@ def string_column(end, unit, coarse_unit, mult, fine_segment):
             if first:
                 note = f"{ohms} ohm: eight codes"
             elif mult[segment] != mult[segment - 1]:
-                note = f"{ohms} ohm: from code {8 * (segment + 1)}"
+                note = f"{ohms} ohm: {mult[segment]:g} segments, range above code {8 * (segment + 1) - 1}"
             else:
                 note = None
             resistors.append((ohms, note))

@@ -118,7 +118,7 @@ def test_string_known_answer():
     assert sum(ohms) == 29440
     assert [net for net, taps in nodes if taps != "fine"] == ["top"] + [f"ctap{tap}" for tap in range(1, 8)]
     assert [net for net, taps in nodes if taps != "coarse"] == ["top"] + [f"ftap{tap}" for tap in range(1, 8)]
-    assert resistors[10][1] == "3840 ohm: from code 32"
+    assert resistors[10][1] == "3840 ohm: 1.5 segments, range above code 31"
 
 
 def test_string_fine_segment_inside():
