@@ -309,6 +309,70 @@ Findings are numbered on from the first review.
      - The string current is the bias copy's own current or is set by
        resistors of the string's kind, and the span is sized for a feed three
        sigma weak.
-     - ``trim`` bench: each seed's span against the need (``trim_span``).
-       The present cells still carry the binary current DAC, so the fix is
-       open (``signoff/pending``)
+     - ``trim`` bench: each seed's span against the need (``trim_span``),
+       and codes 63 and 0 with the feed three sigma of its mean weak and
+       strong at ss and ff (``trim_feed_span``). The string is fed by the
+       bias copy, split into 8 devices.
+
+Review of the string trim
+-------------------------
+
+The binary current DAC was replaced by a two-segment resistor string: the
+diode's gate on one of 8 fine taps, the load's gate on one of 8 coarse taps,
+each through an 8:1 tree, the string carrying the bias copy's current, and
+every threshold device split into 1-fin devices. One reviewer who had no part
+in the design reviewed a sizing of it with ngspice runs of the detector
+fixture and the lane, before the sizing in the cells now. Findings are
+numbered on from the revised plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The top three coarse segments were widened to reach the range at ff,
+       and at ss the rising detector's carry from code 39 to 40 stepped
+       10.9 mV inside 30 to 90 mV.
+     - step row fails at ss
+     - Uniform coarse segments, with fine units 8 % longer than an eighth of
+       a segment to match the carries. Only the last segment is widened,
+       since code 55 sits above 140 mV at every corner.
+     - ``detector`` bench step at every corner; ``trim`` bench step on the
+       swept seeds (``trim_step``)
+   * - 18
+     - One 12-fin bias diode set the string current of both detectors, so its
+       15 mV offset scaled the span by up to 1.7 times and took a string's
+       foot out of saturation at ff on one die.
+     - span lost on some dies
+     - The bias diode is split into 12 1-fin devices.
+     - ``trim`` bench span on every seed (``trim_span``), the bias cell
+       drawn with the rest of the front end
+   * - 19
+     - With the latch in place, the search's operating point failed at some
+       quiet codes, so a die's sweep stopped.
+     - dies unmeasured
+     - Each code is searched from its own operating point, and only codes
+       that fire at rest are searched without the latch.
+     - ``trim`` bench seeds (``trim_seeds``); every code of the ``detector``
+       bench at every corner
+   * - 20
+     - A fixed code moves up to 11 mV over the supply tolerance (code 36) and
+       1.22 times from -20 to 100 degC on the falling detector, and the load
+       gate takes longer than one word clock to settle after a jump of many
+       codes.
+     - margin erosion; a trial read before the gate settles
+     - Retraining after a change of supply or temperature, and a count that
+       starts two word clocks after a detector code is written
+       (``doc/training.rst``).
+     - model case over supply and temperature, logic bench (not built)
+   * - 21
+     - ``sweep_rows`` read a swept die whose thresholds never reach 30 to
+       90 mV as a step of 0 mV.
+     - a failed die passes the step row
+     - Such a die fails the bench instead.
+     - ``tests/test_trim.py``

@@ -198,6 +198,38 @@ Two-segment string trim, measured and resized
    from the codes that fire at rest. Both must be mended before the trim bench
    can judge this string.
 
+Threshold search spent most of each pulse on its operating point
+   Cause: a search deck held the node sets of one code, which left the
+   receiver's gate nodes far from their values at every other code, so each
+   pulse's operating point went through gmin stepping (700 to 1,400
+   iterations, 2 to 5 s a pulse on a loaded machine). Fix: the rest probe
+   prints every node at every code, and each code is searched in its own
+   deck from those node sets, with the plate driver's and latch's from the
+   fixture's own operating point. A 1 Tohm shunt on every node is also
+   needed, since even matching node sets failed without it. Readings are
+   unchanged to seven digits, and a pulse now takes about 0.5 s.
+
+Steps read across two methods at the bottom of the range
+   Cause: the two quiet codes above those that fire at rest were read on the
+   detector output crossing half the supply, without the latch, and read 1.8
+   to 2.8 mV lower than the latch does. The step to the next code, read with
+   the latch, looked like 9.4 mV at ss instead of 7.5 mV. Fix: every quiet
+   code is read with the latch, which now converges from its own code's
+   operating point.
+
+Trim bench counted dies with a deep code 0 as not completed
+   Cause: a code that stays on through the largest opposite pulse has no
+   threshold within reach, and the search raised an error. Fix: in the trim
+   bench such a code reads as below that pulse, and a code that no pulse
+   fires reads as above the largest. That is enough for the span and step
+   rows. The order among such codes at an end of the range is not measured.
+
+Feed stress shifted a device of the other detector
+   Cause: the feed devices were picked by name, and both detectors have a
+   device NM3a, so the falling detector's bias copy was shifted too and its
+   code 63 read 117 mV instead of 165 mV. Fix: devices are picked within
+   their own cell.
+
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
    seed it reads, so a seed line after the header did nothing. Fix: the trim

@@ -63,6 +63,10 @@ Steps
    at the trained strobe, then the strobe window edges again.
 7. Word alignment: the marker twice at one offset.
 
+A detector count starts two word clocks after its code is written, because
+the load mirror's gate settles through its tap tree with a time constant near
+0.4 ns after a jump of many codes.
+
 The strobe code moves down by at most one code per word clock, because a
 larger drop shortens the clock pulses already in the line below what the RX
 dividers can count. The ``code_change`` bench shows both at ss: stepping one
