@@ -409,7 +409,7 @@ def rise_cell(sizing):
         sheet, "n", "in", "x", "pg", pitch,
         (k, in_fins, split_note(k, in_fins, "input")),
         (load_count, load_fins,
-         split_note(load_count, load_fins, f"load, {load_count * load_fins}:{k * diode_fins} of the diode")))
+         split_note(load_count, load_fins, f"load, {load_count * load_fins} fins against the diode's {k * diode_fins}")))
     sheet.port("in", -200, inputs.gate_y)
     sheet.wire((-200, inputs.gate_y), (inputs.pins[0]["g"][0], inputs.gate_y))
 
@@ -448,7 +448,7 @@ def fall_cell(sizing):
         sheet, "p", "g", "y", "ng", pitch,
         (k, in_fins, split_note(k, in_fins, "input")),
         (load_count, load_fins,
-         split_note(load_count, load_fins, f"load, {load_count * load_fins}:{k * diode_fins} of the diode")))
+         split_note(load_count, load_fins, f"load, {load_count * load_fins} fins against the diode's {k * diode_fins}")))
 
     # couple the input onto the gates
     capacitor = sheet.passive("capa", "C1", -300, inputs.gate_y - 70, f"\\{{{coupling}*c_scale\\}}", ("in", "g"),
