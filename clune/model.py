@@ -481,9 +481,13 @@ def run(folder, codes=None, report=print):
 
     # detector response fitted from two pulse shapes
     nodes = {}
+    chosen_codes = {kind: fit_codes(levels[kind], pulse_mv) for kind in KINDS}
+    with ThreadPoolExecutor(max_workers=len(KINDS)) as pool:
+        jobs = {kind: pool.submit(blocks.shape_thresholds, kind, chosen_codes[kind], folder) for kind in KINDS}
+        shapes = {kind: jobs[kind].result() for kind in KINDS}
     for kind in KINDS:
-        chosen = fit_codes(levels[kind], pulse_mv)
-        shape_levels, pulses = blocks.shape_thresholds(kind, chosen, folder)
+        chosen = chosen_codes[kind]
+        shape_levels, pulses = shapes[kind]
         fit = fit_tau(pulses["time"], pulses["driver"], pulses["ramp"], shape_levels["driver"], shape_levels["ramp"])
         report(f"{kind} detector fit at codes {chosen}: driver {np.round(shape_levels['driver'], 1)} mV, "
                f"ramp {np.round(shape_levels['ramp'], 1)} mV, ratio {np.round(fit['ratio_measured'], 3)}; "

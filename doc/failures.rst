@@ -230,6 +230,22 @@ Feed stress shifted a device of the other detector
    code 63 read 117 mV instead of 165 mV. Fix: devices are picked within
    their own cell.
 
+Two-segment string trim, adopted
+   With the threshold search mended, the trim bench judged the last sizing at
+   the locked corners. It trimmed all 20 seeds to within 2 mV of 60 mV and was
+   monotonic on every swept die, but steps near 30 mV reached 9.5 mV under
+   mismatch at tt and 8.7 mV at ff, one falling die at tt (seed 19, a +50 mV
+   offset) kept code 0 at 33 mV against the 22.6 mV need, and with the
+   string's feed three sigma of its mean weak the rising detector's code 63
+   reached 155 mV at ff against the 162 mV weakest peak. The pulse threshold
+   rises about twice as fast as the gate offset below about 35 mV, so a
+   uniform string cannot give both steps under 8 mV there and the range at
+   the top. Fix: units cut to 82 %, the last coarse segment widened to 3.6
+   segments on the rising detector and 5.5 on the falling one, which only
+   codes above 55 use, and the falling detector's load weakened to its
+   diode's size, which moves its range down by about 50 mV. The carry into
+   the last segment is then a jump of 67 and 85 mV at tt, above 140 mV.
+
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
    seed it reads, so a seed line after the header did nothing. Fix: the trim

@@ -18,10 +18,16 @@ gate sits on one of 8 fine taps and the load's gate on one of 8 coarse taps,
 each through an 8:1 tree of pass devices. Every code adds one unit of gate
 offset, so the threshold rises with the code on every die (resistors carry
 no mismatch, and the taps draw no current). Each device that sets the
-threshold is split into 1-fin devices with their own mismatch draws, 8 a
-device, so each contributes 15/√8 = 5.3 mV. About seven codes
-at the bottom of the range fire at rest, which leaves room for a detector
-offset of either sign.
+threshold (input, load, diode, the string's feed, and the falling detector's
+reference diode) is split into 8 to 10 one-fin devices with their own
+mismatch draws, so each contributes 15/√8 = 5.3 mV or less, and the bias
+line's diode is split into 12. The lowest codes fire at rest (codes 0 to 4
+of the rising detector and 0 to 9 of the falling one at tt), which leaves
+room for an offset of either sign. The last coarse segment is 3.6 segments
+long on the rising detector and 5.5 on the falling one, so codes 56 to 63
+reach past 225 mV for dies with a large negative offset. The carry from
+code 55 to 56 is therefore a jump of 67 and 85 mV at tt, from 163 and 142 mV,
+above the 30 to 90 mV window of the trimmed threshold (`detector` bench).
 
 ## Block diagram
 
