@@ -1,5 +1,6 @@
 # Detector trim bench with mismatch
 
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 
@@ -81,8 +82,9 @@ def local_trim(kind, seed, first_codes, folder, name, nodesets=None):
             return measured, pulses
 
         # start the next run from the nearest measured code's threshold
-        if scale:
-            near = min(measured, key=lambda code: (abs(code - codes[0]), code))
+        finite = [code for code in measured if math.isfinite(measured[code])]
+        if scale and finite:
+            near = min(finite, key=lambda code: (abs(code - codes[0]), code))
             guess, width = measured[near] / scale, detector.HALF_WIDTH + detector.HALF_WIDTH_PER_CODE * abs(near - codes[0])
     print(f"  {name}: trim search still open after {trim.SEARCH_RUNS} runs, nearest measured code kept", flush=True)
     return measured, pulses

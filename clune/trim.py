@@ -45,6 +45,8 @@ def next_codes(measured, target_mv):
     The search is done when the nearest measured code has both neighbours measured, or sits at an end
     of the range. Before that, the code interpolated between the measured codes that straddle the target
     is asked for with NEAR codes each side or, once that is the nearest code, its missing neighbours.
+    Next to a code beyond the largest pulse there is nothing to interpolate, so the code halfway
+    between is asked for instead.
     """
     measured = _levels(measured)
     code, _ = nearest(measured, target_mv)
@@ -53,11 +55,14 @@ def next_codes(measured, target_mv):
         return []
 
     # interpolate between the nearest measured codes below and above the target
-    ordered = sorted((c, level) for c, level in measured.items() if math.isfinite(level))
+    ordered = sorted(measured.items())
     guess = code
     for (code_a, level_a), (code_b, level_b) in zip(ordered, ordered[1:]):
         if level_a <= target_mv <= level_b and level_b > level_a:
-            guess = round(code_a + (target_mv - level_a) * (code_b - code_a) / (level_b - level_a))
+            if math.isfinite(level_a) and math.isfinite(level_b):
+                guess = round(code_a + (target_mv - level_a) * (code_b - code_a) / (level_b - level_a))
+            else:
+                guess = (code_a + code_b) // 2
             break
     if guess == code:
         return around

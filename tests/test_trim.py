@@ -76,10 +76,22 @@ def test_sweep_rows_with_codes_beyond_the_pulses():
 
 
 def test_next_codes_past_a_code_beyond_the_pulses():
-    print("a code below the largest opposite pulse is no end to interpolate from")
+    print("next to a code beyond the largest pulse the search halves the codes between")
     measured = {0: -math.inf, 63: LINEAR[63]}
-    assert trim.next_codes(measured, 61.0) == [62]
+    assert trim.next_codes(measured, 61.0) == [29, 30, 31, 32, 33]
     assert trim.span_margin(measured, 20.0, 100.0) == pytest.approx(LINEAR[63] - 100.0)
+    assert trim.next_codes({0: -math.inf, 63: math.inf}, 61.0) == [29, 30, 31, 32, 33]
+
+    # the search ends on the code nearest the target within the runs the bench allows
+    levels = {code: -math.inf if code < 6 else math.inf if code > 57 else 2.0 * code for code in range(64)}
+    measured = {code: levels[code] for code in (0, 63)}
+    for _ in range(trim.SEARCH_RUNS - 1):
+        wanted = trim.next_codes(measured, 61.0)
+        if not wanted:
+            break
+        measured.update({code: levels[code] for code in wanted})
+    assert trim.next_codes(measured, 61.0) == []
+    assert trim.nearest(measured, 61.0)[0] in (30, 31)
 
 
 def test_sweep_rows_outside_the_window_fails():
