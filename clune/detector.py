@@ -130,8 +130,8 @@ NODE_VALUE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$")
 def operating_point(circuit, name, folder, free=()):
     """Node voltages of the circuit at rest, as .nodeset lines for the decks that follow.
 
-    Nodes whose names start with one of the free prefixes are left out, and so are the code-dependent
-    gate nodes, which each search deck takes from its own code's operating point.
+    Nodes whose names start with one of the free prefixes are left out, and so is the latch's state,
+    which a fixture holds as an initial condition.
     """
     deck = f"* {name} operating point\n{circuit}.control\nop\nprint all\n.endc\n.end\n"
     log = spice.run(deck, name, folder)
@@ -141,7 +141,7 @@ def operating_point(circuit, name, folder, free=()):
         if not match:
             continue
         node = match.group(1)
-        if "#" in node or node.startswith(("q_", "qb_")) or re.search(r"\.(t\d|pg|ng)$", node):
+        if "#" in node or node.startswith(("q_", "qb_")):
             continue
         if node.startswith(tuple(free)):
             continue

@@ -115,37 +115,28 @@ front end (bias, both detectors, NRZ latch) for each of 20 fixed seeds,
 trims each detector to the code nearest 60 mV with the channel's own pulse,
 and sweeps all 64 codes on the first 5 seeds. `make trim-sweep` sweeps all
 64 codes on every seed. The draws repeat with their seed and differ between
-seeds and between instances (14.79 mV sigma over the draw check).
+seeds and between instances (15.2 mV sigma over the draw check). It also
+sets the string's feed, the 8 devices that drive the string's far end,
+three sigma of their mean weak and then strong with the rest of the die at
+nominal, and reads code 63 and code 0 against the need.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Seeds completed, of 20 | 14 | 12 | 14 | at least 20 | `trim` |
-| Worst residual after trim to 60 mV | 60.6 mV | 58.2 mV | 64.0 mV | at most 15 mV | `trim` |
-| Worst step, 30 to 90 mV, swept seeds | 34.5 mV | 38.7 mV | 33.4 mV | at most 8 mV | `trim` |
-| Monotonic on the swept seeds | no | no | no | yes | `trim` |
-| Span margin against the need, worst seed | -98.0 mV | -97.3 mV | -125.1 mV | at least 0 mV | `trim` |
-| Offset sigma at the RX node, rise and fall | 30.8, 80.2 mV | 21.6, 74.0 mV | 38.9, 75.9 mV | about 15 mV | `trim` |
-| Seeds swept over all 64 codes, of 5 | 4 | 4 | 4 | | `trim` |
+TRIM_TABLE
 
-These figures come from the `trim` bench in `signoff run signoff/clune.toml`
-(schematic). A seed that does not complete has a detector that fires at rest
-at code 0 and stays on through the largest opposite pulse, or an idle partner
-that fires at rest at its highest code and holds the latch, so the residual
-and offsets above leave out the worst dies. The present trim fails every row
-of this table. It is a binary current DAC of single-fin legs, each carrying
-40 to 66 % of current error, and the falling detector's gate offset, seen at
-the RX node through the division of its 2.5 fF coupling capacitor, is far
-wider than its span. A resistor
-string tapped by the code, split threshold devices and a wider span are the
-fix, and the string designs tried so far are in `doc/failures.rst`.
+The need is the lane's largest unwanted excursion and weakest wanted peak
+from the first lane's pre-runs (22.6 and 128 mV at tt, 20.9 and 99 mV at
+ss, 23.5 and 162 mV at ff). A code that stays on through the largest
+opposite pulse (about 390 mV at tt) reads as below it, and one that no pulse
+fires as above the largest pulse. Such codes lie at the ends of the range,
+and their order among themselves is not measured.
 
-`make trim-sweep` at tt (all 64 codes on all 20 seeds) stopped at the
-bench's time-out of that run, 30 minutes, with 32 of its 40 detectors done;
-the time-out is now 90 minutes. On those 32 detectors the worst residual after
-trim was 60.6 mV and 7 detectors missed 15 mV. Code 0 sat above the 22.6 mV
-unwanted excursion on 16 detectors and code 63 below the 128 mV weakest peak
-on 16, so half the dies could not show both window edges. Every figure here
-is from the schematic with the present binary-DAC trim.
+The offset at the RX node is the spread of the threshold at the nominal
+die's trim code. The rising detector's is near the 15 mV aimed at, and the
+falling detector's is about half as large again, because its input, load,
+diode and feed each move its threshold by 8 to 9 mV per sigma of their
+8-device mean. The trim absorbs it, with a worst offset near 70 mV, but the
+falling detector needs most of its range for that (`signoff/pending`).
 
 ### Model
 
