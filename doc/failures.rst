@@ -230,6 +230,15 @@ Feed stress shifted a device of the other detector
    code 63 read 117 mV instead of 165 mV. Fix: devices are picked within
    their own cell.
 
+Model's shape fits found no operating point with the string cells
+   Cause: fixture node sets left out the code-dependent gate nodes, a rule
+   kept from the search decks that stepped the code inside one run. In the
+   shape fits, whose codes never change, the load's gate then started far
+   from the tap trees around it, every method of finding the operating point
+   failed, and the model ran out of time. Fix: node sets keep every node but
+   the latch's held state, and the model's fixtures carry the same 1 Tohm
+   shunt. The model bench at tt then took 7 minutes.
+
 Two-segment string trim, adopted
    With the threshold search mended, the trim bench judged the last sizing at
    the locked corners. It trimmed all 20 seeds to within 2 mV of 60 mV and was
