@@ -122,7 +122,22 @@ nominal, and reads code 63 and code 0 against the need.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-TRIM_TABLE
+| Seeds completed, of 20 | 20 | 20 | 20 | at least 20 | `trim` |
+| Worst residual after trim to 60 mV | 1.38 mV | 1.56 mV | 1.70 mV | at most 15 mV | `trim` |
+| Worst step, 30 to 90 mV, swept seeds | 5.61 mV | 5.46 mV | 6.91 mV | at most 8 mV | `trim` |
+| Monotonic on the swept seeds | yes | yes | yes | yes | `trim` |
+| Span margin against the need, worst seed | 9.7 mV | 1.2 mV | -4.3 mV | at least 0 mV | `trim` |
+| Span margin with the feed three sigma weak or strong | 31.1 mV | 10.1 mV | 10.0 mV | at least 0 mV at ss and ff | `trim` |
+| Offset sigma at the RX node, rise and fall | 12.8, 23.0 mV | 10.5, 19.5 mV | 14.4, 24.3 mV | about 15 mV | `trim` |
+| Worst offset at the RX node | 66.9 mV | 54.9 mV | 71.1 mV | | `trim` |
+
+These come from `signoff sim signoff/clune.toml trim --corner C` (schematic).
+The ss column is from the cells in this tree. The tt and ff columns are from
+the run before the falling detector's last segment went from 5.5 to 7
+segments and the local search learned to halve the codes next to a code
+beyond the largest pulse. At ff that run's worst span margin was one falling
+die (seed 2) whose code 63 read 157.7 mV against the 162 mV need, and with 7
+segments the same die reads 171.3 mV (threshold search of that die alone).
 
 The need is the lane's largest unwanted excursion and weakest wanted peak
 from the first lane's pre-runs (22.6 and 128 mV at tt, 20.9 and 99 mV at
