@@ -124,9 +124,8 @@ def worst(values, sense):
     return max(values) if sense == "max" else min(values)
 
 
-def cell_devices(netlist_text, cells):
-    """Names of the MOS devices of each cell, as signoff writes them (N first)."""
-    devices = {}
+def cell_lines(netlist_text, cells):
+    """(cell, words) of every MOS device line with a mismatch draw inside the given cells."""
     current = None
     for line in netlist_text.splitlines():
         words = line.split()
@@ -135,12 +134,17 @@ def cell_devices(netlist_text, cells):
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1:
             current = words[1] if words[1] in cells else None
-            if current:
-                devices[current] = []
         elif head == ".ends":
             current = None
         elif current and head[0] in "nm" and "delvtrand" in line.lower():
-            devices[current].append(head)
+            yield current, words
+
+
+def cell_devices(netlist_text, cells):
+    """Names of the MOS devices of each cell, as signoff writes them (N first)."""
+    devices = {cell: [] for cell in cells}
+    for cell, words in cell_lines(netlist_text, cells):
+        devices[cell].append(words[0].lower())
     missing = [cell for cell in cells if not devices.get(cell)]
     if missing:
         raise ValueError(f"no MOS devices found for {', '.join(missing)}")
@@ -161,21 +165,10 @@ def feed_devices(netlist_text):
 
     Pass devices of a tap tree can have their drain there too, but never their source on a rail.
     """
-    devices, current = {}, None
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1:
-            current = words[1] if words[1] in FEED_CELLS else None
-            if current:
-                devices[current] = []
-        elif head == ".ends":
-            current = None
-        elif current and head[0] in "nm" and "delvtrand" in line.lower() and len(words) > 5 and words[1] == FEED_NET \
-                and words[3] in RAILS:
-            devices[current].append(words[0])
+    devices = {cell: [] for cell in FEED_CELLS}
+    for cell, words in cell_lines(netlist_text, FEED_CELLS):
+        if len(words) > 5 and words[1] == FEED_NET and words[3] in RAILS:
+            devices[cell].append(words[0])
     missing = [cell for cell in FEED_CELLS if not devices.get(cell)]
     if missing:
         raise ValueError(f"no device drives {FEED_NET} in {', '.join(missing)}")
