@@ -1,5 +1,6 @@
 # Edge-detector pair bench
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 
 from clune import detector, spice
@@ -18,7 +19,7 @@ def main():
     # signed thresholds with the channel's own pulse, negative where a code fires at rest, both detectors at once
     print("searching rise and fall thresholds", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {kind: pool.submit(detector.search, kind, CODES, folder / kind) for kind in detector.KINDS}
+        jobs = {kind: pool.submit(detector.search, kind, CODES, folder / kind, beyond=True) for kind in detector.KINDS}
         found = {kind: jobs[kind].result() for kind in detector.KINDS}
     levels = {}
     for kind in detector.KINDS:
@@ -51,7 +52,10 @@ def main():
     figures["rise_code_53mv"] = rise_code
     figures["fall_code_53mv"] = fall_code
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.4g}")
+        else:
+            print(f"{name}: beyond the largest pulse, not printed as a figure")
 
 
 if __name__ == "__main__":

@@ -80,7 +80,7 @@ def main():
     step = vdd * cc / (cc + c + 3e-15 * corner["c_scale"] + 1e-15)
     guess = (0.74 * step + UNWANTED_BUDGET) / 2
     print(f"step estimate {step * 1e3:.1f} mV, first threshold {guess * 1e3:.1f} mV", flush=True)
-    levels = {kind: detector.thresholds(kind, TABLE_CODES) for kind in detector.KINDS}
+    levels = {kind: detector.thresholds(kind, TABLE_CODES, beyond=True) for kind in detector.KINDS}
     for kind in detector.KINDS:
         text = " ".join(f"{level:.1f}" for level in levels[kind])
         print(f"  {kind} thresholds at codes {TABLE_CODES}: {text} mV", flush=True)

@@ -593,9 +593,12 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
     return [found[code] for code in codes], trials, scale
 
 
-def thresholds(kind, codes, folder=None, seed=None):
-    """Signed threshold in mV of each code at the signoff corner, found with the channel's own pulse."""
-    return search(kind, codes, folder, seed)[0]
+def thresholds(kind, codes, folder=None, seed=None, beyond=False):
+    """Signed threshold in mV of each code at the signoff corner, found with the channel's own pulse.
+
+    With beyond, a code past the largest pulse of either polarity reads as -inf or +inf.
+    """
+    return search(kind, codes, folder, seed, beyond=beyond)[0]
 
 
 def code_for(kind, target_mv, folder=None):
@@ -673,6 +676,8 @@ def window_rows(codes, rise, fall):
     A code that fires at rest has a negative threshold, and signoff fails a figure that meets a lone
     max only by being negative. thr_low_mv is therefore the lowest threshold at or above 0 mV that a
     code gives, and the signed lowest threshold is thr_floor_mv. Each is the worse of the two detectors.
+    Codes beyond the largest pulse read as -inf or +inf, and a run of them at an end of the range
+    counts as rising, since their order is not measured.
     """
     codes = list(codes)
     if len(codes) < 2 or sorted(set(codes)) != codes:
@@ -694,7 +699,7 @@ def window_rows(codes, rise, fall):
     high = min(max(rise), max(fall))
 
     # steps and order
-    monotonic = all(b > a for levels in (rise, fall) for a, b in zip(levels, levels[1:]))
+    monotonic = all(b > a or (a == b and math.isinf(a)) for levels in (rise, fall) for a, b in zip(levels, levels[1:]))
     steps = []
     for levels in (rise, fall):
         steps += window_steps(codes, levels)
@@ -738,7 +743,9 @@ def node_figures(values, corner):
 
 def nearest_code(codes, levels, target_mv):
     """Code nearest the target by linear interpolation between measured codes."""
-    pairs = list(zip(codes, levels))
+    pairs = [(code, level) for code, level in zip(codes, levels) if math.isfinite(level)]
+    if not pairs:
+        raise ValueError("no code has a threshold within the largest pulses")
     for (code_a, a), (code_b, b) in zip(pairs, pairs[1:]):
         if a <= target_mv <= b and b > a:
             return round(code_a + (target_mv - a) * (code_b - code_a) / (b - a))

@@ -258,6 +258,12 @@ def every_code(codes, levels, count):
         raise ValueError("measured codes must rise and thresholds be numbers")
     if codes[0] != 0 or codes[-1] != count - 1:
         raise ValueError(f"the first and last of {count} codes must be measured")
+
+    # every code measured, some of them beyond the largest pulse as -inf or +inf
+    if codes.size == count:
+        return levels
+    if not np.isfinite(levels).all():
+        raise ValueError("only finite thresholds can be interpolated")
     return np.interp(np.arange(count), codes, levels)
 
 
@@ -466,7 +472,8 @@ def run(folder, codes=None, report=print):
     # detector thresholds against code
     table = list(detector.CODES)
     with ThreadPoolExecutor(max_workers=len(KINDS)) as pool:
-        jobs = {kind: pool.submit(detector.thresholds, kind, table, folder / f"thresholds_{kind}") for kind in KINDS}
+        jobs = {kind: pool.submit(detector.thresholds, kind, table, folder / f"thresholds_{kind}", None, True)
+                for kind in KINDS}
         levels = {kind: np.asarray(jobs[kind].result(), float) for kind in KINDS}
     count = len(table)
     levels = {kind: every_code(table, levels[kind], count) for kind in KINDS}

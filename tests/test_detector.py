@@ -272,3 +272,23 @@ def test_capacitance_fixture_drives_its_code():
             pins = line.split()[2:8]
             print(f"  {line.split()[0]}: {' '.join(pins)}")
             assert pins == [f"code{bit}_node" for bit in range(6)]
+
+
+def test_window_rows_with_codes_beyond_the_pulses():
+    print("codes below the largest opposite pulse at the bottom of the range count as rising")
+    rise = [-math.inf, -math.inf] + [-40.0 + 4.0 * code for code in range(2, 64)]
+    fall = [-100.0 + 5.0 * code for code in range(64)]
+    rows = detector.window_rows(list(range(64)), rise, fall)
+    assert rows["thr_monotonic"] == 1
+    assert rows["thr_floor_mv"] == pytest.approx(-100.0)
+    assert rows["thr_step_mv"] == pytest.approx(5.0)
+    rise[10] = -math.inf
+    assert detector.window_rows(list(range(64)), rise, fall)["thr_monotonic"] == 0
+
+
+def test_nearest_code_skips_codes_beyond_the_pulses():
+    print("the code nearest a target interpolates between finite thresholds only")
+    assert detector.nearest_code([0, 8, 24], [-math.inf, 20.0, 60.0], 40.0) == 16
+    assert detector.nearest_code([0, 8, 24], [-math.inf, 20.0, math.inf], 200.0) == 8
+    with pytest.raises(ValueError):
+        detector.nearest_code([0, 63], [-math.inf, math.inf], 60.0)

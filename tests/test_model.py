@@ -117,6 +117,14 @@ def test_code_windows_margin_and_pass():
     assert model.window_codes([True, False, True, True]) == (3, 2)
 
 
+def test_every_code_keeps_codes_beyond_the_pulses():
+    print("a complete table keeps codes beyond the largest pulse; interpolating across one fails")
+    levels = [-np.inf, -20.0, 10.0, 40.0, np.inf]
+    assert list(model.every_code([0, 1, 2, 3, 4], levels, 5)) == levels
+    with pytest.raises(ValueError):
+        model.every_code([0, 2, 4], [-np.inf, 10.0, 40.0], 5)
+
+
 def test_every_code_interpolates_and_rejects_gaps():
     print("thresholds of every code from every other code")
     assert list(model.every_code([0, 2, 4], [0.0, 4.0, 10.0], 5)) == pytest.approx([0, 2, 4, 7, 10])
