@@ -40,7 +40,7 @@ PLATE_SIDE = ("xdrv_", "pad_", "in_", "src_")
 
 def front_end(circuit_lines):
     """Deck head with the corner, the cells and the channel."""
-    return spice.preamble() + detector.SHUNT + f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n" + circuit_lines
+    return spice.preamble() + f".include {spice.ROOT}/benches/channel.spice\nvdd vdd 0 {{vdd}}\n" + circuit_lines
 
 
 def replace_once(text, pattern, replacement, what):

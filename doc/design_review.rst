@@ -376,3 +376,63 @@ numbered on from the revised plan's review.
      - a failed die passes the step row
      - Such a die fails the bench instead.
      - ``tests/test_trim.py``
+
+Review of the adopted trim
+--------------------------
+
+The sizing in the cells now (units at 82 %, the last coarse segment 3.6 and
+7 segments long, the falling detector's load equal to its diode) was reviewed
+again by one reviewer who had no part in it, with ngspice runs of the
+detector fixture at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - At ss the falling detector's code 1 stays on through the largest
+       opposite pulse (-304.6 mV), and the detector bench stopped there
+       instead of giving its rows.
+     - threshold rows not measured at ss
+     - The detector, model and lane benches read a code beyond the largest
+       pulse as below or above it, as the trim bench does.
+     - ``detector`` bench at ss
+   * - 23
+     - The feed check shifts only the 8 devices at the string's far end, but
+       the bias diode and, on the falling detector, its copy and reference
+       diode set the string current as well. With the whole chain three sigma
+       weak, code 63 at ff reads 138.9 mV (falling) and 156.2 mV (rising)
+       against the 162 mV weakest peak. The falling detector reaches it only
+       up to about 2.25 sigma, about 1 % of dies.
+     - upper window edge lost at ff on about 1 % of falling detectors
+     - Shift the whole chain in the check, then widen the falling
+       detector's last segment or split its copy and the bias diode further.
+     - open (``signoff/pending``)
+   * - 24
+     - With the whole chain three sigma weak, the falling detector's code 55
+       sits at 89.9 mV at ss, so the 62.4 mV jump into the last segment
+       starts inside 30 to 90 mV. Code 55 spread by about 17 mV over the
+       swept seeds, so about 1 % of falling detectors at ss would show it.
+       Training still finds the edge at code 55 or 56 with more than 25 mV of
+       margin.
+     - step row fails on such a die
+     - Keep code 55 above 90 mV with margin, with a longer uniform part of
+       the range.
+     - open (``signoff/pending``)
+
+The load gate settles across the jump within two word clocks (0.07 to
+0.44 mV of gate error after 2 ns at ss, up to 5.7 mV after 1 ns on the
+falling detector), which the two-word-clock rule of ``doc/training.rst``
+covers. The string's foot and feed stay conducting at ff and ss at codes 0,
+55, 56 and 63, with 91 to 114 mV left on a three-sigma strong chain. The
+pair's delays at the weakest ss pulse differ by 4.9 ps (85 mV) and 5.4 ps
+(99 mV), and the bias and pair draw 58.6 uA at ss. A full plate edge leaves
+the RX node 14.0 mV off its rest value about 130 ps later at ss and moves the
+bias line by 5.1 mV, which recovers with a time constant near 8 ns. The
+reviewer did not run the trim, lane or model benches, nor any mismatch seed
+but one.

@@ -236,8 +236,9 @@ Model's shape fits found no operating point with the string cells
    shape fits, whose codes never change, the load's gate then started far
    from the tap trees around it, every method of finding the operating point
    failed, and the model ran out of time. Fix: node sets keep every node but
-   the latch's held state, and the model's fixtures carry the same 1 Tohm
-   shunt. The model bench at tt then took 7 minutes.
+   the latch's held state. The model bench then took 7 to 9 minutes at tt and
+   ss. The search's 1 Tohm shunt is not used there, because in a model
+   fixture at ss it made the cold operating point fail by every method.
 
 Two-segment string trim, adopted
    With the threshold search mended, the trim bench judged the last sizing at

@@ -118,7 +118,11 @@ and sweeps all 64 codes on the first 5 seeds. `make trim-sweep` sweeps all
 seeds and between instances (15.2 mV sigma over the draw check). It also
 sets the string's feed, the 8 devices that drive the string's far end,
 three sigma of their mean weak and then strong with the rest of the die at
-nominal, and reads code 63 and code 0 against the need.
+nominal, and reads code 63 and code 0 against the need. The bias diode and
+the falling detector's copy and reference diode set the string current too
+and are not shifted in that check. With the whole chain three sigma weak,
+code 63 at ff falls to 138.9 mV (falling) and 156.2 mV (rising), below the
+162 mV need (fixture runs of the design review, `doc/design_review.rst`).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
