@@ -24,10 +24,11 @@ mismatch draws, so each contributes 15/√8 = 5.3 mV or less, and the bias
 line's diode is split into 12. The lowest codes fire at rest (codes 0 to 4
 of the rising detector and 0 to 9 of the falling one at tt), which leaves
 room for an offset of either sign. The last coarse segment is 3.6 segments
-long on the rising detector and 5.5 on the falling one, so codes 56 to 63
-reach past 225 mV for dies with a large negative offset. The carry from
-code 55 to 56 is therefore a jump of 67 and 85 mV at tt, from 163 and 142 mV,
-above the 30 to 90 mV window of the trimmed threshold (`detector` bench).
+long on the rising detector and 7 on the falling one, so codes 56 to 63
+reach 200 mV and more at every corner for dies with a large negative offset.
+The carry from code 55 to 56 is therefore a jump of 67 and 111 mV at tt,
+from 163 and 140 mV, above the 30 to 90 mV window of the trimmed threshold
+(`detector` bench).
 
 ## Block diagram
 
@@ -63,11 +64,12 @@ hand-written SPICE in `netlist/`, and the channel fixture is
 ## Results
 
 Every figure below comes from the schematic (no layout exists) unless it is
-marked as the model's. Each was made by `signoff sim signoff/clune.toml BENCH
---corner C` on the netlists of this tree, with the bench named in the last
-column, and `signoff run signoff/clune.toml` repeats every bench that a row
-holds. The lane's codes come from measurement at each corner, not from the
-training logic, which is not built. A transient run of 304 bits proves no
+marked as the model's, and names its bench in the last column. The lane,
+detector, model and trim figures come from `signoff run signoff/clune.toml`
+as `.ci/run` ran it on a clean clone of this tree. The others come from
+`signoff sim signoff/clune.toml BENCH --corner C` on the same netlists of
+their blocks. The lane's codes come from measurement at each corner, not
+from the training logic, which is not built. A transient run of 304 bits proves no
 low error rate, and ngspice's devices are silent in transient.
 
 ### Lane
@@ -76,24 +78,25 @@ low error rate, and ngspice's devices are silent in transient.
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 | 0 | 0 | 0 | `lane` |
 | Bits compared | 304 | 304 | 304 | at least 254 | `lane` |
-| Eye width at the sampler input | 0.958 UI | 0.921 UI | 0.968 UI | at least 0.55 UI at ss | `lane` |
-| Model eye at the lane's codes | 0.893 UI | 0.821 UI | 0.932 UI | | `lane`, model |
-| Eye agreement, model against transistors | 6.8 % | 10.8 % | 3.8 % | at most 20 % | `lane` |
-| Lane energy, IP supplies | 0.161 pJ/bit | 0.150 pJ/bit | 0.214 pJ/bit | at most 0.8 pJ/bit at tt | `lane` |
-| Capture margin at 2 GHz | 107 ps | 100 ps | 111 ps | at least 60 ps | `lane` |
-| Capture margin at 1 GHz | 239 ps | 232 ps | 242 ps | | `lane` |
-| Codes: data rise, data fall, strobe | 30, 24, 55 | 23, 16, 77 | 35, 30, 70 | | `lane` |
+| Eye width at the sampler input | 0.945 UI | 0.929 UI | 0.960 UI | at least 0.55 UI at ss | `lane` |
+| Model eye at the lane's codes | 0.889 UI | 0.811 UI | 0.931 UI | | `lane`, model |
+| Eye agreement, model against transistors | 5.9 % | 12.7 % | 3.1 % | at most 20 % | `lane` |
+| Lane energy, IP supplies | 0.131 pJ/bit | 0.127 pJ/bit | 0.176 pJ/bit | at most 0.8 pJ/bit at tt | `lane` |
+| Capture margin at 2 GHz | 108 ps | 100 ps | 112 ps | at least 60 ps | `lane` |
+| Capture margin at 1 GHz | 239 ps | 233 ps | 242 ps | | `lane` |
+| Codes: data rise, data fall, strobe | 23, 27, 54 | 18, 23, 78 | 26, 32, 69 | | `lane` |
 
 ### Blocks
 
 | Figure | tt | ss | ff | Limit or budget | Run |
 |---|---|---|---|---|---|
-| Lowest threshold at or above 0 mV | 11.6 mV | 15.6 mV | 10.3 mV | at most 30 mV | `detector` |
-| Highest threshold | 127.4 mV | 113.8 mV | 138.8 mV | at least 90 mV | `detector` |
-| Largest threshold step, 30 to 90 mV | 3.8 mV | 3.3 mV | 4.2 mV | at most 8 mV | `detector` |
-| Rise and fall detector delay at an 85 mV pulse | 18.0, 15.7 ps | 23.9, 20.2 ps | 14.1, 12.1 ps | within 8 ps of each other | `detector` |
+| Lowest threshold at or above 0 mV | 9.3 mV | 13.1 mV | 8.7 mV | at most 30 mV | `detector` |
+| Lowest code's threshold, rise and fall | -68.7, -152.2 mV | -61.3 mV, below -305 mV | -89.3, -174.3 mV | | `detector` |
+| Highest threshold, the lower of the pair | 249.1 mV | 215.7 mV | 270.0 mV | at least 90 mV | `detector` |
+| Largest threshold step, 30 to 90 mV | 4.7 mV | 5.2 mV | 6.5 mV | at most 8 mV | `detector` |
+| Rise and fall detector delay at an 85 mV pulse | 18.0, 13.7 ps | 23.8, 18.8 ps | 13.9, 10.6 ps | within 8 ps of each other | `detector` |
 | Node time constant | 35.2 ps | 43.2 ps | 29.0 ps | 25 to 45 ps | `detector` |
-| Bias and one detector pair, supply current | 236 uA | 203 uA | 286 uA | | `detector` |
+| Bias and one detector pair, supply current | 68 uA | 59 uA | 83 uA | | `detector` |
 | Strobe step | 3.6 ps | 3.9 ps | 4.1 ps | at most 5 ps at ss | `delay` |
 | Strobe range, codes 0 to 127 | 301 ps | 385 ps | 255 ps | at least 125 ps at ff | `delay` |
 | Strobe line duty error | 2.9 ps | 4.8 ps | 2.6 ps | at most 5 ps | `delay` |
@@ -101,9 +104,9 @@ low error rate, and ngspice's devices are silent in transient.
 | Plate edge, 10 to 90 % | 8.7 ps | 12.6 ps | 6.4 ps | at most 15 ps at ss | `tx` |
 | Received peak, one plate edge | 134 mV | 105 mV | 167 mV | | `pulse` |
 | Peak over the plate swing | 0.192 | 0.158 | 0.227 | | `pulse` |
-| Flat divider, settled step over the swing | 0.250 | 0.214 | 0.289 | about 0.25 | `pulse` |
-| RX node load, electrode, ESD and receivers | 60.1 fF | 65.9 fF | 54.2 fF | 60 fF ±10 % | `pulse` |
-| Receiver input capacitance, bias and pair | 1.08 fF | 1.04 fF | 1.14 fF | at most 4 fF a detector | `pulse` |
+| Flat divider, settled step over the swing | 0.250 | 0.214 | 0.288 | about 0.25 | `pulse` |
+| RX node load, electrode, ESD and receivers | 60.1 fF | 66.0 fF | 54.3 fF | 60 fF ±10 % | `pulse` |
+| Receiver input capacitance, bias and pair | 1.14 fF | 1.10 fF | 1.21 fF | at most 4 fF a detector | `pulse` |
 
 The pulse bench reads the capacitances by an AC analysis of the real cells at
 40 GHz, where the bias line's 2 pF no longer shows through the hold path.
@@ -127,21 +130,16 @@ code 63 at ff falls to 138.9 mV (falling) and 156.2 mV (rising), below the
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Seeds completed, of 20 | 20 | 20 | 20 | at least 20 | `trim` |
-| Worst residual after trim to 60 mV | 1.38 mV | 1.56 mV | 1.70 mV | at most 15 mV | `trim` |
-| Worst step, 30 to 90 mV, swept seeds | 5.61 mV | 5.46 mV | 6.91 mV | at most 8 mV | `trim` |
+| Worst residual after trim to 60 mV | 1.71 mV | 1.56 mV | 1.94 mV | at most 15 mV | `trim` |
+| Worst step, 30 to 90 mV, swept seeds | 5.42 mV | 5.46 mV | 6.91 mV | at most 8 mV | `trim` |
 | Monotonic on the swept seeds | yes | yes | yes | yes | `trim` |
-| Span margin against the need, worst seed | 9.7 mV | 1.2 mV | -4.3 mV | at least 0 mV | `trim` |
+| Span margin against the need, worst seed | 11.3 mV | 1.2 mV | 9.1 mV | at least 0 mV | `trim` |
 | Span margin with the feed three sigma weak or strong | 31.1 mV | 10.1 mV | 10.0 mV | at least 0 mV at ss and ff | `trim` |
-| Offset sigma at the RX node, rise and fall | 12.8, 23.0 mV | 10.5, 19.5 mV | 14.4, 24.3 mV | about 15 mV | `trim` |
-| Worst offset at the RX node | 66.9 mV | 54.9 mV | 71.1 mV | | `trim` |
+| Offset sigma at the RX node, rise and fall | 12.8, 20.9 mV | 10.5, 19.5 mV | 14.4, 23.3 mV | about 15 mV | `trim` |
+| Worst offset at the RX node | 54.9 mV | 54.9 mV | 66.7 mV | | `trim` |
 
-These come from `signoff sim signoff/clune.toml trim --corner C` (schematic).
-The ss column is from the cells in this tree. The tt and ff columns are from
-the run before the falling detector's last segment went from 5.5 to 7
-segments and the local search learned to halve the codes next to a code
-beyond the largest pulse. At ff that run's worst span margin was one falling
-die (seed 2) whose code 63 read 157.7 mV against the 162 mV need, and with 7
-segments the same die reads 171.3 mV (threshold search of that die alone).
+These figures come from the `trim` bench in `signoff run signoff/clune.toml`
+(schematic), as `.ci/run` ran it on a clean clone.
 
 The need is the lane's largest unwanted excursion and weakest wanted peak
 from the first lane's pre-runs (22.6 and 128 mV at tt, 20.9 and 99 mV at
@@ -152,10 +150,11 @@ and their order among themselves is not measured.
 
 The offset at the RX node is the spread of the threshold at the nominal
 die's trim code. The rising detector's is near the 15 mV aimed at, and the
-falling detector's is about half as large again, because its input, load,
+falling detector's is 1.6 to 1.9 times as large, because its input, load,
 diode and feed each move its threshold by 8 to 9 mV per sigma of their
-8-device mean. The trim absorbs it, with a worst offset near 70 mV, but the
-falling detector needs most of its range for that (`signoff/pending`).
+8-device mean (fixture runs at tt on an earlier sizing). The trim absorbs it,
+with a worst offset of 67 mV, but the falling detector needs most of its
+range for that (`signoff/pending`).
 
 ### Model
 
@@ -175,20 +174,23 @@ clock paths.
 
 | Figure, model | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Weakest wanted excursion, both aggressors at full swing | 106.1 mV | 77.6 mV | 137.2 mV | `model` |
+| Weakest wanted excursion, both aggressors at full swing | 106.1 mV | 77.6 mV | 136.9 mV | `model` |
 | Largest unwanted excursion | 19.3 mV | 18.6 mV | 19.6 mV | `model` |
-| Voltage margin at the best codes, worst detector | 42.2 mV | 29.2 mV | 56.8 mV | `model` |
-| Data detector windows, rise and fall | 46, 44 codes | 35, 28 codes | 57, 57 codes | `model` |
-| Eye at the sampler input, best codes | 0.908 UI | 0.858 UI | 0.940 UI | `model` |
-| Strobe window | 105 codes | 98 codes | 110 codes | `model` |
-| Timing margin | 50.9 ps | 47.9 ps | 53.6 ps | `model` |
+| Voltage margin at the best codes, worst detector | 41.7 mV | 29.5 mV | 56.9 mV | `model` |
+| Data detector windows, rise and fall | 28, 28 codes | 21, 19 codes | 34, 40 codes | `model` |
+| Eye at the sampler input, best codes | 0.904 UI | 0.849 UI | 0.936 UI | `model` |
+| Strobe window | 104 codes | 95 codes | 109 codes | `model` |
+| Timing margin | 50.7 ps | 47.4 ps | 53.3 ps | `model` |
 | Noise at the RX node | 228 uV rms | 248 uV rms | 218 uV rms | `model` |
-| BER estimate, log10 | -283 | -251 | -313 | `model` |
-| Shape fit, rms error of the rising detector | 0.014 | 0.127 | 0.016 | `model` |
+| BER estimate, log10 | -281 | -246 | -311 | `model` |
+| Shape fit, rms error of the rising detector | 0.011 | 0.098 | 0.014 | `model` |
 
 The shape fit is poor at ss: the ratio of ramp to driver threshold there
-changes with the code (from about 0.83 at 25 mV to 1.10), which one time
-constant can't follow. The model bench writes the pass window of every
+changes with the code (from about 0.85 at 25 mV to 1.09), which one time
+constant can't follow. The data detector windows hold fewer codes than with
+the earlier trim, because the string trim's steps are larger (about 3 mV a
+code across 30 to 90 mV against about 2 mV), while the voltage margins are
+the same. The model bench writes the pass window of every
 detector and strobe code, as `$readmemh` files with a CSV beside each, into
 its run folder.
 
@@ -200,17 +202,23 @@ specification's ranges allow, with `signoff sim signoff/clune.toml BENCH
 -20 degC, fast and hot at low supply is ff at 100 degC and 0.665 V, and the
 passives crossings take the opposite passive spread to the transistors. Every
 figure in the table below is from the schematic, and every block met its rows
-and budgets at every crossing.
+and budgets at every crossing. These runs were made with the binary-DAC trim
+in the detectors, except the detector rows, which are from the string trim.
+With it the detector bench met its rows at three crossings. At slow and cold
+it measured all 64 codes of both detectors, but the operating point of its
+delay fixture, two lane front ends in one deck, failed from a cold start, so
+it gave no rows there. The model and lane benches have not been run at the
+crossings with the string trim (`signoff/pending`).
 
 | Figure | slow, cold | fast, hot, 0.665 V | slow, fast passives | fast, slow passives | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors at the TX plate | 0 | 0 | 0 | 0 | `tx` |
 | Plate edge, 10 to 90 % | 10.5 ps | 8.1 ps | 11.7 ps | 7.1 ps | `tx` |
 | Received peak | 109.8 mV | 145.2 mV | 137.1 mV | 127.7 mV | `pulse` |
-| Lowest and highest threshold | 10.8, 104.7 mV | 12.9, 130.1 mV | 11.4, 112.7 mV | 10.9, 134.1 mV | `detector` |
-| Largest threshold step, 30 to 90 mV | 2.8 mV | 4.0 mV | 3.6 mV | 3.8 mV | `detector` |
-| Rise and fall delay at 85 mV | 21.1, 17.8 ps | 17.1, 14.7 ps | 21.7, 18.0 ps | 15.5, 13.5 ps | `detector` |
-| Node time constant | 42.6 ps | 30.5 ps | 34.9 ps | 37.1 ps | `detector` |
+| Lowest and highest threshold | no rows | 6.2, 248.2 mV | 12.2, 216.0 mV | 11.8, 269.3 mV | `detector` |
+| Largest threshold step, 30 to 90 mV | no rows | 5.3 mV | 5.0 mV | 6.1 mV | `detector` |
+| Rise and fall delay at 85 mV | no rows | 17.1, 13.0 ps | 21.5, 16.6 ps | 15.5, 11.7 ps | `detector` |
+| Node time constant | no rows | 30.5 ps | 34.9 ps | 37.1 ps | `detector` |
 | Strobe step and range | 3.3 ps, 304 ps | 5.0 ps, 324 ps | 4.5 ps, 383 ps | 3.5 ps, 256 ps | `delay` |
 | Model eye and voltage margin | 0.869 UI, 30.6 mV | 0.924 UI, 49.4 mV | 0.897 UI, 46.9 mV | 0.907 UI, 33.0 mV | `model` |
 | Lane: errors in 304 bits, eye | 0, 0.928 UI | 0, 0.963 UI | 0, 0.949 UI | 0, 0.962 UI | `lane` |
