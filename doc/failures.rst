@@ -250,11 +250,15 @@ Two-segment string trim, adopted
    reached 155 mV at ff against the 162 mV weakest peak. The pulse threshold
    rises about twice as fast as the gate offset below about 35 mV, so a
    uniform string cannot give both steps under 8 mV there and the range at
-   the top. Fix: units cut to 82 %, the last coarse segment widened to 3.6
-   segments on the rising detector and 5.5 on the falling one, which only
-   codes above 55 use, and the falling detector's load weakened to its
-   diode's size, which moves its range down by about 50 mV. The carry into
-   the last segment is then a jump of 67 and 85 mV at tt, above 140 mV.
+   the top. Fix: units cut to 82 % and the last coarse segment widened,
+   which only codes above 55 use. The falling detector's load, cut first
+   from 10 to 9 fins, went down to its diode's 8, because seed 19's code 0
+   still sat at 34.5 mV at tt and 41.6 mV at ss; that moved its range down
+   by about 50 mV. Its last segment then went from 5.5 to 7 segments,
+   because one falling die at ff (seed 2) read code 63 at 157.7 mV against
+   162 mV. The rising detector's last segment is 3.6 segments. The carry
+   into the last segment is a jump of 67 and 111 mV at tt, above 140 mV, and
+   the trim bench then met every row at every corner.
 
 Every mismatch seed drew the same die
    Cause: the corner header sets ``.option seed=1`` and ngspice keeps the first
