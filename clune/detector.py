@@ -699,7 +699,7 @@ def window_rows(codes, rise, fall):
     high = min(max(rise), max(fall))
 
     # steps and order
-    monotonic = all(b > a or (a == b and math.isinf(a)) for levels in (rise, fall) for a, b in zip(levels, levels[1:]))
+    monotonic = rises(rise) and rises(fall)
     steps = []
     for levels in (rise, fall):
         steps += window_steps(codes, levels)
@@ -707,6 +707,15 @@ def window_rows(codes, rise, fall):
         raise ValueError(f"no adjacent codes measured across {WINDOW_MV[0]:g} to {WINDOW_MV[1]:g} mV")
     return {"thr_low_mv": low, "thr_floor_mv": floor, "thr_high_mv": high,
             "thr_step_mv": max(steps), "thr_monotonic": int(monotonic)}
+
+
+def rises(levels):
+    """True when every threshold is above the one before it.
+
+    Codes beyond the largest pulse read as -inf or +inf, and their order among themselves is not
+    measured, so a run of equal infinities at an end of the range counts as rising.
+    """
+    return all(b > a or (a == b and math.isinf(a)) for a, b in zip(levels, levels[1:]))
 
 
 def window_steps(codes, levels):

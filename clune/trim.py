@@ -89,8 +89,7 @@ def sweep_rows(levels):
     steps = detector.window_steps(list(CODES), levels)
     if not steps:
         raise ValueError("no adjacent codes of the sweep reach into the step window")
-    monotonic = all(b > a or (a == b and math.isinf(a)) for a, b in zip(levels, levels[1:]))
-    return max(steps), int(monotonic)
+    return max(steps), int(detector.rises(levels))
 
 
 def span_margin(measured, lower_need_mv, upper_need_mv):
