@@ -18,10 +18,8 @@ NEEDS_MV = {"tt": (22.6, 128.0), "ss": (20.9, 99.0), "ff": (23.5, 162.0)}
 # TRIM_SWEEP_SEEDS=20 sweeps every seed (about 70 CPU-minutes a corner).
 SWEEP_SEEDS = int(os.environ.get("TRIM_SWEEP_SEEDS", "5"))
 
-# The string's feed three sigma of its mean weak and strong, with the rest of the die at nominal; 15 mV is
-# the specification's mismatch per device, as in every seed.
+# the string's feed three sigma of its mean weak and strong, with the rest of the die at nominal
 FEED_SIGMAS = 3
-FEED_SIGMA_MV = 15.0
 
 # ngspice workers, one run folder and one thread each
 WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
@@ -130,7 +128,7 @@ def feed_check(lower_need, upper_need, folder):
     figures, margins = {}, []
     for label, sigmas, code in (("weak", -FEED_SIGMAS, 63), ("strong", FEED_SIGMAS, 0)):
         cells = folder / f"cells_feed_{label}.spice"
-        cells.write_text(trim.shift_feed(text, sigmas, FEED_SIGMA_MV))
+        cells.write_text(trim.shift_feed(text, sigmas, detector.MISMATCH_SIGMA_MV))
         for kind in detector.KINDS:
             name = f"feed_{label}_{kind}"
             level = detector.search(kind, [code], folder / name, name=name, beyond=True, cells=cells)[0][0]

@@ -28,7 +28,8 @@ SLOPE_GUESS = 0.015
 
 # Mismatch runs park the idle detector at its top code, the least likely to fire at rest, because an idle
 # detector that fires at rest holds the latch and hides the other detector's threshold.
-MISMATCH_SIGMA = "15m"
+MISMATCH_SIGMA_MV = 15
+MISMATCH_SIGMA = f"{MISMATCH_SIGMA_MV}m"
 IDLE_CODE_MISMATCH = 63
 
 # a code that never fires at rest, for the settling run and the idle detector
