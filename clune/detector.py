@@ -47,10 +47,10 @@ LATCH_INPUT = "0.8f"
 # every code moves the code lines, so search nodesets leave them free
 SEARCH_FREE = ("tr", "tf")
 
-# BSIM-CMG's thermal nodes have no DC path with self-heating off (shmod = 0), so the matrix of every
-# search trial was singular and each operating point went through gmin stepping, about 0.4 s a trial.
-# A 1 Tohm shunt on every node makes it regular: the operating point and a pulse read the same to
-# seven digits at tt, and a trial takes half the time.
+# Even from node sets of its own code, a search trial's operating point went through gmin stepping
+# without a shunt on every node. With 1 Tohm it converges directly, and the operating point and a pulse
+# read the same to seven digits at tt. The model's fixtures go without it, because there it made a cold
+# operating point at ss fail by every method.
 SHUNT = ".option rshunt=1e12\n"
 
 # threshold window of the step row
