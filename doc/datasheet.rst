@@ -945,8 +945,11 @@ same grid on the model around the trained point at every corner
      - 23 to 51
      - 46 to 92
 
-These figures come from the model benches of a ``.ci/run`` on a clean clone
-(commit 44e20dd). A transistor cross-check at ss ran the
+These figures come from the model, in the ``margin_map`` bench's runs
+``margin_map_tt``, ``margin_map_ss`` and ``margin_map_ff`` of ``make
+margin-map`` (commit 3bfbd7b at tt and ff). The same figures came from the
+model benches of the ``.ci/run`` of commit 44e20dd, when those benches still
+held the map. A transistor cross-check at ss ran the
 lane at five points of the map for 144 bits each: it agreed at four and
 made 4 errors at strobe code 51, which the model passes with 1.4 ps of
 timing margin. The map's pass rule therefore needs a timing guard, which

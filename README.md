@@ -488,6 +488,10 @@ trained point marked:
 
 ![Margin map at ss](doc/img/margin_map_ss.png)
 
+The map passes 196, 116 and 224 of its 256 points at tt, ss and ff, with
+the trained point passing at each (model, `margin_map` runs
+`margin_map_tt`, `margin_map_ss` and `margin_map_ff`).
+
 The doubled-load study is in `doc/doubled_loads.rst`, and `signoff/pending`
 lists every open row.
 
