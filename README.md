@@ -502,9 +502,15 @@ You need the ASAP7 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with
 project against the specification's limits. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`. The release run, `signoff run
-signoff/clune.toml --release`, has not been tried on this tree. It allows
-nothing open, so with the rows of `signoff/pending` it cannot pass, and it
-also plants the bias hold fault (see Faults).
+signoff/clune.toml --release`, allows nothing open and also plants the bias
+hold fault (see Faults). It was run once, on a clean clone of commit af67f9c
+with the shared lock beside it, on 8 cores shared with other simulations. It
+ended `SIGNOFF FAIL` with exit 1 after 80.4 minutes (356 CPU-minutes, user
+and system, under `/usr/bin/time`). The lock comparison passed, 33 of 34 spec
+items passed with `training_margin` at ss failing at 21.43 mV against 25 mV,
+and 3 of 4 faults were caught. The bias hold fault was not, because its row
+fails without it. Both misses are rows of `signoff/pending`, which a release
+does not accept.
 
 Run the lane at the typical corner. This builds the netlists and a local
 Python environment, prints the lane's figures and draws its eye:
