@@ -16,8 +16,9 @@ DIE_SEED = 7
 
 WEAK_STEP_MV = 28
 
-# dies and the weak step trained at once, each with its own Icarus run and delay runs
-TRIAL_WORKERS = 3
+# Dies and the weak step trained at once, each with its own Icarus run and up to MODEL_WORKERS delay
+# runs, so MODEL_TRIAL_WORKERS=1 keeps the bench within MODEL_WORKERS ngspice runs at a time.
+TRIAL_WORKERS = int(os.environ.get("MODEL_TRIAL_WORKERS", "3"))
 
 # Retrain at the other end of a range, at ss only, when MODEL_RETRAIN=1 (make retrain). It measures
 # the threshold tables and excursions twice more, about 40 CPU-minutes, so CI leaves it out.

@@ -36,7 +36,8 @@ Results
 Every figure is from the schematic unless it is marked as the model's. The
 figures not marked CI come from
 ``signoff sim signoff/clune.toml BENCH --corner C`` on this tree, with
-``--at wire_scale_det=2`` for 2x. Figures marked CI are from
+``--at wire_scale_det=2`` for 2x. The ``trim`` and ``model`` runs at tt
+and ff name their run folders. Figures marked CI are from
 the last sign-off run on a clean clone of the tree before the scale reached
 ``rx_bias`` and ``nrz_latch``. At 1x that tree netlists to the same circuit.
 
@@ -144,96 +145,212 @@ hold and does not move.
 Threshold trim under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``trim`` bench ran once at ss with doubled loads, with
-``TRIM_SWEEP_SEEDS=1`` to save time. It trimmed every die and then stopped
+The ``trim`` bench, schematic, with the needs from the model in the same
+run. At tt and ff it ran with every seed and the bench's default of 3 swept
+seeds, one worker each (``env TRIM_WORKERS=1 signoff sim signoff/clune.toml
+trim --corner C --at wire_scale_det=2``, runs ``wire2x_trim_tt`` and
+``wire2x_trim_ff``). Each took about 42 minutes beside the other. At ss it
+ran once with ``TRIM_SWEEP_SEEDS=1``, trimmed every die and then stopped
 without printing its figures, because its step margin needs at least two
-swept seeds (the bench now refuses a single one at the start). The figures
-below are read from the per-die lines of that run's log, schematic.
+swept seeds (the bench now refuses a single one at the start). The ss
+column is read from the per-die lines of that run's log. The die named
+with a figure is the one that sets it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 34 18 14 18 16
 
    * - Figure
+     - tt 2x
      - ss 2x
+     - ff 2x
      - Limit
-   * - Detectors trimmed, of 40 (20 seeds)
+   * - Detectors trimmed, of 40 (``seeds`` counts seeds with both)
+     - 40 (20 seeds)
      - 39
-     - 40
-   * - Worst residual after trim to 60 mV, over those 39
+     - 40 (20 seeds)
+     - at least 20 seeds
+   * - Worst residual after trim to 60 mV
+     - 2.92 mV (seed 18 rise)
      - 1.6 mV
+     - 2.06 mV (seed 18 fall)
      - at most 15 mV
+   * - Worst step, 30 to 90 mV, swept seeds
+     - 6.72 mV (seed 1 fall, codes 18 to 19, 25.3 to 32.1 mV)
+     - not printed
+     - 7.78 mV (seed 2 rise, codes 8 to 9, 24.9 to 32.6 mV)
+     - at most 8 mV
+   * - Step margin, mean less 4 sigma over the swept seeds
+     - 0.13 mV (3 seeds)
+     - not printed
+     - -1.72 mV (3 seeds)
+     -
+   * - Monotonic on the swept seeds
+     - yes
+     - not printed
+     - yes
+     - yes
+   * - Highest code 0 and lowest code 63, every die
+     - -16.7 mV (seed 13 rise), 207.0 mV (seed 9 rise)
+     - not read
+     - -26.0 mV (seed 2 fall), 201.9 mV (seed 11 fall)
+     -
    * - Need, largest unwanted and weakest wanted excursion (model)
+     - 20.9, 108.7 mV
      - 19.8, 79.5 mV
+     - 21.5, 140.3 mV
+     -
+   * - Span margin against the need, worst die
+     - 37.6 mV (seed 13 rise)
+     - not printed
+     - 47.5 mV (seed 2 fall)
+     - at least 0 mV
+   * - Span margin, mean less 4 sigma over 20 seeds
+     - -109.2 mV
+     - not printed
+     - -85.3 mV
+     -
+   * - Chain at its three-sigma point: code 63 weak, rise and fall
+     - left out at tt
+     - not printed
+     - 161.7, 155.1 mV
+     -
+   * - Chain at its three-sigma point: code 0 strong, rise and fall
+     - left out at tt
+     - not printed
+     - -34.4, -174.9 mV
+     -
+   * - Least chain margin to the need (``feed_margin_mv``)
+     - left out at tt
+     - not printed
+     - 14.8 mV
+     - at least 0 mV at ss and ff
+   * - Every chain group at three sigma at once, for information
+     - left out at tt
+     - not printed
+     - -55.4 mV
+     -
+   * - Offset sigma at the RX node, rise and fall
+     - 14.1, 14.4 mV
+     - not printed
+     - 16.9, 15.3 mV
+     -
+   * - Worst offset at the RX node
+     - 49.1 mV
+     - not printed
+     - 63.8 mV
      -
 
-The rising detector of seed 10 was not trimmed. Its own rest operating
-point found no solution (time step too small at the RX node) with doubled
-loads, so at 2x the ``trim_seeds`` row would read 19. The residual stays at
-about half a step, since the steps near 60 mV hardly change.
+At tt and ff every trim row holds with doubled loads. The residual stays at
+about half a step, since the steps near 60 mV hardly change. The worst step
+on the swept seeds is the one that crosses 30 mV, a few codes above the
+last code that fires at rest, where the steps are still large (23.8, 11.1,
+7.2 and 7.8 mV from code 5 to code 9 on seed 2's rising detector at ff).
+The same widening gives the detector bench's 10.0 mV at ss. At ff the worst
+step reaches 7.78 mV, 0.22 mV under the limit, and the step margin's mean
+less 4 sigma is negative. Three swept
+seeds give a poor sigma, so that figure says only that the step row has
+little room at ff with doubled loads. The worst and the 4-sigma span
+margins are set at the low end of the range, by the dies whose code 0 lies
+closest to the need.
+
+The offset sigma at ff (16.9 mV rising, 15.3 mV falling) is larger than the
+14.4 and 13.3 mV from which the ``model`` bench draws its offset dies, so the
+model's dies understate the spread with doubled loads at ff by about 15 %.
+
+No die at tt or ff lacked a rest operating point. Seed 10's rising
+detector, which found none at ss, trimmed to code 16 at 58.8 mV at tt and
+to code 15 at 58.8 mV at ff. The ss case has not been run again, so whether
+the fixture or the circuit fails there is not known.
 
 Model and training
 ~~~~~~~~~~~~~~~~~~
 
 The ``model`` bench, model. The model's rows are the worst detector at its
 codes, and the training rows cover the nominal die and the 8 dies with drawn
-offsets.
+offsets. The ff columns are the runs ``wire2x_model_ff_1x`` and
+``wire2x_model_ff``, made with ``env MODEL_WORKERS=2 MODEL_TRIAL_WORKERS=1``
+so that no more than two ngspice runs went at once. The block runs of the
+2x run at ff were taken from the store, where the ``trim`` run at ff had
+left the same decks.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 28 12 12 12 12 12 12
 
    * - Figure
      - tt 1x (CI)
      - tt 2x
      - ss 1x (CI)
      - ss 2x
+     - ff 1x
+     - ff 2x
    * - Voltage margin at the best codes, nominal die
      - 42.6 mV
      - 42.5 mV
      - 29.3 mV
      - 28.6 mV
+     - 58.8 mV
+     - 58.4 mV
    * - Voltage margin at the trained codes, nominal die
      - 37.1 mV
      - 34.3 mV
      - 24.0 mV
      - 19.9 mV
+     - 51.1 mV
+     - 48.1 mV
    * - Eye at the sampler input, trained codes
      - 0.904 UI
      - 0.883 UI
      - 0.847 UI (``lane``)
      - 0.811 UI
+     - 0.938 UI
+     - 0.927 UI
    * - Sampling margin at the trained strobe code
      - 53.5 ps
      - 51.2 ps
      - 48.1 ps
      - 44.9 ps
+     - 56.4 ps
+     - 53.6 ps
    * - Timing margin
      - 50.7 ps
      - 49.3 ps
      - not read
      - 45.0 ps
+     - 53.45 ps
+     - 52.75 ps
    * - Every die trained (``trained``, 1 required)
      - 1
      - 1
      - 0 (die 2)
      - 0 (dies 2 and 4)
+     - 1
+     - 1
    * - Longest training, every die (``train_words``, at most 2048)
      - 1550 word clocks
      - 1518 word clocks
      - 1518 word clocks
      - 1518 word clocks
+     - 1616 word clocks
+     - 1616 word clocks
    * - Least margin at the trained codes, every die (``train_margin_mv``, at least 25 mV)
      - 32.0 mV
      - 27.1 mV
      - -1.3 mV (die 2)
      - -2.3 mV (die 2)
+     - 46.1 mV (die 2)
+     - 43.6 mV (die 2)
    * - Least margin of the trained dies
      - 32.0 mV
      - 27.1 mV (die 2)
      - 19.8 mV (die 4)
      - 15.5 mV (die 3)
+     - 46.1 mV (die 2)
+     - 43.6 mV (die 2)
    * - Weak step of 28 mV ends in ``TIMEOUT``
+     - 1
+     - 1
      - 1
      - 1
      - 1
@@ -259,6 +376,39 @@ lower bound of 0 ps (rms error 0.25). The model's
 detector response then follows the channel's pulse without delay, so the
 model's equivalent peaks at ss with doubled loads should be read as
 optimistic by an amount that has not been measured.
+
+At ff every training row holds with room at both scales. All 9 dies train
+in 1616 word clocks, and doubling the loads takes the least margin at the
+trained codes from 46.1 to 43.6 mV (die 2 both times) against the 25 mV
+floor and the nominal die's eye from 0.938 to 0.927 UI. The margin at the
+best codes hardly moves (58.8 and 58.4 mV). The shape fit stays good at ff
+(rms error 0.013 and 0.012 at 2x), with the time constants growing from
+2.64 to 4.24 ps (rising) and from 3.68 to 4.09 ps (falling).
+
+The model bench's own block runs at ff, schematic, give these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - ff 1x
+     - ff 2x
+   * - Rising thresholds, codes 0 to 63
+     - -92.7 to 287.6 mV
+     - -117.9 to 294.9 mV
+   * - Falling thresholds, codes 0 to 63
+     - -184.4 to 270.4 mV
+     - -307.1 to 279.1 mV
+   * - Mean step across 30 to 90 mV, rise and fall
+     - 3.42, 3.11 mV
+     - 3.52, 3.30 mV
+   * - Rising delay, weakest and strongest pulse, trained data code
+     - 11.8, 10.2 ps
+     - 14.0, 12.4 ps
+   * - Falling delay, weakest and strongest pulse, trained data code
+     - 8.2, 6.4 ps
+     - 9.8, 7.8 ps
 
 Lane at ss
 ~~~~~~~~~~
@@ -314,11 +464,13 @@ Not run
 
 The following were not run, so the tables above leave them out:
 
-- the ``trim`` bench at tt and ff at either scale, and at ss at 1x on this
-  tree (the 1.60 mV residual in ``README.md`` is from before the bias hold
-  went to 8 pF, so it is not a 1x figure of this circuit);
-- the ``model`` bench at ff at either scale, and at ss at 1x (the ss 1x
-  column is the CI run's, which gives no timing margin);
+- the ``trim`` bench at 1x at any corner on this tree (the 1.60 mV residual
+  in ``README.md`` is from before the bias hold went to 8 pF, so it is not a
+  1x figure of this circuit), and at ss at 2x with at least two swept seeds;
+- seed 10's rising detector at ss at 2x, alone, to find whether the fixture
+  or the circuit has no rest point there;
+- the ``model`` bench at ss at 1x (the ss 1x column is the CI run's, which
+  gives no timing margin);
 - ``lane_wire2x`` at tt and ff, where the stretch row holds nothing.
 
 Alone on 2 cores ``lane_wire2x`` took 28 minutes (10 for the model's blocks

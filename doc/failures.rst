@@ -384,8 +384,10 @@ Threshold step of 10.0 mV at ss with doubled wire loads
 
 Trim seed without a rest point with doubled wire loads
    Cause: seed 10's rising detector stopped with timestep too small at the RX
-   node at ss with doubled loads, so ``seeds`` would read 19 there. Fix, not
-   made (``doc/doubled_loads.rst``).
+   node at ss with doubled loads, so ``seeds`` would read 19 there. At tt
+   and ff with doubled loads the same detector trims (runs
+   ``wire2x_trim_tt`` and ``wire2x_trim_ff``). Fix, not made, and the ss
+   case has not been run alone (``doc/doubled_loads.rst``).
 
 Model
 -----
