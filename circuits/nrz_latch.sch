@@ -81,41 +81,41 @@ C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1520 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {nmos4.sym} 200 400 0 0 {name=Mo1 model=nmos_lvt nfin=2 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 220 370 0 0 {name=l49 sig_type=std_logic lab=f}
-C {lab_pin.sym} 180 400 0 0 {name=l50 sig_type=std_logic lab=set}
-C {lab_pin.sym} 220 430 0 0 {name=l51 sig_type=std_logic lab=fs}
-C {lab_pin.sym} 220 400 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {2 fins: stack with Mo2 beats the 1-fin keeper} 230 440 0 0 0.15 0.15 {}
-C {nmos4.sym} 460 400 0 0 {name=Mo2 model=nmos_lvt nfin=2 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
-C {lab_pin.sym} 480 370 0 0 {name=l53 sig_type=std_logic lab=fs}
-C {lab_pin.sym} 440 400 0 0 {name=l54 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 480 430 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 400 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {2 fins: set and reset high together} 490 440 0 0 0.15 0.15 {}
-C {nmos4.sym} 720 400 0 0 {name=Mo3 model=nmos_lvt nfin=2 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {pmos4.sym} 200 400 0 0 {name=Mo1 model=pmos_slvt nfin=4 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 220 430 0 0 {name=l49 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 180 400 0 0 {name=l50 sig_type=std_logic lab=setb}
+C {lab_pin.sym} 220 370 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 400 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {4 slvt fins: gated by setb, whose edge the 3-fin inverter sharpens, so set carries no flag load} 230 440 0 0 0.15 0.15 {}
+C {pmos4.sym} 460 400 0 0 {name=Mo2 model=pmos_slvt nfin=4 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 480 430 0 0 {name=l53 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 440 400 0 0 {name=l54 sig_type=std_logic lab=resetb}
+C {lab_pin.sym} 480 370 0 0 {name=l55 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 480 400 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {4 slvt fins: stack with Mo1 lifts fb past the Mk2 trip in a 10 ps overlap at ss} 490 440 0 0 0.15 0.15 {}
+C {nmos4.sym} 720 400 0 0 {name=Mo3 model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
 C {lab_pin.sym} 740 370 0 0 {name=l57 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 700 400 0 0 {name=l58 sig_type=std_logic lab=clr}
 C {lab_pin.sym} 740 430 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 400 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {2 fins: clr clears the flag} 750 440 0 0 0.15 0.15 {}
+T {1 fin: clr clears the flag within its 2 ns} 750 440 0 0 0.15 0.15 {}
 C {nmos4.sym} 980 400 0 0 {name=Mk1n model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
 C {lab_pin.sym} 1000 370 0 0 {name=l61 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 960 400 0 0 {name=l62 sig_type=std_logic lab=f}
-C {lab_pin.sym} 1000 430 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 430 0 0 {name=l63 sig_type=std_logic lab=fk}
 C {lab_pin.sym} 1000 400 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {1/1 fins: flag keeper} 1010 440 0 0 0.15 0.15 {}
+T {1 fin, stacked on Mk1m: weak hold of fb low, loses to Mo1 and Mo2} 1010 440 0 0 0.15 0.15 {}
 C {pmos4.sym} 1240 400 0 0 {name=Mk1p model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
 C {lab_pin.sym} 1260 430 0 0 {name=l65 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1220 400 0 0 {name=l66 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1260 370 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 400 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {nmos4.sym} 1500 400 0 0 {name=Mk2n model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {nmos4.sym} 1500 400 0 0 {name=Mk2n model=nmos_lvt nfin=4 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
 C {lab_pin.sym} 1520 370 0 0 {name=l69 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1480 400 0 0 {name=l70 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1520 430 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {1/1 fins: flag keeper} 1530 440 0 0 0.15 0.15 {}
+T {4/1 fins: low trip, so a short lift of fb sets the flag} 1530 440 0 0 0.15 0.15 {}
 C {pmos4.sym} 200 600 0 0 {name=Mk2p model=pmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
 C {lab_pin.sym} 220 630 0 0 {name=l73 sig_type=std_logic lab=f}
 C {lab_pin.sym} 180 600 0 0 {name=l74 sig_type=std_logic lab=fb}
@@ -164,3 +164,13 @@ C {capa.sym} 1240 800 0 0 {name=Cw_overlap m=1 value="\{0.15f*c_scale*wire_scale
 C {lab_pin.sym} 1240 770 0 0 {name=l99 sig_type=std_logic lab=overlap}
 C {lab_pin.sym} 1240 830 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {estimated wire load} 1270 840 0 0 0.15 0.15 {}
+C {nmos4.sym} 1500 800 0 0 {name=Mk1m model=nmos_lvt nfin=1 format="@name @pinlist @model nfin=@nfin delvtrand=\{mm_sigma*agauss(0,1,1)\}"}
+C {lab_pin.sym} 1520 770 0 0 {name=l101 sig_type=std_logic lab=fk}
+C {lab_pin.sym} 1480 800 0 0 {name=l102 sig_type=std_logic lab=f}
+C {lab_pin.sym} 1520 830 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 800 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {1 fin: lower half of the weak fb hold} 1530 840 0 0 0.15 0.15 {}
+C {capa.sym} 200 1000 0 0 {name=Cw_fk m=1 value="\{0.15f*c_scale*wire_scale_det\}"}
+C {lab_pin.sym} 200 970 0 0 {name=l105 sig_type=std_logic lab=fk}
+C {lab_pin.sym} 200 1030 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {estimated wire load} 230 1040 0 0 0.15 0.15 {}

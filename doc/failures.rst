@@ -387,6 +387,18 @@ Trim seed without a rest point with doubled wire loads
    node at ss with doubled loads, so ``seeds`` would read 19 there. Fix, not
    made (``doc/doubled_loads.rst``).
 
+Overlap flag missed a partial overlap
+   Cause: set and reset pulled the flag node down through a stack of two
+   2-fin devices against a 1-fin keeper, while the detector outputs, loaded
+   by the latch and the toggle buffer as in the lane, take 24 to 33 ps from
+   10 to 90 %. An overlap of 25 to 30 ps at half the supply set the flag at
+   tt and ff, and 30 ps did not at ss (scratch sweeps with the detectors'
+   own edges). A stack of two 2-fin pmos devices gated by the latch's own
+   ``setb`` and ``resetb`` against a stacked 1-fin hold still needed 25 to
+   30 ps at ss, and 3 fins with a 2 or 3-fin ``Mk2n`` 12 to 20 ps. Fix: 4-fin
+   slvt pmos devices in that stack and a 4-fin ``Mk2n``, which set the flag
+   from 10 ps at ss, 8 ps at tt and 5 ps at ff.
+
 Model
 -----
 

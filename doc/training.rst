@@ -382,6 +382,52 @@ of its partner's. Catching that needs an alternation flag in the detector
 toggles' own clock domains, set when one detector's toggle moves twice
 without the other's moving between, which the counters do not have.
 
+Each NRZ latch sets its overlap flag when its set and reset inputs are high
+together, and ``clr`` clears it. In normal data the two never overlap,
+because the detectors fire one UI (125 ps) apart at the least. A falling
+detector below its window also fires on a rising edge, or sits high at rest
+and is released by the rising pulse, so its pulse overlaps the rising
+detector's by part of a pulse. The clock pair's lower edge search relies on
+the flag for this case. The flag is taken from the latch's inverted inputs
+``setb`` and ``resetb``, whose 3-fin inverters sharpen the detector edges, so
+the flag puts no load on the detector outputs.
+
+The flag sets from the overlaps below, read at half the supply with set and
+reset replayed from the detectors' own edges under the lane's loads (scratch
+decks on the schematic, without mismatch, not a bench). The overlap was
+stepped through 0, 5, 8, 10, 12, 15, 20, 25 and 30 ps, so each figure is the
+first step that set the flag. An overlap of 0 ps and normal data with pulses
+of 10 to 70 ps left the flag clear at every corner, and ``clr`` cleared it.
+
+.. list-table:: Smallest overlap that sets the flag
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Order of the pulses
+     - tt
+     - ss
+     - ff
+   * - Set first
+     - 5 ps
+     - 5 ps
+     - 5 ps
+   * - Reset first
+     - 8 ps
+     - 10 ps
+     - 5 ps
+   * - Reset released by the rising pulse
+     - 8 ps
+     - 10 ps
+     - 5 ps
+
+With the real detector pair under the lane's loads and the falling detector
+at code 8, below its window, the flag sets on overlaps of 13.8, 15.2 and
+13.5 ps at tt, ss and ff. Against the flag it replaces, the delay from the
+plate edge to the crossing of q and qb at ss moved by +0.28 ps for set and
+-0.12 ps for reset, and to q alone by +0.68 and -0.56 ps (85 mV pulse, the
+``detector`` bench's delay fixture in a scratch deck). The ``detector`` bench
+at ss meets its rows with this flag (run ``overlap_det_ss``).
+
 PRBS7 never holds more than six zeros, so a data line stuck at 0, which
 satisfies the recursion, fails every word. Runs of ones are not counted,
 because PRBS7 holds one run of seven ones in every 127 bits and a line stuck
