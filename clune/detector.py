@@ -123,7 +123,7 @@ def fixture(name, rising, rise_code, fall_code, supply="vdd", latch=True, opposi
 
 
 def toggle_lines(name, supply):
-    """Buffer and divider on each detector output, as in the lane, each fed through a 0 V source.
+    """Stretcher, buffer and divider on each detector output, as in the lane, each fed through a 0 V source.
 
     The sources vin_set_NAME and vin_reset_NAME read the charge the stage draws from its detector.
     """
@@ -132,7 +132,8 @@ def toggle_lines(name, supply):
         node = f"{output}_{name}"
         lines += [
             f"vin_{node} {node} tin_{node} 0",
-            f"xtbuf_{node} tin_{node} tclk_{node} tclkb_{node} {supply} 0 clk_buffer",
+            f"xtstr_{node} tin_{node} tstr_{node} {supply} 0 pulse_stretch",
+            f"xtbuf_{node} tstr_{node} tclk_{node} tclkb_{node} {supply} 0 clk_buffer",
             f"xtdiv_{node} tclk_{node} tclkb_{node} rst_{name} tog_{node} togb_{node} {supply} 0 div2",
             f"ctog_{node} tog_{node} 0 {{{FLOP_CLOCK_PIN}*c_scale}}",
         ]

@@ -574,9 +574,28 @@ Toggle stage missed narrow detector pulses at ss
    pulse at half the supply is 8 to 14 ps wide, shorter than the clock
    buffer and master-slave divider need, while the NRZ latch still takes it
    (scratch runs at ss, codes 26 and 28 against 81 and 79 mV peaks: 2 and 8
-   toggles for 16 pulses). Not fixed: a pulse stretcher before the divider is
-   the next step. Training then finds a detector's upper window edge about
-   one code low at ss.
+   toggles for 16 pulses; repeated on the toggle train with rise code 26 at
+   79.3 mV peaks, 1 toggle for 16 pulses of 10 to 28 ps, and fall code 28 at
+   76.5 mV peaks, 4 toggles for 16 pulses of 12 to 26 ps). Training then
+   finds a detector's upper window edge about one code low at ss. Fix: a
+   pulse stretcher (``pulse_stretch``) before each buffer, which turns every
+   caught pulse into one of 75 to 85 ps at ss (see the training guide).
+
+Pulse stretcher with a plain keeper missed weak pulses
+   Cause: a 2-fin lvt input against a 1-fin keeper did not pull the catch
+   node low on pulses 8 to 12 ps wide with peaks of 0.40 to 0.47 V. With rise
+   code 26 at 78.4 mV peaks at ss the NRZ latch set 3 times and the divider
+   toggled once in 16 pulses (scratch deck). Fix: a 3-fin slvt input and a
+   keeper of two 1-fin devices in series.
+
+Pulse stretcher gave runt outputs on marginal pulses
+   Cause: with a 4-fin slvt input and nothing to hold the catch node, a
+   marginal pulse pulled the node only part way, the output rose part way
+   and the delay line released it early. Outputs of 5 to 26 ps came out, and
+   the divider followed only some of them (rise code 26 at 78.4 mV peaks at
+   ss, 8 outputs and 4 toggles, scratch deck). Fix: two series 1-fin NMOS
+   devices, gated by the output and by the delay line's end, latch the node
+   low once the output starts to rise and let go when the release begins.
 
 RX logic missed setup by 5.38 ns in the flow
    Cause: the sequencer closed a trial in the word clock of its last word, so

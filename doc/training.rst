@@ -148,6 +148,64 @@ toggle in two Gray counters whose sum is the pulse count. The toggles share the
 dividers' reset, so a toggle that is high when the reset arrives adds one count
 then, outside any trial.
 
+A pulse stretcher (``pulse_stretch``) is placed between each detector output
+and its buffer. With the threshold within a few millivolts of the peak, a
+detector pulse can be only 10 ps wide at half the supply, and at ss the
+buffer and divider alone miss such pulses while the NRZ latch still takes
+them. The stretcher pulls a precharged node low on the pulse, latches it
+there, and releases it through a delay line of three inverters once the input
+has fallen. The divider therefore sees one pulse of about 40 ps at ff, 55 ps
+at tt and 75 to 85 ps at ss for every caught detector pulse, never a shortened
+one. The output stays well inside the 250 ps between two pulses of one
+detector, and a pulse wider than the delay line only makes the output as wide
+as the input.
+
+The table gives the toggle train of the ``detector`` bench with rise code 26
+and fall code 28 and the peak set close to the thresholds (scratch decks,
+schematic). The stretcher's input is lighter than the buffer it replaces, so
+the same peak gives wider detector pulses than before.
+
+.. list-table:: Toggles against detector pulses near the threshold
+   :header-rows: 1
+   :widths: 10 26 32 32
+
+   * - Corner
+     - Case
+     - Without stretcher
+     - With stretcher
+   * - ss
+     - rise code 26, 79.3 mV peaks
+     - 1 toggle for 16 pulses of 10 to 28 ps
+     - 16 for 16 pulses of 19 to 34 ps
+   * - ss
+     - fall code 28, 76.5 mV peaks
+     - 4 toggles for 16 pulses of 12 to 26 ps
+     - 16 for 16 pulses of 26 to 36 ps
+   * - ss
+     - fall code 28, 75.3 mV peaks
+     - 0 toggles, one pulse of 0.6 ps reaches half the supply
+     - 16 for 16 pulses of 9.5 to 24 ps
+   * - tt
+     - rise code 26, 84.5 mV peaks
+     - not run
+     - 16 for 16 pulses of 10.7 to 21 ps
+   * - ff
+     - rise code 26, 93.0 mV peaks
+     - not run
+     - 16 for 16 pulses of 12.8 to 17 ps
+
+The stretcher takes every pulse that the NRZ latch takes, and in the marginal
+band just below it can take a pulse that the latch misses. At ss with rise
+code 26 at 78.4 mV peaks, where the pulses are 7 to 12 ps wide with peaks of
+0.38 to 0.47 V, the latch set twice and the divider toggled three times in 16
+pulses, so a count at the very edge of a window can be one higher than the
+pulses the latch took. The stretcher loads the detector output with 4 fins of
+gate, so the NRZ latch switches 2.0 ps (set) and 1.6 ps (reset) later than on
+a bare detector output, and 6.7 ps and 4.6 ps earlier than with the buffer
+load it replaces (ss, 81 mV peaks). The four stretchers add an estimated
+0.003 pJ/bit at tt, from 2.0 fJ per caught pulse (a scratch deck of one
+stretcher driving its buffer and divider) and 1.5 detector pulses a bit.
+
 ``fwd_reset`` must reset the lane's RX dividers together with the RX logic's
 forwarded-clock side. The RX logic asserts it for 16 word clocks at the start
 of training and for 8 word clocks after the clock pair is trained.

@@ -77,13 +77,18 @@ xfall_clk rx_clk tcf0 tcf1 tcf2 tcf3 tcf4 tcf5 ibias_clk reset_clk vdd vss det_f
 xnrz_clk set_clk reset_clk clr clk_nrz clk_nrzb overlap_clk vdd vss nrz_latch
 
 * detector pulse toggles
-* Each detector output gets a buffer and a divider, so the training counters see one change of state a
-* pulse. A standard flop clocked straight from a 15 to 30 ps pulse is not credible, and the stages load
-* the detector outputs here as they will on silicon.
-xtbuf_data_rise set_data   tclk_data_rise tclkb_data_rise vdd vss clk_buffer
-xtbuf_data_fall reset_data tclk_data_fall tclkb_data_fall vdd vss clk_buffer
-xtbuf_clk_rise  set_clk    tclk_clk_rise  tclkb_clk_rise  vdd vss clk_buffer
-xtbuf_clk_fall  reset_clk  tclk_clk_fall  tclkb_clk_fall  vdd vss clk_buffer
+* Each detector output gets a stretcher, a buffer and a divider, so the training counters see one change
+* of state a pulse. A standard flop clocked straight from a 15 to 30 ps pulse is not credible, and the
+* stretcher widens a pulse of about 10 ps to 75 to 85 ps at ss, which the divider takes. The
+* stages load the detector outputs here as they will on silicon.
+xtstr_data_rise set_data   tstr_data_rise vdd vss pulse_stretch
+xtstr_data_fall reset_data tstr_data_fall vdd vss pulse_stretch
+xtstr_clk_rise  set_clk    tstr_clk_rise  vdd vss pulse_stretch
+xtstr_clk_fall  reset_clk  tstr_clk_fall  vdd vss pulse_stretch
+xtbuf_data_rise tstr_data_rise tclk_data_rise tclkb_data_rise vdd vss clk_buffer
+xtbuf_data_fall tstr_data_fall tclk_data_fall tclkb_data_fall vdd vss clk_buffer
+xtbuf_clk_rise  tstr_clk_rise  tclk_clk_rise  tclkb_clk_rise  vdd vss clk_buffer
+xtbuf_clk_fall  tstr_clk_fall  tclk_clk_fall  tclkb_clk_fall  vdd vss clk_buffer
 xtdiv_data_rise tclk_data_rise tclkb_data_rise rst tog_data_rise tog_data_rise_b vdd vss div2
 xtdiv_data_fall tclk_data_fall tclkb_data_fall rst tog_data_fall tog_data_fall_b vdd vss div2
 xtdiv_clk_rise  tclk_clk_rise  tclkb_clk_rise  rst tog_clk_rise  tog_clk_rise_b  vdd vss div2
