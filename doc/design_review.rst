@@ -620,9 +620,10 @@ a scratch copy. Findings are numbered on from the trim and model review.
      - The transistor lane had no output for the detector pulses that the
        logic counts.
      - the count-based search cannot connect to the lane
-     - Each detector output drives a toggle stage (``clk_buffer`` and
-       ``div2``) in ``netlist/rx_lane.spice``, and the logic counts both
-       edges of each toggle.
+     - Each detector output drives a toggle stage (``pulse_stretch``,
+       ``clk_buffer`` and ``div2``) in ``netlist/rx_lane.spice``, and the
+       logic counts both edges of each toggle. The stretcher lets the
+       divider follow pulses of 10 to 20 ps near the threshold at ss.
      - ``toggle_count`` row of the ``detector`` bench; the toggle stages
        are in the ``lane`` bench's lane
    * - 42
