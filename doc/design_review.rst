@@ -592,10 +592,14 @@ a scratch copy. Findings are numbered on from the trim and model review.
        partner's and passed.
      - edges outside the worst-case window, a weak step can train
      - Both counts must lie in the traffic bound and agree within one, with
-       the overlap flag clear. A code that misses one edge per trial still
-       passes that rule.
-     - ``logic`` bench edge-code cases; open for one miss per trial
-       (``signoff/pending``)
+       the overlap flag clear. A sticky alternation flag in each detector
+       toggle's own clock, set when the toggle moves twice without its
+       partner's moving between and cleared with ``clr``, fails a code that
+       misses or adds one edge per trial.
+     - ``logic`` bench edge-code cases and ``tt``, ``ss`` and
+       ``ff_one_edge_codes_miss_or_add_one_per_trial``, which fail with the
+       flag left out of the pair rule (run s20 pairflag_logic2, 139 cases, no
+       failure)
    * - 38
      - When one data detector failed the recheck, both moved their edges.
      - partner off centre by half a code a step

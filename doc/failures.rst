@@ -627,6 +627,26 @@ RX logic's detailed route takes most of the flow's hour
    their write and read multiplexers, whose 256-to-1 read of 4 bits alone
    needs on the order of 1,000 two-input multiplexers.
 
+A code that missed one edge a trial passed the pair rule
+   Cause: a detector that misses or adds one edge in a 16-word trial keeps
+   its count in the traffic bound and within one of its partner's. With the
+   flag left out of the pair rule, the ``one_edge`` cases trained both clock
+   detectors one code above their window centres at tt, ss and ff, and 10 to
+   15 pair trials on such codes passed (scratch run). Fix: an alternation
+   flag in each detector toggle's own clock, set when the toggle moves twice
+   without its partner's moving between, fails the pair (run s20
+   pairflag_logic2: 139 cases, no failure).
+
+Alternation flag 187 ps over its bound after the clock tree
+   Cause: the flag compared the partner's toggle with its previous sample
+   in the same clock, so an XNOR and a NAND sat behind the partner's clock
+   tree, and the bound of 60 ps left the trees out. The partner's edge
+   reached the flag's flop 214.6 ps after its own toggle changed at the slow
+   corner, and the repair after the tree stopped on a kit error (run s20
+   pairflag_flow). Fix: the partner is sampled straight into a flop on each
+   edge, two samples in a row are compared one move later, and the bound of
+   100 ps counts both trees and the setup time.
+
 Logic centring in millivolts not adopted
    Cause: a nominal threshold table (from the model at tt) let the logic
    centre each window in millivolts and judge the floor in millivolts, which

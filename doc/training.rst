@@ -63,6 +63,10 @@ new training request has trained the lane.
    * - ``gray_count``
      - event, ref
      - Gray counter clocked by one edge, read through two flops
+   * - ``alternation_flag``
+     - toggle
+     - sticky flag set when a detector's toggle moves twice without its
+       partner's moving between, cleared by ``clr``
    * - ``clock_detect``
      - RX, ref
      - forwarded word-clock edges against ``ref_clk``, overlap flags
@@ -148,6 +152,19 @@ toggle in two Gray counters whose sum is the pulse count. The toggles share the
 dividers' reset, so a toggle that is high when the reset arrives adds one count
 then, outside any trial.
 
+Each detector's toggle also samples its partner's toggle into a flop on both
+of its edges, and ``alternation_flag`` sets a sticky flag when two samples in
+a row agree, that is when the toggle moved twice without the partner moving
+between. The flag is set one move after the fault. Rising and falling edges
+alternate on both lanes, so a healthy pair never sets it. The sample is not
+synchronised, which is safe because the two pulses of a healthy pair are at
+least one UI (125 ps) apart. ``flow/rx_logic/constraint.sdc`` therefore
+requires the partner's edge to reach the sampling flop within 100 ps of that
+flop's own clock, setup included, with both clock trees in the check, and
+does not check its hold. The flags are cleared asynchronously with ``clr``,
+because a toggle moves only while its detector fires, and each pair's two
+flags reach ``ref_clk`` through a two-flop synchroniser.
+
 ``fwd_reset`` must reset the lane's RX dividers together with the RX logic's
 forwarded-clock side. The RX logic asserts it for 16 word clocks at the start
 of training and for 8 word clocks after the clock pair is trained.
@@ -204,7 +221,8 @@ The register block has an 8-bit address, 16-bit write data, a write strobe and
      - last trial's PRBS errors, or the last coarse strobe code's, bits 8:0
    * - 0x26
      - trial
-     - bits 4:0 words checked, 6:5 overlap flags (data, clock)
+     - bits 4:0 words checked, 6:5 overlap flags (data, clock), 8:7
+       alternation flags (data, clock)
    * - 0x30
      - BIST dwell
      - bits 4:0, words counted at each point, 1 to 16 (a write outside is
@@ -359,7 +377,8 @@ at its last word, and the step logic acts on them one word clock later.
 
 * A detector's count is in bound when it lies within the table's bound.
 * A detector pair passes when both counts are in bound, differ by at most
-  one, and the pair's overlap flag is still clear at the end of the count.
+  one, and the pair's overlap and alternation flags are still clear at the
+  end of the count.
   The clock pair must also see 31 to 33 forwarded word-clock edges, against
   32 expected.
 * In the coarse detector scan a detector passes on its own count while its
@@ -377,10 +396,10 @@ The bound fails a code that misses or adds more than a few edges in 64. The
 two counts of a pair are compared as well, because rising and falling edges
 alternate, so a detector at a passing code that misses or adds two edges in
 a trial fails against its partner. A detector that misses or adds one edge
-in a trial can still pass, because its count stays in bound and within one
-of its partner's. Catching that needs an alternation flag in the detector
-toggles' own clock domains, set when one detector's toggle moves twice
-without the other's moving between, which the counters do not have.
+in a trial keeps its count in bound and within one of its partner's, and the
+alternation flag fails it. The flag is cleared with the overlap flags, so it
+covers the pulses from word clock 4 of a detector trial to the end of its
+count.
 
 PRBS7 never holds more than six zeros, so a data line stuck at 0, which
 satisfies the recursion, fails every word. Runs of ones are not counted,
@@ -594,9 +613,17 @@ two codes above a data window the detector misses the edge that ends a
 single bit after a run of 4 or more bits, 1 edge in 16, and on the two codes
 below it fires again on the bit after an edge that ends a run of 5 or more
 bits, 1 edge in 16, without setting the overlap flag. A clock detector there
-misses 1 edge in 16. Other cases silence the TX, move the windows between
-two trainings, close the eye on the lowest codes of one data window, and stop
-the forwarded clock after ``TRAINED``.
+misses 1 edge in 16. In the ``one_edge`` cases at tt, ss and ff, every
+detector on the two codes above its window misses exactly one wanted edge
+per trial (the 40th after ``clr``), and a data detector on the two codes
+below its window adds exactly one pulse per trial on the first bit without
+an edge after that. These cases must train onto the same codes as the
+model cases, no pair trial with a detector on such a code may pass, and at
+least one trial must fail on the alternation flag alone. The register case
+reads both alternation flags clear after training on a healthy lane. Other
+cases silence the TX, move the windows between two trainings, close the eye
+on the lowest codes of one data window, and stop the forwarded clock after
+``TRAINED``.
 
 The BIST cases run a sweep after training with the reset grid at every
 corner, and once at ss with a dwell of 8 words, offsets from -30 codes in

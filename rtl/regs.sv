@@ -35,6 +35,7 @@ module regs (
   input  logic [8:0]      last_errors,
   input  logic [4:0]      last_words,
   input  logic [1:0]      last_overlap,
+  input  logic [1:0]      last_alternation,
   input  logic [11:0]     word_count
 );
 
@@ -110,7 +111,7 @@ module regs (
       WORDS:      selected = {4'd0, word_count};
       RX_EDGES:   selected = {6'd0, last_rx_edges};
       ERRORS:     selected = {7'd0, last_errors};
-      TRIAL:      selected = {9'd0, last_overlap, last_words};
+      TRIAL:      selected = {7'd0, last_alternation, last_overlap, last_words};
       BIST_DWELL: selected = {11'd0, bist_dwell};
       BIST_GRID:  selected = {bist_strobe_step, 1'b0, bist_data_step, 2'd0, bist_first};
       MAP_POINT:  selected = {8'd0, map_point};

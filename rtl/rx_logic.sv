@@ -45,6 +45,10 @@ module rx_logic (
   logic [9:0]      rx_edges;
   logic            overlap_data_sync;
   logic            overlap_clk_sync;
+  logic            alternation_clear_n;
+  logic [3:0]      alternation;
+  logic            alternation_data_sync;
+  logic            alternation_clk_sync;
   logic [3:0][5:0] det_code;
   logic            start;
   logic            bist_start;
@@ -74,6 +78,7 @@ module rx_logic (
   logic [8:0]      last_errors;
   logic [4:0]      last_words;
   logic [1:0]      last_overlap;
+  logic [1:0]      last_alternation;
   logic [11:0]     word_count;
 
   // resets: the forwarded-clock side and the FIFO's reader also restart on the sequencer's request
@@ -105,6 +110,34 @@ module rx_logic (
   det_count count_clk_rise  (.toggle(tog_clk_rise),  .ref_clk(ref_clk), .rst_n(ref_rst_n), .count(det_counts[2]));
   det_count count_clk_fall  (.toggle(tog_clk_fall),  .ref_clk(ref_clk), .rst_n(ref_rst_n), .count(det_counts[3]));
 
+  // Clear the alternation flags asynchronously with clr, because a toggle moves only while its
+  // detector fires. Both terms are ref_clk flops and clr is low through reset, so the clear cannot glitch.
+  assign alternation_clear_n = ref_rst_n && !clr;
+
+  alternation_flag alternation_data_rise (
+    .toggle(tog_data_rise), .partner(tog_data_fall), .rst_n(ref_rst_n), .clear_n(alternation_clear_n),
+    .flag(alternation[0])
+  );
+  alternation_flag alternation_data_fall (
+    .toggle(tog_data_fall), .partner(tog_data_rise), .rst_n(ref_rst_n), .clear_n(alternation_clear_n),
+    .flag(alternation[1])
+  );
+  alternation_flag alternation_clk_rise (
+    .toggle(tog_clk_rise), .partner(tog_clk_fall), .rst_n(ref_rst_n), .clear_n(alternation_clear_n),
+    .flag(alternation[2])
+  );
+  alternation_flag alternation_clk_fall (
+    .toggle(tog_clk_fall), .partner(tog_clk_rise), .rst_n(ref_rst_n), .clear_n(alternation_clear_n),
+    .flag(alternation[3])
+  );
+
+  // bring each pair's flags into ref_clk; a flag only rises between clears
+  sync_bits #(.WIDTH(2)) alternation_sync (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .in({alternation[0] || alternation[1], alternation[2] || alternation[3]}),
+    .out({alternation_data_sync, alternation_clk_sync})
+  );
+
   clock_detect clocks (
     .rx_clk(rx_clk), .ref_clk(ref_clk), .rst_n(ref_rst_n),
     .overlap_data(overlap_data), .overlap_clk(overlap_clk),
@@ -117,6 +150,7 @@ module rx_logic (
     .bist_strobe_step(bist_strobe_step), .override_code(override_code), .override_enable(override_enable),
     .det_counts(det_counts), .rx_edges(rx_edges),
     .overlap_data(overlap_data_sync), .overlap_clk(overlap_clk_sync),
+    .alternation_data(alternation_data_sync), .alternation_clk(alternation_clk_sync),
     .checked(rx_word_valid), .errors(word_errors),
     .marker_seen(marker_seen), .marker_position(marker_position), .fifo_fault(fifo_fault),
     .det_code(det_code), .strobe_code(strobe), .clr(clr), .fwd_reset(fwd_reset),
@@ -125,7 +159,8 @@ module rx_logic (
     .map_write_count(map_write_count), .fail_step(fail_step), .fail_cause(fail_cause), .fail_codes(fail_codes),
     .trained_code(trained_code), .edge_low(edge_low), .edge_high(edge_high), .edge_found(edge_found),
     .last_counts(last_counts), .last_rx_edges(last_rx_edges), .last_errors(last_errors),
-    .last_words(last_words), .last_overlap(last_overlap), .word_count(word_count)
+    .last_words(last_words), .last_overlap(last_overlap), .last_alternation(last_alternation),
+    .word_count(word_count)
   );
 
   regs registers (
@@ -140,7 +175,8 @@ module rx_logic (
     .fail_cause(fail_cause), .fail_codes(fail_codes), .trained_code(trained_code),
     .edge_low(edge_low), .edge_high(edge_high), .edge_found(edge_found),
     .last_counts(last_counts), .last_rx_edges(last_rx_edges), .last_errors(last_errors),
-    .last_words(last_words), .last_overlap(last_overlap), .word_count(word_count)
+    .last_words(last_words), .last_overlap(last_overlap), .last_alternation(last_alternation),
+    .word_count(word_count)
   );
 
   bist_map error_map (

@@ -16,6 +16,8 @@ module train_seq (
   input  logic [9:0]      rx_edges,
   input  logic            overlap_data,
   input  logic            overlap_clk,
+  input  logic            alternation_data,
+  input  logic            alternation_clk,
   input  logic            checked,
   input  logic [4:0]      errors,
   input  logic            marker_seen,
@@ -46,6 +48,7 @@ module train_seq (
   output logic [8:0]      last_errors,
   output logic [4:0]      last_words,
   output logic [1:0]      last_overlap,
+  output logic [1:0]      last_alternation,
   output logic [11:0]     word_count
 );
 
@@ -265,7 +268,7 @@ module train_seq (
     return (first > second ? first - second : second - first) <= 10'd1;
   endfunction
 
-  // pair rule: both counts in their bound and no more than one apart, and no overlap
+  // pair rule: both counts in their bound and no more than one apart, no overlap, toggles alternating
   assign lead          = trial_data ? 5'(DATA_LEAD) : 5'(DET_LEAD);
   assign window_edges  = rx_edges - start_edges;
   assign window_errors = error_sum + (checked ? 9'(errors) : 9'd0);
@@ -273,9 +276,9 @@ module train_seq (
   assign trial_words   = step == BIST_SWEEP ? bist_dwell : 5'(COUNT);
   assign trial_end     = trial_running && trial_time == lead + trial_words - 5'd1;
   assign edges_ok      = window_edges >= 10'(EDGES_PER_WORD * COUNT - 1) && window_edges <= 10'(EDGES_PER_WORD * COUNT + 1);
-  assign data_pass     = in_bound[DATA_RISE] && in_bound[DATA_FALL] && !overlap_data
+  assign data_pass     = in_bound[DATA_RISE] && in_bound[DATA_FALL] && !overlap_data && !alternation_data
                          && counts_agree(window_counts[DATA_RISE], window_counts[DATA_FALL]);
-  assign clock_pass    = in_bound[CLOCK_RISE] && in_bound[CLOCK_FALL] && !overlap_clk && edges_ok
+  assign clock_pass    = in_bound[CLOCK_RISE] && in_bound[CLOCK_FALL] && !overlap_clk && !alternation_clk && edges_ok
                          && counts_agree(window_counts[CLOCK_RISE], window_counts[CLOCK_FALL]);
   assign strobe_pass   = window_errors == '0 && window_words == 5'(COUNT);
 
@@ -456,6 +459,7 @@ module train_seq (
       last_errors         <= '0;
       last_words          <= '0;
       last_overlap        <= '0;
+      last_alternation    <= '0;
       word_count          <= '0;
     end else begin
       load_a      <= 1'b0;
@@ -492,6 +496,7 @@ module train_seq (
           last_errors   <= window_errors;
           last_words    <= window_words;
           last_overlap  <= {overlap_data, overlap_clk};
+          last_alternation <= {alternation_data, alternation_clk};
         end
       end
 

@@ -30,6 +30,9 @@ module lane_standin (
   localparam int MISS_EVERY = 8;
   localparam int EXTRA_EVERY = 32;
 
+  // a detector on a code with status 6 or 7 misses or adds one pulse at this wanted edge after clr
+  localparam int ONCE_AT = 40;
+
   // Demultiplexer latency from the last sampled bit of a byte to rx_byte and its capture edge:
   // the 2 GHz and 1 GHz demux stages and half a cycle to the logic's capture edge.
   localparam int DEMUX_LATENCY = 1250;
@@ -51,6 +54,12 @@ module lane_standin (
   integer clock_every;
   integer weak_count [4];
   integer sampler_low_codes [4];
+
+  // codes next to a window that miss or add exactly one edge per trial
+  integer once_miss_codes [4];
+  integer once_extra_codes [4];
+  integer since_clear [4];
+  bit     once_added [4];
   bit     tx_silent;
   integer slip_bits;
   bit     reversed;
@@ -86,6 +95,10 @@ module lane_standin (
       extra_codes[k] = 0;
       weak_count[k]  = 0;
       sampler_low_codes[k] = 0;
+      once_miss_codes[k]   = 0;
+      once_extra_codes[k]  = 0;
+      since_clear[k]       = 0;
+      once_added[k]        = 0;
     end
     reversed   = 0;
     stuck_zero = 0;
@@ -117,11 +130,17 @@ module lane_standin (
   // A data detector misses an edge that ends a single bit after a run of weak_run or more bits
   // (1 in 16 edges for a run of 4), and fires again on the bit after an edge that ends a run of
   // 5 or more bits (1 in 16 edges). A clock detector misses one edge in clock_every.
+  // Status 6 misses the ONCE_AT-th wanted edge after each clr and status 7 adds one pulse on the
+  // first bit without an edge after it, a data detector only, so a trial's count moves by one.
   function automatic integer edge_code_status(integer k, integer index, integer state);
     if (state == 2 && index - upper[k] < weak_codes[k])
       return 4;
     if (state == 1 && k < 2 && lower[k] - index <= extra_codes[k])
       return 5;
+    if (state == 2 && index - upper[k] < once_miss_codes[k])
+      return 6;
+    if (state == 1 && k < 2 && lower[k] - index <= once_extra_codes[k])
+      return 7;
     return state;
   endfunction
 
@@ -157,7 +176,7 @@ module lane_standin (
     state = code_status(k, code);
     if (state == 0)
       return code + offset[k] - lower[k] < sampler_low_codes[k];
-    return state != 4 && state != 5;
+    return state != 4 && state != 5 && state != 6 && state != 7;
   endfunction
 
   // status of a detector at its code, with its offset; far above the window every pulse is lost
@@ -188,6 +207,10 @@ module lane_standin (
       return 0;
     if (state == 4)
       return !weak_edge(k, tick - delay_ui);
+    if (state == 6 || state == 7)
+      since_clear[k] = since_clear[k] + 1;
+    if (state == 6)
+      return since_clear[k] != ONCE_AT;
     if (state == 2) begin
       misses[k] = misses[k] + 1;
       return misses[k] % MISS_EVERY != 0;
@@ -202,6 +225,10 @@ module lane_standin (
       return 0;
     if (state == 5)
       return extra_edge(k, at);
+    if (state == 7 && !once_added[k] && since_clear[k] >= ONCE_AT && line[at % HISTORY] == line[(at - 1) % HISTORY]) begin
+      once_added[k] = 1;
+      return 1;
+    end
     return state == 1 && (at + 7 * k) % EXTRA_EVERY == 0;
   endfunction
 
@@ -296,6 +323,10 @@ module lane_standin (
       if (clr) begin
         overlap_data = 0;
         overlap_clk  = 0;
+        for (int k = 0; k < 4; k++) begin
+          since_clear[k] = 0;
+          once_added[k]  = 0;
+        end
       end else begin
         if (code_status(0, thr_data_rise) == 1 || code_status(1, thr_data_fall) == 1)
           overlap_data = 1;

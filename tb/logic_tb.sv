@@ -158,6 +158,23 @@ module logic_tb;
     step_before = rx.sequencer.step;
   end
 
+  // Trials with a detector on a code that misses or adds one edge per trial: those that the
+  // alternation flag alone failed, and those whose pair passed.
+  integer alternation_catches;
+  integer alternation_escapes;
+  bit     pair_checked;
+  bit     alternation_required;
+  always @(posedge ref_clk)
+    if (rx.sequencer.trial_end)
+      for (int p = 0; p < 2; p++)
+        if (once_code(2 * p) || once_code(2 * p + 1)) begin
+          pair_checked = p == 0 ? rx.sequencer.data_pass : rx.sequencer.clock_pass;
+          if (pair_checked)
+            alternation_escapes = alternation_escapes + 1;
+          if ((p == 0 ? rx.sequencer.alternation_data : rx.sequencer.alternation_clk) && counts_rule(p))
+            alternation_catches = alternation_catches + 1;
+        end
+
   integer cases, failures;
 
   // word clocks of each step, printed while step_log is set
@@ -305,8 +322,29 @@ module logic_tb;
       lane.extra_codes[k] = 0;
       lane.weak_count[k]  = 0;
       lane.sampler_low_codes[k] = 0;
+      lane.once_miss_codes[k]   = 0;
+      lane.once_extra_codes[k]  = 0;
     end
+    alternation_catches  = 0;
+    alternation_escapes  = 0;
+    alternation_required = 0;
   endtask
+
+  function automatic bit once_code(input integer k);
+    integer state;
+    state = lane.code_status(k, code_out(k));
+    return state == 6 || state == 7;
+  endfunction
+
+  // the pair rule without the alternation flag
+  function automatic bit counts_rule(input integer p);
+    integer first, second;
+    first  = rx.sequencer.window_counts[2 * p];
+    second = rx.sequencer.window_counts[2 * p + 1];
+    return rx.sequencer.in_bound[2 * p] && rx.sequencer.in_bound[2 * p + 1]
+           && (p == 0 ? !rx.sequencer.overlap_data : !rx.sequencer.overlap_clk && rx.sequencer.edges_ok)
+           && first - second <= 1 && second - first <= 1;
+  endfunction
 
   // run training to its end, bounded by word clocks
   task automatic train(output integer words);
@@ -447,6 +485,16 @@ module logic_tb;
     reason = "";
     train(words);
     $display("  %s: %s", name, status_text());
+
+    // every trial on a one-edge code must fail, and some only on the alternation flag
+    if (alternation_required) begin
+      $display("    %0d trials failed on the alternation flag alone, %0d pairs passed on a one-edge code",
+               alternation_catches, alternation_escapes);
+      if (alternation_catches == 0 || alternation_escapes != 0)
+        reason = {reason, $sformatf(" %0d alternation catches, %0d passes on a one-edge code;",
+                                    alternation_catches, alternation_escapes)};
+    end
+
     if (!trained) begin
       reason = {reason, " not trained;"};
     end else begin
@@ -836,6 +884,9 @@ module logic_tb;
     bus_read_word(8'h04, value);
     if (value != 16'(words))
       reason = {reason, $sformatf(" training words read %0d against %0d;", value, words)};
+    bus_read_word(8'h26, value);
+    if (value[15:7] != '0)
+      reason = {reason, $sformatf(" trial register %h, alternation flags set on a healthy lane;", value)};
     bus_read_word(8'h80, value);
     if (value != 16'd0)
       reason = {reason, $sformatf(" reserved address 0x80 reads %h;", value)};
@@ -983,6 +1034,22 @@ module logic_tb;
     end
     reset_lane(0, 900, 300);
     expect_trained($sformatf("%s_edge_codes_miss_after_run_of_%0d_and_add_after_run_of_5 (finding 37)", corner, run), 0);
+  endtask
+
+  // Detectors that miss or add exactly one edge per trial on the two codes next to their windows keep
+  // their counts in bound and within one of the partner's, so only the alternation flag fails them.
+  task automatic case_one_edge_codes(input string corner);
+    string name;
+    default_lane();
+    load_windows({windows_root, "/", corner});
+    for (int k = 0; k < 4; k++) begin
+      lane.once_miss_codes[k]  = 2;
+      lane.once_extra_codes[k] = k < 2 ? 2 : 0;
+    end
+    reset_lane(0, 900, 300);
+    name = $sformatf("%s_one_edge_codes_miss_or_add_one_per_trial (finding 37)", corner);
+    alternation_required = 1;
+    expect_trained(name, 0);
   endtask
 
   task automatic case_clock_edge_codes(input integer every);
@@ -1372,6 +1439,9 @@ module logic_tb;
     if (chosen("edge_codes")) case_edge_codes("tt", 4);
     if (chosen("edge_codes")) case_edge_codes("ss", 4);
     if (chosen("edge_codes")) case_clock_edge_codes(16);
+    if (chosen("one_edge")) case_one_edge_codes("tt");
+    if (chosen("one_edge")) case_one_edge_codes("ss");
+    if (chosen("one_edge")) case_one_edge_codes("ff");
     if (chosen("recheck")) case_recheck_alone();
     for (int phase = 0; phase < 8; phase += 2) begin
       if (chosen("latency")) case_latency(1000, phase);

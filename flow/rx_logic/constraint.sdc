@@ -61,3 +61,15 @@ foreach toggle $toggles {
   bound_crossing $toggle ref_clk $toggle_period
   bound_crossing ref_clk $toggle $toggle_period
 }
+
+# Each detector's toggle clocks an unsynchronised sample of its partner's toggle for the alternation
+# flag, a timing exception. The two toggles of a healthy pair move at least one UI (125 ps) apart, so
+# the sample is steady while the partner's edge reaches the flop within 100 ps of its own clock,
+# setup included. The bound keeps both trees in the check and leaves hold unchecked.
+set pair_bound 100
+foreach {rise fall} {tog_data_rise tog_data_fall tog_clk_rise tog_clk_fall} {
+  set_max_delay $pair_bound -from [get_clocks $rise] -to [get_clocks $fall]
+  set_max_delay $pair_bound -from [get_clocks $fall] -to [get_clocks $rise]
+  set_false_path -hold -from [get_clocks $rise] -to [get_clocks $fall]
+  set_false_path -hold -from [get_clocks $fall] -to [get_clocks $rise]
+}
