@@ -645,7 +645,10 @@ Alternation flag 187 ps over its bound after the clock tree
    corner, and the repair after the tree stopped on a kit error (run s20
    pairflag_flow). Fix: the partner is sampled straight into a flop on each
    edge, two samples in a row are compared one move later, and the bound of
-   100 ps counts both trees and the setup time.
+   100 ps counts both trees and the setup time. The flow then closed with a
+   worst setup slack of 29.2 ps, on the half-cycle path from a falling-edge
+   sample to the flag, a worst hold slack of 19.9 ps and no route violation,
+   in 2,434 s on 3 threads (run s20 pairflag_flow2).
 
 Logic centring in millivolts not adopted
    Cause: a nominal threshold table (from the model at tt) let the logic
