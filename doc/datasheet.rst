@@ -650,6 +650,9 @@ Both logic tops pass the stock OpenROAD flow on ASAP7 with every flow row
 met (run flow2_flow). The worst setup slack is 0.042 ns (``rx_logic``) and
 the worst hold slack 0.023 ns (``rx_logic``), both over the slow and fast
 libraries with the 5 % derate, and detailed route ends with no violation.
+With the alternation flags in the toggle clocks, a run of ``rx_logic`` alone
+(run s20 pairflag_flow2) gave 0.029 ns of setup slack, on the half-cycle path
+from a partner sample to its flag, 0.020 ns of hold slack and no violation.
 ``rx_logic`` has 20,685 cells after routing, without fill and taps, and
 ``tx_logic`` 224.
 

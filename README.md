@@ -442,8 +442,8 @@ report 3.
 | Cells after synthesis | 160 | 19,255 |
 | Cells after routing, without fill and taps | 224 | 20,685 |
 | Standard-cell area after routing | 31.4 µm² | 2,775.8 µm² |
-| Worst setup slack, slow and fast libraries | 0.257 ns | 0.042 ns |
-| Worst hold slack, slow and fast libraries | 0.024 ns | 0.023 ns |
+| Worst setup slack, slow and fast libraries | 0.257 ns | 0.042 ns, 0.029 ns with the alternation flags (run s20 pairflag_flow2) |
+| Worst hold slack, slow and fast libraries | 0.024 ns | 0.023 ns, 0.020 ns with the alternation flags |
 | Detailed-route violations | 0 | 0 |
 | Derate as applied | 5.00 % | 5.00 % |
 
