@@ -28,13 +28,15 @@ def main():
     # map around the trained codes
     report(f"margin map: data codes moved together by {margin_map.OFFSETS[0]:+d} to {margin_map.OFFSETS[-1]:+d}, "
            f"strobe codes {margin_map.STROBES[0]} to {margin_map.STROBES[-1]} in steps of "
-           f"{margin_map.STROBES[1] - margin_map.STROBES[0]}")
+           f"{margin_map.STROBES[1] - margin_map.STROBES[0]}; a point passes above 0 mV with at least "
+           f"{margin_map.TIMING_GUARD_PS} ps of timing margin")
     rows = margin_map.evaluate_rows(measured, folder, codes, report, workers, delay_runs)
     margin_map.write_points(folder / "margin_map.csv", margin_map.grid_points(rows))
     margin_map.write_points(folder / "margin_axes.csv", margin_map.axis_points(rows, codes))
     mapped = margin_map.summary(margin_map.read_points(folder / "margin_map.csv"),
                                 margin_map.read_points(folder / "margin_axes.csv"))
     print(f"blocks, training and map took {time.monotonic() - start:.0f} s with {workers} workers", flush=True)
+    print(f"map_timing_guard_ps = {margin_map.TIMING_GUARD_PS}")
     for name, value in mapped.items():
         print(f"{name} = {value:.4g}")
 

@@ -14,6 +14,13 @@ STROBE_TOP = 127
 CODE_COLUMNS = ("data_rise", "data_fall", "clock_rise", "clock_fall", "strobe")
 COLUMNS = ("offset",) + CODE_COLUMNS + ("voltage_margin_mv", "timing_margin_ps", "pass")
 
+# The lane bench gives the eye width and the strobe's distance to the nearer data crossing, but not where each
+# eye edge lies, so one edge of the model's eye can be off the lane's by the sum of both differences. The largest
+# sum is at tt in the lane bench of the clean-clone .ci/run of d93daa6 (schematic lane against the model at the
+# trained codes): eye 0.921 UI against 0.904 UI, 2.1 ps at 125 ps a UI, and sampling margin 53.2 ps against
+# 53.5 ps, 0.3 ps. The lane gives no voltage margin to hold the model's against, so there is no voltage guard.
+TIMING_GUARD_PS = 2.4
+
 
 def row_codes(trained, offset):
     """The trained codes with both data codes moved by offset, clipped to 0 to 63."""
@@ -27,9 +34,9 @@ def row_codes(trained, offset):
 
 
 def passes(voltage_mv, timing_ps):
-    """A point passes with a positive voltage margin and no negative timing margin; NaN fails."""
+    """A point passes with a positive voltage margin and at least the guard of timing margin; NaN fails."""
     voltage, timing = float(voltage_mv), float(timing_ps)
-    return bool(voltage > 0 and timing >= 0)
+    return bool(voltage > 0 and timing >= TIMING_GUARD_PS)
 
 
 def point(offset, codes, strobe, voltage_mv, timing_ps):
@@ -66,9 +73,10 @@ def evaluate_rows(measured, folder, trained, report=print, workers=None, delay_r
             figures = model.evaluate(measured, place, codes, report=quiet, workers=workers, timing=False)
             timing = np.full(STROBE_TOP + 1, np.nan)
         rows.append({"offset": offset, "codes": codes, "voltage_margin_mv": figures["margin_mv"], "timing_ps": timing})
-        open_codes = int(np.count_nonzero(timing >= 0))
+        open_codes = int(np.count_nonzero(timing >= TIMING_GUARD_PS))
         report(f"map offset {offset:+d}: data codes {codes['data_rise']}/{codes['data_fall']}, voltage margin "
-               f"{figures['margin_mv']:.1f} mV, {open_codes} of {len(timing)} strobe codes with timing margin")
+               f"{figures['margin_mv']:.1f} mV, {open_codes} of {len(timing)} strobe codes with "
+               f"{TIMING_GUARD_PS} ps of timing margin or more")
     return rows
 
 

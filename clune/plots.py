@@ -167,10 +167,10 @@ MAP_COLOURS = {"pass": "#4c9f4c", "voltage": "#d9705a", "timing": "#e8b04a", "un
 
 
 def margin_map(folder, out_png):
-    """Draw the model's margin map of a model bench run: pass, or the margin that fails, at every grid point.
+    """Draw the model's margin map of a margin map bench run: pass, or the margin that fails, at every grid point.
 
-    The committed doc/img/margin_map_ss.png was drawn from the model bench at ss that make margin-map
-    runs into build/sweeps/model_map_ss.
+    The committed doc/img/margin_map_ss.png was drawn from the margin map bench at ss that make margin-map
+    runs into build/sweeps/margin_map_ss.
     """
     from clune import margin_map as bist
 
@@ -207,8 +207,8 @@ def margin_map(folder, out_png):
                              offsets[0] - offset_step / 2, offsets[-1] + offset_step / 2))
     axes_plot.plot(trained["strobe"], 0, marker="*", markersize=12, color="black", linestyle="none",
                    label=f"trained (strobe {trained['strobe']})")
-    for name, label in (("pass", "pass"), ("voltage", "fails on voltage"), ("timing", "fails on timing"),
-                        ("untimed", "not timed")):
+    for name, label in (("pass", "pass"), ("voltage", "fails on voltage"),
+                        ("timing", f"timing under {bist.TIMING_GUARD_PS} ps"), ("untimed", "not timed")):
         axes_plot.plot([], [], marker="s", linestyle="none", color=MAP_COLOURS[name], label=label)
     axes_plot.set_xlabel("Strobe code")
     axes_plot.set_ylabel("Data threshold offset (codes)")

@@ -459,10 +459,12 @@ Model passed a strobe code that fails on the lane at ss
    timing margin at strobe code 51, but the lane made 4 errors in 144 bits
    there and 18 at code 52, which the model fails (``make margin-map`` and
    ``make margin-check`` at ss). The model's eye lies within 1.7 % of a UI of
-   the lane's at ss (about 2 ps, lane bench), and the map's pass rule has no
-   guard for that difference. Not fixed: a timing guard in the map's pass
-   rule, sized from the lane at more strobe codes near both edges, is the
-   next step.
+   the lane's at ss (about 2 ps, lane bench), and the map's pass rule had no
+   guard for that difference. Fix: a point passes only with at least 2.4 ps
+   of timing margin, the largest sum of the eye width and sampling margin
+   differences between the model and the lane in the lane bench (tt). The ss
+   map then passes codes 24 to 50 (run mapguard_map_ss), and the lane ran
+   clean at code 50 and made 4 errors at code 51 (run mapguard_check_ss).
 
 Delay fixtures found no operating point on three map rows at ff
    Cause: at ff the rising or the falling delay fixture, solved alone, stopped

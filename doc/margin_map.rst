@@ -30,16 +30,59 @@ verdict:
        half the sampler aperture.
    * - Pass
      - 1 when the voltage margin is above 0 mV and the timing margin is at
-       least 0 ps.
+       least 2.4 ps, the timing guard.
+
+The timing guard covers the difference between the model's eye and the
+transistor lane's. The ``lane`` bench prints the eye width and the sampling
+margin of both at the trained codes, but not where each eye edge lies, so
+one edge of the model's eye can be off the lane's by the sum of the two
+differences. That sum is largest at tt, in the ``lane`` bench of the
+``.ci/run`` on a clean clone of d93daa6 (schematic lane against the model):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (``lane`` bench)
+     - tt
+     - ss
+     - ff
+   * - Eye width, lane and model
+     - 0.921, 0.904 UI
+     - 0.861, 0.847 UI
+     - 0.940, 0.938 UI
+   * - Eye width difference
+     - 2.1 ps
+     - 1.8 ps
+     - 0.3 ps
+   * - Sampling margin, lane and model
+     - 53.2, 53.5 ps
+     - 47.8, 48.1 ps
+     - 55.4, 56.4 ps
+   * - Sum of both differences
+     - 2.4 ps
+     - 2.1 ps
+     - 1.3 ps
+
+The guard is the tt sum, 2.4 ps, and it applies at every corner. Note that
+the lane's sampling margin is taken from the raw strobe edge and the model's
+from the sampler's decision point, so the sampling margin difference is the
+figure as the lane bench prints it, not a measured edge offset. The lane
+bench gives no voltage margin of the lane, and the transistor cross-check
+below found the model's voltage verdict pessimistic rather than optimistic,
+so the map has no voltage guard. A map file written under another rule no
+longer reads, because the reader recomputes every verdict, so the bench must
+be rerun after the rule changes.
 
 A row whose data detectors miss their weakest wanted edges has no crossing to
 time, and a row whose detector delay runs fail cannot be timed either. Both
 keep their voltage margin and fail at every strobe code. At ss the delay runs
-failed on the rows at offsets -16 to -10 (rising data codes 0 to 5), where
-the delay deck found no detector output edge or no operating point, and
-every one of those rows fails on voltage. At ff the delay fixtures found no
-operating point at offsets -10, -8 and -2, well inside the voltage window, so
-those three rows are untimed and the ff map is not complete.
+failed on the rows at offsets -16 to -12 (rising data codes 0 to 3, run
+``mapguard_map_ss``), where the delay deck found no detector output edge,
+and every one of those rows fails on voltage. At ff the delay fixtures found
+no operating point at offsets -10, -8 and -2 in the model bench run of the
+map, but every row was timed in runs ``margin_map_ff`` and
+``mapguard_map_ff``.
 
 How the map is computed
 -----------------------
@@ -50,7 +93,9 @@ blocks are measured once for the bench. Each row needs its own three detector
 delay runs at its data codes, which are the only simulations the map adds,
 and the offset 0 row takes them from the trained evaluation. On 2 workers the
 map added 337 s to a tt bench of 1241 s, 297 s to an ss bench of 1134 s and
-599 s to an ff bench of 1463 s.
+599 s to an ff bench of 1463 s. The guarded map at ss took 483 s on 2
+workers from the start of the bench (run ``mapguard_map_ss``), because most
+of its block runs were taken from the store.
 
 The bench writes two files into its run folder. ``margin_map.csv`` holds the
 256 grid points. ``margin_axes.csv`` holds the trained point first, then the
@@ -64,6 +109,8 @@ trained strobe code. Both have the columns ``offset``, the five codes,
 
    * - Figure
      - Meaning
+   * - ``map_timing_guard_ps``
+     - The timing guard of the pass rule
    * - ``map_points``, ``map_pass_points``
      - Grid points, and those that pass
    * - ``map_trained_pass``, ``map_trained_voltage_mv``, ``map_trained_timing_ps``
@@ -80,11 +127,9 @@ trained strobe code. Both have the columns ``offset``, the five codes,
 Results
 -------
 
-Every figure in this table is from the model (model bench, schematic blocks).
-The tt and ff columns are from ``signoff sim signoff/clune.toml model`` at
-that corner, run when the map was still part of the model bench, and the ss
-column from the ``margin_map`` bench (run ``margin_map_ss``), which gave the
-same 116 passing points as the model bench had.
+Every figure in this table is from the model (``margin_map`` bench,
+schematic blocks) with the timing guard, in runs ``mapguard_map_tt``,
+``mapguard_map_ss`` and ``mapguard_map_ff``.
 
 .. list-table::
    :header-rows: 1
@@ -99,37 +144,42 @@ same 116 passing points as the model bench had.
      - 15, 21, 37
      - 25, 32, 69
    * - Passing grid points
-     - 196 of 256
-     - 116 of 256
-     - 182 of 256
+     - 183 of 256
+     - 109 of 256
+     - 222 of 256
    * - Trained point: voltage and timing margin
-     - 37.1 mV, 49.0 ps
-     - 24.0 mV, 44.1 ps
+     - 37.0 mV, 49.0 ps
+     - 23.9 mV, 44.1 ps
      - 51.1 mV, 52.4 ps
    * - Passing strobe codes through the trained point
-     - 35 to 73 (39 codes)
-     - 23 to 51 (29 codes)
-     - 46 to 92 (47 codes)
+     - 36 to 72 (37 codes)
+     - 24 to 50 (27 codes)
+     - 47 to 91 (45 codes)
    * - Passing offsets through the trained point
-     - -14 to +14 (the grid's top)
+     - -14 to +14
      - -8 to +8
-     - 0 to +14 (cut at the untimed row at -2)
+     - -16 to +14
    * - Points with voltage margin left untimed
      - 0
      - 0
-     - 48 (offsets -10, -8 and -2)
+     - 0
 
-The strobe line spans about 2.4 UI, so the strobe passes in three bands of
-the grid. Training places the strobe in the middle band, and the two others
-are the same eye one UI earlier and one UI later. At ss the grid row with the
-most voltage margin is offset -2 (27.1 mV), below the trained codes, because
+The guard took 13 grid points from the tt map, 7 from the ss map and 2 from
+the ff map, all with 0 to 2.4 ps of timing margin, and one strobe code from
+each end of the trained run at every corner. Without it the same runs pass
+196, 116 and 224 points and strobe codes 35 to 73, 23 to 51 and 46 to 92,
+as the map did before. The tt and ff runs took 779 and 777 s on 1 worker. At ss the offset 0 row passes strobe codes 0
+to 8, 24 to 50, 63 to 88 and 101 to 127, the same eye one UI apart, and
+training places the strobe in the band at 24 to 50. The grid row with the
+most voltage margin is offset -2 (26.8 mV), below the trained codes, because
 the training centres each window in codes.
 
 .. figure:: img/margin_map_ss.png
 
-   Model margin map at ss (``make margin-map``), with the trained point
-   marked. A point that fails is coloured by the margin that fails, voltage
-   first.
+   Model margin map at ss (run ``mapguard_map_ss``, drawn by ``make
+   margin-map``), with the trained point marked. A point that fails is
+   coloured by the margin that fails, voltage first, and a timing failure is
+   a timing margin under the 2.4 ps guard.
 
 Transistor cross-check
 ----------------------
@@ -140,7 +190,18 @@ model's pass region along each axis, at the nearer end of the passing run
 (the upper end where both are equally far). Each lane sends 176 PRBS7 bits
 with both aggressors switching, and bits are compared from 6 ns on, as in
 the ``lane`` bench. The codes come from the map file of the ``make
-margin-map`` run, so both columns below belong to that training.
+margin-map`` run, so the model and the lane belong to the same training.
+
+Before the guard, the map passed strobe codes 23 to 51 at ss, and the check
+ran at strobe codes 51 and 52. The lane made 4 errors in 144 bits at code
+51, which the model passed with 1.4 ps of timing margin, and 18 at code 52,
+which it failed with -1.9 ps (schematic, ``make margin-check`` on the map
+run ``margin_map_ss``). The other three points were those of the table
+below, with the same errors.
+
+With the guard, the map passes strobe codes 24 to 50, and the check runs at
+codes 50 and 51 (model from run ``mapguard_map_ss``, bits and errors from
+the schematic lane in run ``mapguard_check_ss``):
 
 .. list-table::
    :header-rows: 1
@@ -156,50 +217,62 @@ margin-map`` run, so both columns below belong to that training.
    * - trained
      - 0
      - 37
-     - 24.0 mV, 44.1 ps
+     - 23.9 mV, 44.1 ps
      - pass
      - 144
      - 0
    * - offset inside
      - +8
      - 37
-     - 3.2 mV, 38.2 ps
+     - 3.3 mV, 38.3 ps
      - pass
      - 144
      - 0
    * - offset outside
      - +10
      - 37
-     - -1.9 mV, not timed
+     - -1.8 mV, not timed
      - fail
      - 144
      - 0
    * - strobe inside
      - 0
-     - 51
-     - 24.0 mV, 1.4 ps
+     - 50
+     - 23.9 mV, 4.6 ps
      - pass
      - 144
-     - 4
+     - 0
    * - strobe outside
      - 0
-     - 52
-     - 24.0 mV, -1.9 ps
+     - 51
+     - 23.9 mV, 1.4 ps
      - fail
      - 144
-     - 18
+     - 4
 
-The model columns are from the model (``make margin-map`` at ss), the bits
-and errors from the ``margin_check`` bench at ss (schematic, ``make
-margin-check``, five lanes in about 37 minutes on 2 cores).
+The five lanes took 28 minutes on 2 cores. The lane agrees with the map at
+four points, both strobe points among them: code 50 ran clean and code 51,
+which the guard now fails, made 4 errors. The model is nowhere optimistic
+(``model_optimistic = 0``). At offset +10 it stays pessimistic
+(``model_conservative = 1``), because its weakest wanted excursion takes the
+worst pattern of both aggressors and the wander bound together, while 144
+bits of the lane made no error there. The check covers one end of each axis
+at ss only, so the lower strobe edge (codes 23 and 24) and the lower offset
+edge have not run on transistors.
 
-The lane agrees with the model at the trained point, at offset +8 and at
-strobe code 52. At offset +10 the model fails the point, because its weakest
-wanted excursion takes the worst pattern of both aggressors and the wander
-bound together, while 144 bits of the lane made no error there. At strobe
-code 51 the model passes with 1.4 ps of timing margin, but the lane made 4
-errors in 144 bits, so the model's upper strobe edge at ss is at least one
-code late. The lane bench puts the model's eye within 1.7 % of a UI of the
-lane's at ss (about 2 ps), and the map's pass rule has no guard for that
-difference, so a point with under about 2 ps of timing margin must not be
-read as a pass.
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Change
+     - Runs
+     - Result
+   * - Timing guard of 2.4 ps, no voltage guard
+     - ``mapguard_map_tt``, ``mapguard_map_ss``, ``mapguard_map_ff``
+       (model), ``mapguard_check_ss`` (schematic)
+     - the map passes 183, 109 and 222 of 256 points at tt, ss and ff, the
+       lane agrees at both strobe points at ss, and the model is optimistic
+       at no point

@@ -49,20 +49,42 @@ def test_grid_is_the_bist_sweep():
 
 
 def test_pass_needs_both_margins():
-    print("pass: 0.1 mV and 0 ps, fail: 0 mV, -0.1 ps and NaN")
-    assert margin_map.passes(0.1, 0.0)
+    print("pass: 0.1 mV and the timing guard, fail: 0 mV, -0.1 ps and NaN")
+    guard = margin_map.TIMING_GUARD_PS
+    assert margin_map.passes(0.1, guard)
     assert not margin_map.passes(0.0, 10.0)
     assert not margin_map.passes(10.0, -0.1)
     assert not margin_map.passes(10.0, float("nan"))
 
 
+def test_timing_guard_covers_the_lane_difference():
+    print("guard 2.4 ps: 1.4 ps fails, as strobe code 51 did on the lane at ss, and 0.1 ps under the guard fails")
+    guard = margin_map.TIMING_GUARD_PS
+    assert guard == pytest.approx(2.4)
+    assert not margin_map.passes(24.0, 1.4)
+    assert not margin_map.passes(24.0, guard - 0.1)
+    assert margin_map.passes(24.0, guard + 0.1)
+
+
+def test_map_written_without_the_guard_is_refused(tmp_path):
+    print("a point passed at 1.4 ps of timing margin no longer reads")
+    grid, _ = written(tmp_path)
+    entry = {**grid[0], "voltage_margin_mv": 24.0, "timing_margin_ps": 1.4, "pass": 1}
+    lines = (tmp_path / "margin_map.csv").read_text().splitlines()
+    lines[1] = ",".join(f"{entry[name]:.3f}" if isinstance(entry[name], float) else str(entry[name])
+                        for name in margin_map.COLUMNS)
+    (tmp_path / "margin_map.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="disagrees"):
+        margin_map.read_points(tmp_path / "margin_map.csv")
+
+
 def test_summary_known_answer(tmp_path):
-    print("voltage passes offsets -4 to +8, timing passes strobe codes 30 to 90")
+    print("voltage passes offsets -4 to +8, timing passes strobe codes 33 to 87 with the guard")
     grid, axes = written(tmp_path)
     figures = margin_map.summary(grid, axes)
     assert figures["map_points"] == 256
-    assert figures["map_pass_points"] == 7 * 8
-    assert (figures["map_strobe_low"], figures["map_strobe_high"], figures["map_strobe_width_codes"]) == (30, 90, 61)
+    assert figures["map_pass_points"] == 7 * 6
+    assert (figures["map_strobe_low"], figures["map_strobe_high"], figures["map_strobe_width_codes"]) == (33, 87, 55)
     assert (figures["map_offset_low"], figures["map_offset_high"]) == (-4, 8)
     assert figures["map_trained_voltage_mv"] == pytest.approx(14.0)
     assert figures["map_trained_timing_ps"] == pytest.approx(30.0)
@@ -91,8 +113,8 @@ def test_pass_run():
 
 
 @pytest.mark.parametrize("strobe, centre, expected", [
-    (50, 2, {"strobe_inside": 30, "strobe_outside": 29, "offset_inside": -4, "offset_outside": -6}),
-    (75, -2, {"strobe_inside": 90, "strobe_outside": 91, "offset_inside": 4, "offset_outside": 6}),
+    (50, 2, {"strobe_inside": 33, "strobe_outside": 32, "offset_inside": -4, "offset_outside": -6}),
+    (75, -2, {"strobe_inside": 87, "strobe_outside": 88, "offset_inside": 4, "offset_outside": 6}),
 ])
 def test_check_points_take_the_nearer_edge(tmp_path, strobe, centre, expected):
     print(f"trained strobe {strobe}, voltage centred at offset {centre}")
