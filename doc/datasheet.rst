@@ -940,23 +940,24 @@ same grid on the model around the trained point at every corner
      - ss
      - ff
    * - Passing points of 256
-     - 196
-     - 116
-     - 224
+     - 183
+     - 109
+     - 222
    * - Passing strobe codes through the trained point
-     - 35 to 73
-     - 23 to 51
-     - 46 to 92
+     - 36 to 72
+     - 24 to 50
+     - 47 to 91
 
-These figures come from the model, in the ``margin_map`` bench's runs
-``margin_map_tt``, ``margin_map_ss`` and ``margin_map_ff`` of ``make
-margin-map`` (commit 3bfbd7b at tt and ff). The same figures came from the
-model benches of the ``.ci/run`` of commit 44e20dd, when those benches still
-held the map. A transistor cross-check at ss ran the
-lane at five points of the map for 144 bits each: it agreed at four and
-made 4 errors at strobe code 51, which the model passes with 1.4 ps of
-timing margin. The map's pass rule therefore needs a timing guard, which
-remains open.
+A point passes when its voltage margin is positive and its timing margin is
+at least 2.4 ps, the largest difference between the model and the
+transistor lane in eye width and sampling margin together (the lane benches
+of the ``.ci/run`` of commit d93daa6). These figures come from the model, in
+the ``margin_map`` bench's runs ``mapguard_map_tt``, ``mapguard_map_ss`` and
+``mapguard_map_ff``. A transistor cross-check at ss ran the lane at five
+points of the map for 144 bits each (run ``mapguard_check_ss``, schematic).
+It made errors only at strobe code 51 (4 errors), which the map fails, and
+ran clean at offset +10, which the map fails on voltage. The lower edges of
+the map and the corners tt and ff have no transistor check.
 
 Crossed corners
 ---------------

@@ -488,9 +488,14 @@ trained point marked:
 
 ![Margin map at ss](doc/img/margin_map_ss.png)
 
-The map passes 196, 116 and 224 of its 256 points at tt, ss and ff, with
-the trained point passing at each (model, `margin_map` runs
-`margin_map_tt`, `margin_map_ss` and `margin_map_ff`).
+A point passes when its voltage margin is positive and its timing margin is
+at least 2.4 ps, the largest difference between the model and the
+transistor lane in eye width and sampling margin together. The map passes
+183, 109 and 222 of its 256 points at tt, ss and ff, with the trained point
+passing at each (model, `margin_map` runs `mapguard_map_tt`,
+`mapguard_map_ss` and `mapguard_map_ff`). On transistors at ss the lane
+agreed with the map at four of five points and made no error at a point
+that the map passes (run `mapguard_check_ss`, schematic).
 
 The doubled-load study is in `doc/doubled_loads.rst`, and `signoff/pending`
 lists every open row.
