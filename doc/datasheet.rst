@@ -983,7 +983,9 @@ What was not run
 ----------------
 
 No layout exists, so no figure comes from an extracted netlist. The trim
-bench ran with doubled wire loads at ss only. The supply-step case runs at
+bench with doubled wire loads printed its figures at tt and ff only, and its
+run at ss stopped before them, where the rising detector of seed 10 found no
+rest operating point. The supply-step case runs at
 ss only in CI, and has figures at the two crossings that start from ss and
 at ff, 100 degC and 0.665 V. Its fix has not been tried. The margin map
 bench is not part of CI (``make margin-map``). ``make retrain`` has not
@@ -1003,25 +1005,18 @@ The rows and parts below stay open in ``signoff/pending``.
      - unmet at ss, because training centres each window in codes while the
        string's steps below 30 mV are coarser; met at tt and ff
    * - ``fall_offset``
-     - the falling detector's offset with the split copy is known at ss and
-       ff only
+     - with the split copy the falling detector's offset is still the larger
+       at ss, by 1.9 mV
    * - ``review_top_jump``
      - with the chain at three sigma, code 55 can fall inside 30 to 90 mV at
        ss, so the jump into the last segment lands in the step window
-   * - ``review_pair_rule``
-     - a code that misses or adds one edge in a trial can pass, and an
-       alternation flag in the toggle domains is the fix
-   * - ``toggle_narrow_pulse``
-     - the toggle stages miss detector pulses narrower than about 15 to
-       20 ps at ss, so training finds an upper window edge about one code low
    * - ``supply_step``
      - a 35 mV step of the RX supply moves the falling detector's threshold
        by about 40 mV and can fire it
-   * - ``nrz_overlap_flag``
-     - the overlap flag is not set by a partial overlap of about 10 ps
    * - ``doubled_loads_step``, ``doubled_loads_training``,
        ``doubled_loads_open``
      - with doubled loads the threshold step at ss is 10.0 mV, an offset die
-       timed out at ss, and the trim bench ran at ss only
+       timed out at ss, and the trim bench has no figures at ss
    * - ``bist_margin_map``
-     - the model passes strobe code 51 at ss where the lane erred
+     - the logic bench does not yet check the BIST error-count map against
+       the model's margin map
