@@ -16,7 +16,8 @@ NEAR = 2
 # every device that drives the far end of a detector's trim string feeds it
 FEED_NET = "ctap7"
 FEED_CELLS = ("det_rise", "det_fall")
-RAILS = ("vdd", "vss")
+# The falling detector's input, bias copy and feed sit on its local supply vloc, which counts as a rail.
+RAILS = ("vdd", "vss", "vloc")
 
 # the chain that sets the string current ends in the bias cell's diode
 BIAS_CELL = "rx_bias"

@@ -371,9 +371,20 @@ RX supply step moves the falling detector's threshold
    Cause: the falling detector's input source is on the RX supply, while its
    gate follows only through 600 kohm and 16 fF, about 10 ns. A 35 mV step
    moved its threshold by +39.6 mV 1 ns after a step down at ss, and a step up
-   fired it with no pulse (``doc/supply_step.rst``). Fix, not made: a filtered
-   local supply for the falling detector, or a gate bias that follows the
-   supply as fast as the source does.
+   fired it with no pulse (``doc/supply_step.rst``). Fix: the input, the bias
+   copy and the string feed sit on a local supply behind 1 kohm and an 8 pF
+   MOS capacitor, and the gate follows the bias copy through 50 kohm. The
+   worst shift at ss is then 2.8 mV and no step fires the detector (run
+   ``supply_a2``).
+
+Gate bias through 12 kohm undershoots
+   Cause: with R1 cut from 600 kohm to 12 kohm and no local supply, the gate
+   follows the supply within about 0.3 ns, and the worst supply-step shift
+   at ss fell to 3.3 mV with every detector row held (run ``supply_a1``).
+   The gate's time constant is then only about 6 node time constants, so the
+   falling detector undershoots by about 15 % of a step, against the 5 %
+   that 20 node time constants allow. Fix: R1 of 50 kohm with the local
+   supply instead.
 
 Threshold step of 10.0 mV at ss with doubled wire loads
    Cause: the heavier loads slow both detectors, so every threshold moves

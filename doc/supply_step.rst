@@ -2,15 +2,35 @@ RX supply steps
 ===============
 
 The falling detector (``det_fall``) senses the RX node through a 16 fF
-coupling capacitor into the gate of its PMOS input, and its gate takes its
-bias from the bias copy through 600 kohm. The input's source sits on the RX
-supply. The bias copy is a diode-connected PMOS on the supply and follows a
-step quickly, but the gate follows it only through the 600 kohm resistor,
-with a time constant near 10 ns. A supply step faster than that moves the input's gate-source voltage
-by nearly the whole step, and the threshold with it. A step down raises the
-falling detector's threshold, and a step up lowers it. The rising detector
-(``det_rise``) has its NMOS input DC-coupled to the RX node with its source
-on ground, so a step reaches it only through its load and moves it little.
+coupling capacitor into the gate of its PMOS input, and the gate takes its
+bias from the diode-connected bias copy through R1. The input's source and
+the gate's bias must move together on a fast step of the RX supply, because
+the RX node is held to ground at high frequency. Any difference between them
+is a change of the input's gate-source voltage, and it moves the threshold
+almost one for one. A capacitor from the gate to the supply does not help,
+because it attenuates the wanted pulse by the same ratio by which it makes
+the gate follow the supply.
+
+The input (M1), the bias copy (M4) and the string feed (M5) therefore sit on
+a local supply (``vloc``) inside the cell. It is fed from ``vdd`` through
+Rf = 1 kohm and held by a MOS capacitor (Mcf, 144000 fins, about 8 pF), so it
+settles in about 9 ns. The gate follows the bias copy through R1 = 50 kohm,
+about 1 ns with the coupling capacitor. By estimate from the node time
+constants that the bench prints, that is still at least 20 of them at every
+corner. A step therefore reaches the input's source and
+its gate bias alike, and the gate lags the source by at most a few millivolts
+while the local supply settles. The feed must follow the bias copy because
+its gate is on the copy's gate. The inverters after the input stay on
+``vdd``, and so do the code switches. The cell's ports are unchanged.
+
+The three devices on ``vloc`` draw about 28 uA, so ``vloc`` sits 31 mV
+below ``vdd`` at ss (operating point of the supply-step fixture, schematic).
+The input's current is set by the mirror from the bias copy, which shares
+that drop, so the drop moves only the headroom.
+
+The rising detector (``det_rise``) has its NMOS input DC-coupled to the RX
+node with its source on ground, so a step reaches it only through its load
+and moves it little.
 
 Supply-step case
 ----------------
@@ -63,11 +83,10 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/clune.toml detector`` on
-the schematic at ss (run ``cross_detector_ss3``) and at ss and -20 degC (run
-``cross_detector_slow_cold3``), both with codes 15 (rising) and 20 (falling)
-from the ss windows. Each cell gives the threshold shift in mV.
+the schematic at ss (run ``supply_a2``), with codes 15 (rising) and 21
+(falling) from the ss windows. Each cell gives the threshold shift in mV.
 
-.. list-table:: ss, 0.665 V, 100 degC
+.. list-table:: ss, 0.665 V, 100 degC, local supply
    :header-rows: 1
    :widths: 28 24 24 24
 
@@ -75,68 +94,113 @@ from the ss windows. Each cell gives the threshold shift in mV.
      - 1 ns after
      - 5 ns after
      - 20 ns after
-   * - Rising, step down (50.1 mV)
+   * - Rising, step down (50.2 mV)
      - -2.5
-     - -2.3
-     - -2.3
+     - -2.5
+     - -2.5
    * - Rising, step up
-     - +2.3
-     - +2.3
-     - +2.3
-   * - Falling, step down (51.9 mV)
-     - +39.6
-     - +27.0
-     - +4.2
-   * - Falling, step up
-     - at least -51.9, fires with no pulse
-     - -38.8
-     - -4.8
-
-.. list-table:: ss, 0.665 V, -20 degC
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - Case (flat-supply threshold)
-     - 1 ns after
-     - 5 ns after
-     - 20 ns after
-   * - Rising, step down (45.6 mV)
-     - -2.0
-     - -2.0
-     - -2.3
-   * - Rising, step up
-     - +2.0
-     - +2.0
      - +2.1
-   * - Falling, step down (47.9 mV)
-     - +40.0
-     - +27.8
-     - +4.9
+     - +2.1
+     - +2.1
+   * - Falling, step down (55.0 mV)
+     - +1.2
+     - +1.0
+     - -2.8
    * - Falling, step up
-     - at least -47.9, fires with no pulse
-     - at least -47.9, fires with no pulse
-     - -5.8
+     - -1.4
+     - -1.1
+     - +2.6
 
-``supply_step_mv`` reads 51.9 mV at ss and 47.9 mV at ss and -20 degC, both
-bounds from a falling detector that needs no pulse 1 ns after a step up. In
-every step-up case the step itself fired the falling detector before the
-plate edge. The rising detector moves by less than 2.6 mV in every case.
+``supply_step_mv`` reads 2.77 mV, no step fires either detector, and no
+detector fires with no pulse. The falling detector's remaining shift at
+20 ns has the sign and size of the rising detector's, which points to the
+bias cell on the RX supply rather than to the falling detector's gate.
 
-At ff, 100 degC and 0.665 V (run ``cross_detector_fast_hot_low``, codes 23
-and 31 from the ff windows) the falling detector at 88.1 mV moved by +34.0,
-+18.1 and -2.6 mV after a step down and by -37.6, -18.8 and +3.0 mV after a
-step up, at 1, 5 and 20 ns, and no step fired it. The rising detector moved
-by at most 3.5 mV there. The bench has not run this case at tt or ff.
+The same run holds the detector's locked rows at ss, and runs
+``supply_a2_tt`` and ``supply_a2_ff`` hold them at tt and ff (without the
+supply-step case, which runs at ss only).
+
+.. list-table:: Detector rows with the local supply (schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``thr_low_mv`` (at most 30)
+     - 9.61
+     - 13.05
+     - 9.10
+   * - ``thr_high_mv`` (at least 90)
+     - 248.7
+     - 216.3
+     - 270.5
+   * - ``thr_step_mv`` (at most 8)
+     - 5.10
+     - 5.65
+     - 6.10
+   * - ``thr_monotonic``
+     - 1
+     - 1
+     - 1
+   * - ``delay_rise_ps``, ``delay_fall_ps``
+     - 18.02, 13.83
+     - 23.77, 19.00
+     - 13.93, 10.36
+   * - ``tau_ps``
+     - 31.89
+     - 39.07
+     - 26.22
+
+Before the fix the falling detector's gate took its bias through 600 kohm
+with both devices on ``vdd``. At ss (run ``cross_detector_ss3``, codes 15 and
+20) its threshold moved by +39.6, +27.0 and +4.2 mV at 1, 5 and 20 ns after
+a step down, and a step up fired it with no pulse 1 ns after, so
+``supply_step_mv`` read 51.9 mV as a bound. At ss and -20 degC (run
+``cross_detector_slow_cold3``) it read 47.9 mV, also a bound, and at ff,
+100 degC and 0.665 V (run ``cross_detector_fast_hot_low``) the falling
+detector moved by up to 37.6 mV.
+
+Two fixes were run through the bench, both from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Attempt
+     - Change
+     - Run
+     - ``supply_step_mv`` at ss
+   * - 1
+     - R1 from 600 kohm to 12 kohm, everything on ``vdd``
+     - ``supply_a1``
+     - 3.26 mV, none fired
+   * - 2
+     - local supply (1 kohm, 8 pF MOS capacitor) for M1, M4 and M5, and R1 of
+       50 kohm
+     - ``supply_a2``
+     - 2.77 mV, none fired
+
+Attempt 1 met the shift and every locked row at tt, ss and ff (runs
+``supply_a1``, ``supply_a1_tt``, ``supply_a1_ff``), but its gate time
+constant of about 0.25 ns at ss is only about 6 node time constants. By
+that ratio the falling detector undershoots by about 15 % of a step, where
+the architecture allows 5 %, so it was not kept (``doc/failures.rst``). The
+undershoot itself was not simulated. A local
+supply alone, with R1 left at 600 kohm, was only simulated in a scratch
+transient: with 1 kohm and 22 pF the gate-source error was still 8.6 mV at
+20 ns, because the gate then lags a local supply that settles only about
+twice as slowly as the gate does.
 
 Open
 ----
 
-The ``supply_step`` row of ``signoff/pending`` stays open while the shift at
-ss exceeds 10 mV. The falling detector's shift 1 ns after a step down is
-four times that and larger than the model's voltage margin at ss (29.5 mV at
-the best codes), and a step up fires it as a false data edge. The fix is a supply path that moves the falling detector's source
-and its gate bias together at high frequency. Either the falling detector
-gets a filtered local supply whose time constant is long against the gate's
-10 ns, or its gate bias follows ``vdd`` as fast as the source does (for
-example a bias copy whose output reaches the gate through a small resistance
-at high frequency). Neither has been tried.
+The step case runs at ss only, so the shift has not been measured at tt or
+ff with the local supply. The model, lane, trim and margin benches have not
+been run on this schematic. The falling detector's threshold at each code
+has not been compared with the old schematic's in one run, so the ss
+windows in ``tests/cases/windows/ss`` and the model's trained codes must be
+regenerated with the model bench before the training and lane rows are read
+again. The 8 pF MOS capacitor is about the size of the bias cell's hold
+capacitor, and the layout must keep Rf and ``vloc`` local to the cell.

@@ -187,6 +187,15 @@ def test_feed_devices():
     assert trim.feed_devices(FEED_NETLIST) == {"det_rise": ["NM3a", "NM3b", "NM3c", "NM3d"], "det_fall": ["NM5a"]}
 
 
+def test_feed_and_chain_on_the_local_supply():
+    print("feed devices and the reference diode are found on the falling detector's local supply")
+    local = FEED_NETLIST.replace("NM5a ctap7 pb vdd vdd", "NM5a ctap7 pb vloc vloc")
+    local = local.replace("NM4a pb pb vdd vdd", "NM4a pb pb vloc vloc").replace("NM4b pb pb vdd vdd", "NM4b pb pb vloc vloc")
+    assert trim.feed_devices(local)["det_fall"] == ["NM5a"]
+    groups = {(cell, tuple(names)): direction for cell, names, direction in trim.chain_groups(local)}
+    assert groups[("det_fall", ("NM4a", "NM4b"))] == -1
+
+
 def test_chain_groups_walk_back_to_the_bias_diode():
     print("chain groups: bias diode, each feed, and the falling detector's reference diode and copy")
     groups = {(cell, tuple(names)): direction for cell, names, direction in trim.chain_groups(FEED_NETLIST)}
