@@ -116,6 +116,10 @@ detector fires with no pulse. The falling detector's remaining shift at
 20 ns has the sign and size of the rising detector's, which points to the
 bias cell on the RX supply rather than to the falling detector's gate.
 
+At ss and -20 degC (run ``supply_a2_cold``, ``--at temp=-20``, same codes)
+``supply_step_mv`` reads 2.27 mV, from the rising detector. The falling
+detector moves by at most 2.17 mV there, and no step fires either detector.
+
 The same run holds the detector's locked rows at ss, and runs
 ``supply_a2_tt`` and ``supply_a2_ff`` hold them at tt and ff (without the
 supply-step case, which runs at ss only).
