@@ -902,20 +902,17 @@ at rest widens into the 30 to 90 mV range.
 Supply step
 -----------
 
-The falling detector's input source sits on the RX supply, while its gate
-follows the supply only through 600 kohm and 16 fF. A fast supply step
-therefore moves its threshold nearly one for one. The ``detector`` bench
-steps the RX supply by 35 mV with a 100 ps edge, with each data detector at
-its trained code, and reads the threshold 1, 5 and 20 ns later
-(``doc/supply_step.rst``). At ss, with the data codes 15 and 20 (run
-``cross_detector_ss3``, schematic), the falling detector's threshold moved
-+39.6 mV 1 ns after a step down and +4.2 mV after 20 ns, and a step up fired
-it with no pulse. In the ``.ci/run`` of commit 44e20dd, with the codes 15 and
-21 trained on the 8 pF windows, the worst shift at ss was a bound of
-54.8 mV (the falling detector fired 1 ns after a step up), and the rising
-detector moved 2.5 mV at most. You must keep fast steps of the RX supply
-well under the voltage margin, or give the falling detector a filtered
-local supply. This remains open in ``signoff/pending``.
+The falling detector's input, its bias copy and its string feed sit on a
+local supply behind 1 kohm and an 8 pF MOS capacitor, about 31 mV below the
+RX supply at ss, and its gate follows the bias copy through 50 kohm. A supply
+step therefore reaches the input's source and its gate bias alike. The
+``detector`` bench steps the RX supply by 35 mV with a 100 ps edge, with each
+data detector at its trained code, and reads the threshold 1, 5 and 20 ns
+later (``doc/supply_step.rst``). At ss, with the data codes 15 and 21 (run
+``supply_a2``, schematic), the largest shift of either detector is 2.77 mV,
+and no step fires a detector. At ss and -20 degC it is 2.27 mV (run
+``supply_a2_cold``). Before the local supply, the falling detector moved by
++39.6 mV 1 ns after a step down at ss, and a step up fired it with no pulse.
 
 BIST margin map
 ---------------
@@ -977,7 +974,9 @@ of 0.894 to 0.935 UI and sampling margins of 51.2 to 54.3 ps (runs
 ``lane_slow_cold``, ``lane_fast_hot_low``, ``lane_slow_fast_passives`` and
 ``lane_fast_slow_passives``, schematic). What failed at the crossings is the
 training margin at ss and -20 degC and the falling detector's supply-step
-shift. ``README.md`` gives the crossing table.
+shift. Those runs came before the falling detector's local supply, the pulse
+stretchers and the overlap flag's new stack. ``README.md`` gives the
+crossing table.
 
 What was not run
 ----------------
@@ -987,7 +986,8 @@ bench with doubled wire loads printed its figures at tt and ff only, and its
 run at ss stopped before them, where the rising detector of seed 10 found no
 rest operating point. The supply-step case runs at
 ss only in CI, and has figures at the two crossings that start from ss and
-at ff, 100 degC and 0.665 V. Its fix has not been tried. The margin map
+at ff, 100 degC and 0.665 V, all of them before the local supply. With the
+local supply it has run at ss and at ss and -20 degC. The margin map
 bench is not part of CI (``make margin-map``). ``make retrain`` has not
 run with the 8 pF hold (with the 2 pF hold, codes trained at -20 °C left
 12.5 mV at 100 °C, and codes trained at 0.735 V left 20.6 mV at 0.665 V).
@@ -1010,9 +1010,6 @@ The rows and parts below stay open in ``signoff/pending``.
    * - ``review_top_jump``
      - with the chain at three sigma, code 55 can fall inside 30 to 90 mV at
        ss, so the jump into the last segment lands in the step window
-   * - ``supply_step``
-     - a 35 mV step of the RX supply moves the falling detector's threshold
-       by about 40 mV and can fire it
    * - ``doubled_loads_step``, ``doubled_loads_training``,
        ``doubled_loads_open``
      - with doubled loads the threshold step at ss is 10.0 mV, an offset die

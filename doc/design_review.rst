@@ -535,8 +535,9 @@ last CI run, with one AC run of the ss front end for the supply case.
      - a 30 mV droop at ss takes the voltage margin
      - A supply-step case in the detector bench and a supply path that moves
        the source and the gate bias together.
-     - the case (``doc/supply_step.rst``), which fails at ss; the supply path
-       is open (``signoff/pending``)
+     - the case (``doc/supply_step.rst``): with the falling detector's
+       input, bias copy and feed on a local supply (1 kohm, 8 pF) and its
+       gate resistor cut to 50 kohm, 2.77 mV at ss (run ``supply_a2``)
    * - 33
      - With both neighbours switching against every data edge, the lane's
        weakest wanted excursion at ss read 71.3 mV against the model's

@@ -367,6 +367,12 @@ on die 2 against 25 mV), as at ss, and the falling detector's supply-step
 shift at every crossing run (`doc/supply_step.rst`). Every other row run at
 a crossing was met.
 
+The crossing runs above came before the falling detector's local supply,
+the pulse stretchers and the overlap flag's new stack, and have not been
+repeated since, except the detector bench at slow and cold, where the
+largest supply-step shift is now 2.27 mV and nothing fires (run
+`supply_a2_cold`, schematic).
+
 The TX bench found no operating point at slow and cold until it was made to
 start from power-up, and that case is now the project row
 `tx_errors_slow_cold`. The pulse bench's capacitance fixtures, the model's
