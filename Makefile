@@ -5,7 +5,7 @@ XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory'
 CELLS    := $(basename $(notdir $(wildcard circuits/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist venv lane check test plots clean trim-sweep code-change crossings logic-windows training-trace aligned retrain flow margin-map margin-check
+.PHONY: all netlist venv lane check test plots clean trim-sweep code-change crossings logic-windows logic-map training-trace aligned retrain flow margin-map margin-check
 
 all: netlist
 
@@ -114,6 +114,12 @@ logic-windows:
 	      cat $$source/$$name.hex; } > tests/cases/windows/$$corner/$$name.hex || exit 1; \
 	  done; \
 	done
+
+# the ss margin map's verdicts at the BIST grid points for the logic bench
+MAP_RUN ?= $(MAP_SS)
+logic-map: venv
+	$(PYTHON) -m clune.margin_map $(MAP_RUN) tests/cases/margin_map/ss.txt \
+	  "the margin_map bench (signoff sim signoff/clune.toml margin_map --corner ss) in $(MAP_RUN)"
 
 clean:
 	rm -rf build

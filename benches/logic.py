@@ -32,7 +32,8 @@ def split(groups, count):
 
 def run_part(compiled, folder, index, groups):
     """One Icarus run of some groups; returns its output and echoes its progress."""
-    command = ["vvp", "-n", str(compiled), f"+cases={ROOT / 'tests/cases/windows'}", f"+only={','.join(groups)}"]
+    command = ["vvp", "-n", str(compiled), f"+cases={ROOT / 'tests/cases/windows'}",
+               f"+maps={ROOT / 'tests/cases/margin_map'}", f"+only={','.join(groups)}"]
     lines = []
     with subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as run:
         for line in run.stdout:

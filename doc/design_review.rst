@@ -90,7 +90,8 @@ First review
        assertion in every case and ``strobe_override_slew``; ``logic``
        bench ``bist_map`` cases at tt, ss and ff: serpentine order, maps
        read back exactly, trained codes and a new alignment after a slip of
-       the byte boundary during BIST
+       the byte boundary during BIST; ``bist_margin_map_ss``: the map read
+       back is 0 exactly at the passing points of the model's ss margin map
    * - 9
      - Marker ``16'h00FF`` reversed equals its own rotation, so a reversed
        bit order aligns.

@@ -260,6 +260,30 @@ bits of the lane made no error there. The check covers one end of each axis
 at ss only, so the lower strobe edge (codes 23 and 24) and the lower offset
 edge have not run on transistors.
 
+Logic bench table
+-----------------
+
+``make logic-map`` writes the ss map's verdict at each of the 256 BIST grid
+points into ``tests/cases/margin_map/ss.txt``, which is committed with the
+line that names its generator and run. It reads ``margin_map.csv`` and
+``margin_axes.csv`` of the run in ``MAP_RUN`` (``build/sweeps`` by default)
+and refuses a run at another corner and, as every reader of the map does, a
+map written under another pass rule. The file holds the trained data rise,
+data fall and strobe codes, then a row of 16 verdicts (1 passes) for each
+offset from -16 to +14. The committed table is from run ``mapguard_map_ss``
+and passes 109 points. The CI runs only the logic bench, which reads the
+committed table, so you must run ``make logic-map`` again after the map
+changes.
+
+The strobe columns of the map and of the BIST grid are the same codes, 0 to
+120 in steps of 8. The rows are offsets from two trainings, the model's
+nominal die for the map and the logic's for BIST, so the
+``bist_margin_map_ss`` case of the logic bench first checks that the logic
+trains on the ss window files to the table's codes (15, 21 and 37). The map
+clips the data codes to 0 to 63, while BIST does not measure a point off
+that range and reads it as 15. At ss this affects only the offset -16 row
+(data rise code -1), which the map fails on voltage, so both agree there.
+
 Attempts
 --------
 

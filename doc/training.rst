@@ -744,6 +744,18 @@ the status, and the trained codes after the sweep. The stand-in drops one
 bit while the codes return, so the words after the sweep carry the marker
 at the word boundary only when alignment has been repeated.
 
+The ``bist_margin_map_ss`` case runs the sweep at ss with the reset grid and
+dwell while the stand-in answers from the model's margin map instead of the
+window files. During the sweep both data detectors fire at every wanted
+edge, and the sampler flips every 8th bit on average at a grid point that
+``tests/cases/margin_map/ss.txt`` fails (codes between grid points pass).
+The stand-in returns to the window files when the codes return. The map
+read back must hold 0 at the 109 points that the model passes and a count
+above 0 at every other point, and the case checks the steps, the status,
+the trained codes and the repeated alignment as the other BIST cases do.
+Because the model's timing margin changes from row to row, this map's
+strobe edges differ from those of the strobe window file.
+
 Each case prints ``PASS`` or ``FAIL`` with the review finding it covers, and a
 case that trains fails when it takes more than 1,843 word clocks, 10 % under
 the time-out. The ``logic`` bench of ``signoff/clune.toml`` runs every case

@@ -65,6 +65,11 @@ module lane_standin (
   bit     reversed;
   bit     stuck_zero;
 
+  // BIST grid points answered from a margin map table: trained data and strobe codes, 1 where a point passes
+  bit     map_answers;
+  integer map_codes [3];
+  bit     map_pass [16][16];
+
   integer tick;
   integer upper [4];
   integer misses [4];
@@ -100,9 +105,10 @@ module lane_standin (
       since_clear[k]       = 0;
       once_added[k]        = 0;
     end
-    reversed   = 0;
-    stuck_zero = 0;
-    slip_bits  = 0;
+    reversed    = 0;
+    stuck_zero  = 0;
+    slip_bits   = 0;
+    map_answers = 0;
   end
 
   // first code of each detector that misses wanted edges
@@ -179,9 +185,24 @@ module lane_standin (
     return state != 4 && state != 5 && state != 6 && state != 7;
   endfunction
 
+  // Grid points that the table fails, from offsets -16 to +14 by 2 and strobe codes 0 to 120 by 8.
+  // Codes between grid points pass, because the sweep counts only on the grid.
+  function automatic bit map_point_fails();
+    integer moved;
+    moved = int'(thr_data_rise) - map_codes[0];
+    if (int'(thr_data_fall) - map_codes[1] != moved || moved < -16 || moved > 14 || moved % 2 != 0
+        || strobe % 8 != 0 || strobe > 120)
+      return 0;
+    return !map_pass[(moved + 16) / 2][strobe / 8];
+  endfunction
+
   // status of a detector at its code, with its offset; far above the window every pulse is lost
   function automatic integer code_status(integer k, integer code);
     integer index;
+
+    // keep the data detectors on every edge while the table answers, so that only the table makes errors
+    if (map_answers && k < 2)
+      return 0;
     index = code + offset[k];
     if (index < 0)
       return 1;
@@ -348,11 +369,12 @@ module lane_standin (
         moved     = 1;
       end
 
-      // sampler: errors while the strobe or a data detector code fails
+      // sampler: errors while the strobe or a data detector code fails, or at a point that the table fails
       noise   = {noise[14:0], noise[15] ^ noise[13] ^ noise[12] ^ noise[10]};
       sampled = stuck_zero ? 1'b0 : data_nrz;
-      if ((strobe_status[strobe] != 0 || data_code_fails(0, thr_data_rise)
-           || data_code_fails(1, thr_data_fall)) && noise[2:0] == 3'd0)
+      if ((map_answers ? map_point_fails()
+                       : strobe_status[strobe] != 0 || data_code_fails(0, thr_data_rise)
+                         || data_code_fails(1, thr_data_fall)) && noise[2:0] == 3'd0)
         sampled = !sampled;
 
       // divider on the restored clock, held in reset with the receiver

@@ -209,6 +209,7 @@ module logic_tb;
 
   integer reset_unknowns;
   string  windows_root;
+  string  maps_root;
   string  case_name;
   bit     file_error;
 
@@ -317,6 +318,7 @@ module logic_tb;
     lane.clock_every = 16;
     lane.tx_silent   = 0;
     lane.slip_bits   = 0;
+    lane.map_answers = 0;
     for (int k = 0; k < 4; k++) begin
       lane.weak_codes[k]  = 0;
       lane.extra_codes[k] = 0;
@@ -1353,6 +1355,125 @@ module logic_tb;
     report(name, reason);
   endtask
 
+  // BIST at ss against the model's margin map. The stand-in answers every grid point from the map's
+  // verdicts, so the map read back must hold 0 exactly where the model passes and a count elsewhere.
+  task automatic case_bist_margin_map();
+    integer      words, waited, wrong_points, pass_points, off_points;
+    integer      trained_codes [5];
+    logic [7:0]  table_raw [3 + MAP_POINTS];
+    logic [15:0] value;
+    string       name, reason, path, line;
+    name   = "bist_margin_map_ss (finding 8)";
+    reason = "";
+    default_lane();
+    load_windows({windows_root, "/ss"});
+
+    // read the table of the ss map
+    path = {maps_root, "/ss.txt"};
+    for (int i = 0; i < 3 + MAP_POINTS; i++)
+      table_raw[i] = 8'bx;
+    if (maps_root.len() != 0)
+      $readmemh(path, table_raw);
+    for (int i = 0; i < 3 + MAP_POINTS; i++)
+      if ($isunknown(table_raw[i]) || (i >= 3 && table_raw[i] > 8'd1)) begin
+        report(name, $sformatf(" the map table %s is missing or garbled at value %0d;", path, i));
+        return;
+      end
+    pass_points = 0;
+    for (int point = 0; point < MAP_POINTS; point++) begin
+      lane.map_pass[point / MAP_SIDE][point % MAP_SIDE] = table_raw[3 + point][0];
+      pass_points = pass_points + table_raw[3 + point][0];
+    end
+    for (int k = 0; k < 3; k++)
+      lane.map_codes[k] = table_raw[k];
+
+    // train on the ss windows, which must give the map's trained codes
+    reset_lane(0, 0, 0);
+    train(words);
+    $display("  %s: trained: %s", name, status_text());
+    if (!trained) begin
+      report(name, " not trained;");
+      return;
+    end
+    check_codes(reason);
+    for (int k = 0; k < 5; k++)
+      trained_codes[k] = any_code(k);
+
+    // The BIST rows count from the logic's trained codes and the map's rows from the model's, so the
+    // offsets match only when both trainings agree. The strobe columns are codes on both sides.
+    if (trained_codes[0] != lane.map_codes[0] || trained_codes[1] != lane.map_codes[1]
+        || trained_codes[4] != lane.map_codes[2])
+      reason = {reason, $sformatf(" trained codes %0d %0d %0d, the map's %0d %0d %0d;", trained_codes[0],
+                                  trained_codes[1], trained_codes[4], lane.map_codes[0], lane.map_codes[1],
+                                  lane.map_codes[2])};
+
+    // reset grid and dwell, answered from the table
+    bus_write_word(8'h30, 16'd16);
+    bus_write_word(8'h31, {4'd8, 1'b0, 3'd2, 2'b00, 6'(-16)});
+    lane.map_answers = 1;
+
+    // sweep, then return the stand-in to its windows and slip the byte boundary while the codes return
+    bist_points     = 0;
+    bist_step_count = 0;
+    bus_write_word(8'h00, 16'd2);
+    waited = 0;
+    while (rx.sequencer.step != BIST_RESTORE && !timed_out && waited < BIST_LIMIT) begin
+      @(posedge ref_clk);
+      waited = waited + 1;
+    end
+    lane.map_answers = 0;
+    lane.slip_bits   = 1;
+    while (!trained && !timed_out && waited < BIST_LIMIT) begin
+      @(posedge ref_clk);
+      waited = waited + 1;
+    end
+    repeat (4) @(posedge ref_clk);
+    $display("  BIST and realignment took %0d word clocks, %0d points measured: %s", waited, bist_points, status_text());
+    bist_step_count = -1;
+
+    bus_read_word(8'h01, value);
+    if (!value[7] || !value[4] || value[3:0] != 4'(TRAINED_STEP))
+      reason = {reason, $sformatf(" status %h after BIST;", value)};
+    if (!(bist_steps[0] == BIST_SWEEP && bist_steps[1] == BIST_RESTORE && bist_steps[2] == ALIGN_STEP
+          && bist_steps[3] == TRAINED_STEP))
+      reason = {reason, $sformatf(" steps %0d %0d %0d %0d after the request, expected %0d %0d %0d %0d;",
+                                  bist_steps[0], bist_steps[1], bist_steps[2], bist_steps[3],
+                                  BIST_SWEEP, BIST_RESTORE, ALIGN_STEP, TRAINED_STEP)};
+    for (int k = 0; k < 5; k++)
+      if (any_code(k) != trained_codes[k])
+        reason = {reason, $sformatf(" code %0d at %0d after BIST, trained %0d;", k, any_code(k), trained_codes[k])};
+
+    // zero counts exactly at the map's passing points
+    wrong_points = 0;
+    off_points   = 0;
+    for (int point = 0; point < MAP_POINTS; point++) begin
+      bus_write_word(8'h32, 16'(point));
+      bus_read_word(8'h33, value);
+      if (off_range(trained_codes[0] - 16 + 2 * (point / MAP_SIDE), trained_codes[1] - 16 + 2 * (point / MAP_SIDE),
+                    8 * (point % MAP_SIDE)))
+        off_points = off_points + 1;
+      if ($isunknown(value) || value > 16'(MAP_FULL)
+          || (lane.map_pass[point / MAP_SIDE][point % MAP_SIDE] ? value != 16'd0 : value == 16'd0)) begin
+        if (wrong_points < 4)
+          $display("    point %0d (row %0d, column %0d) reads %0d, the map %s it", point, point / MAP_SIDE,
+                   point % MAP_SIDE, value, lane.map_pass[point / MAP_SIDE][point % MAP_SIDE] ? "passes" : "fails");
+        wrong_points = wrong_points + 1;
+      end
+      if (point % MAP_SIDE == 0)
+        line = "";
+      line = {line, $sformatf("%h", value[3:0])};
+      if (point % MAP_SIDE == MAP_SIDE - 1)
+        $display("    offset %3d: %s", -16 + 2 * (point / MAP_SIDE), line);
+    end
+    $display("    %0d of %0d points pass on the map, %0d off the code range, %0d read wrong", pass_points,
+             MAP_POINTS, off_points, wrong_points);
+    if (wrong_points != 0)
+      reason = {reason, $sformatf(" %0d map points disagree with the margin map;", wrong_points)};
+
+    check_words(reason);
+    report(name, reason);
+  endtask
+
   // one training run for the model and lane benches
   task automatic case_single();
     integer words;
@@ -1412,6 +1533,8 @@ module logic_tb;
 
     if (!$value$plusargs("only=%s", only))
       only = "";
+    if (!$value$plusargs("maps=%s", maps_root))
+      maps_root = "";
     if (chosen("reset")) case_reset();
     if (chosen("model")) case_model("tt", "findings 3, 4, 10");
     if (chosen("model")) case_model("ss", "findings 3, 4, 10");
@@ -1456,6 +1579,7 @@ module logic_tb;
     if (chosen("bist")) case_bist("ss", 16, -16, 2, 8, 0);
     if (chosen("bist")) case_bist("ff", 16, -16, 2, 8, 0);
     if (chosen("bist")) case_bist("ss", 8, -30, 4, 9, 1);
+    if (chosen("bist_map")) case_bist_margin_map();
 
     $display("  most word clocks: %0d in %s", worst_words, worst_case);
     $display("cases = %0d", cases);
