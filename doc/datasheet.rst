@@ -956,6 +956,13 @@ It made errors only at strobe code 51 (4 errors), which the map fails, and
 ran clean at offset +10, which the map fails on voltage. The lower edges of
 the map and the corners tt and ff have no transistor check.
 
+The ``logic`` bench runs the BIST mode against the ss map as well
+(``bist_margin_map_ss``). Its lane stand-in errs at exactly the points that
+the map fails, and the error-count map read back through the registers must
+be zero at the 109 passing points and non-zero at the others (run
+``bistmap_logic``, 140 cases, no failure). The tt and ff maps have no such
+case.
+
 Crossed corners
 ---------------
 
@@ -1014,6 +1021,3 @@ The rows and parts below stay open in ``signoff/pending``.
        ``doubled_loads_open``
      - with doubled loads the threshold step at ss is 10.0 mV, an offset die
        timed out at ss, and the trim bench has no figures at ss
-   * - ``bist_margin_map``
-     - the logic bench does not yet check the BIST error-count map against
-       the model's margin map
