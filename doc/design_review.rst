@@ -645,3 +645,46 @@ a scratch copy. Findings are numbered on from the trim and model review.
      - A coarse scan with no pulse reports its own cause, and a training
        request must follow the TX start.
      - ``logic`` bench late-TX case
+
+Review of the toggle stretcher, the flags and the local supply
+--------------------------------------------------------------
+
+The pulse stretchers before the toggle dividers, the overlap flag's new
+stack, the alternation flags in the toggle clocks and the falling detector's
+local supply changed the RX front end and its logic, so each got a review by
+a reviewer who had no part in it. The reviewers worked cases through short
+scratch decks on the schematic, a static timing run on the routed RX logic
+(run s20 pairflag_flow2) and the logic bench's cases in a scratch copy.
+
+No fault was shown in the stretcher, the overlap flag or the alternation
+flags. The partner samples of the alternation flags meet their 100 ps bound
+with at least 84.7 ps of slack at slow, and a healthy pair leaves about
+110 ps of hold, which the flow does not check. The stretcher is ready again
+126 ps after its output rises at ss and gave one full output for every pulse
+at a spacing of 125 ps. Charge sharing lifts the overlap flag's inner node by
+61 to 70 mV in normal data, and its output stays below 2 mV. Two points were
+noted without a failing case: a deck that starts from a DC solution leaves
+the stretcher half-way between the rails for up to 245 ps (at ff with the
+divider's reset low, that solution fails), and the logic bench's one-edge
+cases miss one edge at a single position of the trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - With the falling detector's gate resistor cut to 50 kohm, a rising
+       edge at the RX node leaves the gate about 4 mV (ss) and 6 mV (ff)
+       closer to firing than the coupled RX node for about 1 ns, while the
+       model builds its responses from the RX node alone and carries about
+       1.3 mV of wander.
+     - the model is optimistic for the falling detector by up to 4 mV at
+       ss, where the training margin already misses
+     - Carry the gate's high-pass in the model's falling path, or lengthen
+       the gate's time constant. Not built.
+     - open (``signoff/pending``)
