@@ -1021,3 +1021,6 @@ The rows and parts below stay open in ``signoff/pending``.
        ``doubled_loads_open``
      - with doubled loads the threshold step at ss is 10.0 mV, an offset die
        timed out at ss, and the trim bench has no figures at ss
+   * - ``review_gate_tail``
+     - the falling detector's gate, behind 50 kohm, lags the RX node by about
+       4 mV at ss after a rising edge, and the model does not carry it
