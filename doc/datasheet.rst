@@ -305,7 +305,8 @@ clock fall, strobe.
        strobe code
    * - 0x26
      - trial
-     - bits 4:0 words checked, 6:5 overlap flags (data, clock)
+     - bits 4:0 words checked, 6:5 overlap flags (data, clock), 8:7
+       alternation flags (data, clock)
 
 Operating conditions
 --------------------

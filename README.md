@@ -56,7 +56,8 @@ direction and counts toggles against pulses.
 | Plate driver | `plate_driver` | inverter chain into the TX electrode |
 | RX bias | `rx_bias` | bias line and node hold, sets the node time constant |
 | Rising detector | `det_rise` | NMOS current-mirror threshold detector |
-| Falling detector | `det_fall` | PMOS complement, AC-coupled |
+| Falling detector | `det_fall` | PMOS complement, AC-coupled, on a filtered local supply |
+| Pulse stretcher | `pulse_stretch` | widens each detector pulse for its toggle divider |
 | NRZ latch | `nrz_latch` | set/reset latch with a sticky overlap flag |
 | Delay stage | `delay_stage` | one stage of the 14-stage strobe line, 7-bit code |
 | StrongARM | `strongarm` | sampler |
@@ -88,21 +89,27 @@ switching. The model evaluates the same codes beside it.
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 | 0 | 0 | 0 | `lane` |
 | Bits compared | 304 | 296 | 304 | at least 254 | `lane` |
-| Eye width at the sampler input | 0.921 UI | 0.861 UI | 0.940 UI | at least 0.55 UI at ss | `lane` |
+| Eye width at the sampler input | 0.936 UI | 0.892 UI | 0.953 UI | at least 0.55 UI at ss | `lane` |
 | Eye width with the detector pair's wire loads doubled | | 0.760 UI | | at least 0.45 UI at ss (stretch) | `lane_wire2x` |
-| Sampling margin, strobe edge to the nearest data crossing | 53.2 ps | 47.8 ps | 55.4 ps | at least 31.25 ps | `lane` |
-| Model's sampling margin at the same codes | 53.5 ps | 48.1 ps | 56.4 ps | | `lane`, model |
-| Model eye at the same codes | 0.904 UI | 0.847 UI | 0.938 UI | | `lane`, model |
-| Eye agreement, model against transistors | 1.9 % | 1.7 % | 0.2 % | at most 20 % | `lane` |
-| Lane energy, IP supplies | 0.137 pJ/bit | 0.107 pJ/bit | 0.183 pJ/bit | at most 0.8 pJ/bit at tt | `lane` |
-| Capture margin at 2 GHz | 111 ps | 104 ps | 114 ps | at least 60 ps | `lane` |
+| Sampling margin, strobe edge to the nearest data crossing | 54.4 ps | 50.8 ps | 56.5 ps | at least 31.25 ps | `lane` |
+| Model's sampling margin at the same codes | 53.0 ps | 47.5 ps | 55.9 ps | | `lane`, model |
+| Model eye at the same codes | 0.902 UI | 0.845 UI | 0.938 UI | | `lane`, model |
+| Eye agreement, model against transistors | 3.7 % | 5.3 % | 1.6 % | at most 20 % | `lane` |
+| Lane energy, IP supplies | 0.139 pJ/bit | 0.109 pJ/bit | 0.186 pJ/bit | at most 0.8 pJ/bit at tt | `lane` |
+| Capture margin at 2 GHz | 111 ps | 102 ps | 114 ps | at least 60 ps | `lane` |
 | Capture margin at 1 GHz | 239 ps | 233 ps | 242 ps | | `lane` |
-| Trained codes: data rise, data fall, clock rise, clock fall, strobe | 21, 26, 20, 25, 54 | 15, 21, 15, 20, 37 | 25, 32, 23, 31, 69 | | `lane`, logic |
+| Trained codes: data rise, data fall, clock rise, clock fall, strobe | 21, 26, 20, 25, 54 | 15, 21, 15, 20, 37 | 24, 33, 23, 32, 69 | | `lane`, logic |
 
-Every column is from the lane benches of the last sign-off run on a clean
-clone of this tree. The doubled-load row is from `signoff sim signoff/clune.toml
-lane_wire2x --corner ss`, which also ran 0 errors in 304 bits
-(`doc/doubled_loads.rst`). The lane's sampling margin is taken from the raw strobe
+Every column is from `signoff sim signoff/clune.toml lane --corner C` on
+this tree's circuits (runs `pre_lane_tt`, `pre_lane_ss` and `pre_lane_ff`),
+with the pulse stretchers, the overlap flag's new stack and the falling
+detector's local supply. The doubled-load row is from the `lane_wire2x`
+bench of the `.ci/run` of commit d93daa6, before those three changes, which
+also ran 0 errors in 304 bits (`doc/doubled_loads.rst`). The eye grew by 0.013
+to 0.031 UI with those changes. The stretcher loads each detector output
+less than the toggle buffer did, so the NRZ latch switches 4.6 to 6.7 ps
+earlier at ss (scratch deck), which is the likely cause, but no run
+separates the three changes. The lane's sampling margin is taken from the raw strobe
 edge, and the model's from the sampler's decision point, 7 to 9 ps after
 it.
 
