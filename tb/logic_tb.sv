@@ -1212,13 +1212,46 @@ module logic_tb;
     return 0;
   endfunction
 
+  // Start a BIST sweep, then return the stand-in to its windows and slip the lane's byte boundary by a
+  // bit while the codes return, and check the status and the step order after the request.
+  task automatic run_bist(inout string reason);
+    integer      waited;
+    logic [15:0] value;
+    bist_points     = 0;
+    bist_step_count = 0;
+    bus_write_word(8'h00, 16'd2);
+    waited = 0;
+    while (rx.sequencer.step != BIST_RESTORE && !timed_out && waited < BIST_LIMIT) begin
+      @(posedge ref_clk);
+      waited = waited + 1;
+    end
+    lane.map_answers = 0;
+    lane.slip_bits   = 1;
+    while (!trained && !timed_out && waited < BIST_LIMIT) begin
+      @(posedge ref_clk);
+      waited = waited + 1;
+    end
+    repeat (4) @(posedge ref_clk);
+    $display("  BIST and realignment took %0d word clocks, %0d points measured: %s", waited, bist_points, status_text());
+    bist_step_count = -1;
+
+    bus_read_word(8'h01, value);
+    if (!value[7] || !value[4] || value[3:0] != 4'(TRAINED_STEP))
+      reason = {reason, $sformatf(" status %h after BIST;", value)};
+    if (!(bist_steps[0] == BIST_SWEEP && bist_steps[1] == BIST_RESTORE && bist_steps[2] == ALIGN_STEP
+          && bist_steps[3] == TRAINED_STEP))
+      reason = {reason, $sformatf(" steps %0d %0d %0d %0d after the request, expected %0d %0d %0d %0d;",
+                                  bist_steps[0], bist_steps[1], bist_steps[2], bist_steps[3],
+                                  BIST_SWEEP, BIST_RESTORE, ALIGN_STEP, TRAINED_STEP)};
+  endtask
+
   // BIST after training: the map read back through the registers against the windows, the order of
   // the points, the settling before each count, the trained codes afterwards and the new alignment.
   // The stand-in flips 1 bit in 8 at random outside a window, which gave at least 31 errors in 16
   // words, so a point outside its windows must read 15 there. Under 16 words it need only read above 0.
   task automatic case_bist(input string corner, input integer dwell, input integer first,
                            input integer data_step, input integer strobe_step, input bit early_request);
-    integer      words, waited, measured, wrong_points, wrong_order, short_settle, full_points;
+    integer      words, measured, wrong_points, wrong_order, short_settle, full_points;
     integer      trained_codes [5];
     integer      expected [MAP_POINTS];
     bit          partial [MAP_POINTS];
@@ -1259,32 +1292,7 @@ module logic_tb;
     if (value != grid)
       reason = {reason, $sformatf(" grid reads %h against %h;", value, grid)};
 
-    // start, and slip the lane's byte boundary by a bit while the codes return
-    bist_points     = 0;
-    bist_step_count = 0;
-    bus_write_word(8'h00, 16'd2);
-    waited = 0;
-    while (rx.sequencer.step != BIST_RESTORE && !timed_out && waited < BIST_LIMIT) begin
-      @(posedge ref_clk);
-      waited = waited + 1;
-    end
-    lane.slip_bits = 1;
-    while (!trained && !timed_out && waited < BIST_LIMIT) begin
-      @(posedge ref_clk);
-      waited = waited + 1;
-    end
-    repeat (4) @(posedge ref_clk);
-    $display("  BIST and realignment took %0d word clocks, %0d points measured: %s", waited, bist_points, status_text());
-    bist_step_count = -1;
-
-    bus_read_word(8'h01, value);
-    if (!value[7] || !value[4] || value[3:0] != 4'(TRAINED_STEP))
-      reason = {reason, $sformatf(" status %h after BIST;", value)};
-    if (!(bist_steps[0] == BIST_SWEEP && bist_steps[1] == BIST_RESTORE && bist_steps[2] == ALIGN_STEP
-          && bist_steps[3] == TRAINED_STEP))
-      reason = {reason, $sformatf(" steps %0d %0d %0d %0d after the request, expected %0d %0d %0d %0d;",
-                                  bist_steps[0], bist_steps[1], bist_steps[2], bist_steps[3],
-                                  BIST_SWEEP, BIST_RESTORE, ALIGN_STEP, TRAINED_STEP)};
+    run_bist(reason);
     for (int k = 0; k < 5; k++)
       if (any_code(k) != trained_codes[k])
         reason = {reason, $sformatf(" code %0d at %0d after BIST, trained %0d;", k, any_code(k), trained_codes[k])};
@@ -1358,7 +1366,7 @@ module logic_tb;
   // BIST at ss against the model's margin map. The stand-in answers every grid point from the map's
   // verdicts, so the map read back must hold 0 exactly where the model passes and a count elsewhere.
   task automatic case_bist_margin_map();
-    integer      words, waited, wrong_points, pass_points, off_points;
+    integer      words, wrong_points, pass_points, off_points;
     integer      trained_codes [5];
     logic [7:0]  table_raw [3 + MAP_POINTS];
     logic [15:0] value;
@@ -1412,33 +1420,7 @@ module logic_tb;
     bus_write_word(8'h31, {4'd8, 1'b0, 3'd2, 2'b00, 6'(-16)});
     lane.map_answers = 1;
 
-    // sweep, then return the stand-in to its windows and slip the byte boundary while the codes return
-    bist_points     = 0;
-    bist_step_count = 0;
-    bus_write_word(8'h00, 16'd2);
-    waited = 0;
-    while (rx.sequencer.step != BIST_RESTORE && !timed_out && waited < BIST_LIMIT) begin
-      @(posedge ref_clk);
-      waited = waited + 1;
-    end
-    lane.map_answers = 0;
-    lane.slip_bits   = 1;
-    while (!trained && !timed_out && waited < BIST_LIMIT) begin
-      @(posedge ref_clk);
-      waited = waited + 1;
-    end
-    repeat (4) @(posedge ref_clk);
-    $display("  BIST and realignment took %0d word clocks, %0d points measured: %s", waited, bist_points, status_text());
-    bist_step_count = -1;
-
-    bus_read_word(8'h01, value);
-    if (!value[7] || !value[4] || value[3:0] != 4'(TRAINED_STEP))
-      reason = {reason, $sformatf(" status %h after BIST;", value)};
-    if (!(bist_steps[0] == BIST_SWEEP && bist_steps[1] == BIST_RESTORE && bist_steps[2] == ALIGN_STEP
-          && bist_steps[3] == TRAINED_STEP))
-      reason = {reason, $sformatf(" steps %0d %0d %0d %0d after the request, expected %0d %0d %0d %0d;",
-                                  bist_steps[0], bist_steps[1], bist_steps[2], bist_steps[3],
-                                  BIST_SWEEP, BIST_RESTORE, ALIGN_STEP, TRAINED_STEP)};
+    run_bist(reason);
     for (int k = 0; k < 5; k++)
       if (any_code(k) != trained_codes[k])
         reason = {reason, $sformatf(" code %0d at %0d after BIST, trained %0d;", k, any_code(k), trained_codes[k])};
