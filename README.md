@@ -126,15 +126,15 @@ and the 8 dies.
 |---|---|---|---|---|---|
 | Every die trained, nominal and 8 with offsets | 1 | 1 | 1 | 1 | `model` |
 | Longest training, every die | 1648 word clocks | 1648 word clocks | 1616 word clocks | at most 2048 | `model` |
-| Least margin at the trained codes, every die | 32.8 mV (die 2) | 21.4 mV (die 2) | 46.1 mV (die 2) | at least 25 mV | `model` |
+| Least margin at the trained codes, every die | 32.1 mV (die 2) | 21.6 mV (die 2) | 46.4 mV (die 2) | at least 25 mV | `model` |
 | Nominal die: training time | 1616 word clocks | 1648 word clocks | 1616 word clocks | | `model` |
-| Nominal die: margin at the trained and at the best codes | 37.0, 42.6 mV | 23.9, 29.3 mV | 51.1, 58.8 mV | | `model` |
-| Nominal die: sampling margin at the trained strobe code | 53.5 ps | 48.1 ps | 56.4 ps | | `model` |
+| Nominal die: margin at the trained and at the best codes | 36.7, 43.1 mV | 24.0, 29.0 mV | 49.2, 59.1 mV | | `model` |
+| Nominal die: sampling margin at the trained strobe code | 53.0 ps | 47.5 ps | 55.9 ps | | `model` |
 | Weak step of 28 mV ends in `TIMEOUT` | 1 | 1 | 1 | 1 | `model` |
 
-Every figure is from the model benches of a `.ci/run` on a clean clone of
-this tree (commit d93daa6, with the offset dies at 14.4 and 13.3 mV sigma
-and the search pulses at a 1.5 ps largest step), from the model.
+Every figure is from the model benches of the `.ci/run` on a clean clone
+of commit f913e6d (the present circuits, the offset dies at 14.4 and
+13.3 mV sigma), from the model.
 
 Training centres each window in codes. Below 30 mV the string trim's steps
 at ss are 5 to 8 mV against about 3 mV above, so the centre in codes lies one
@@ -154,13 +154,13 @@ supply (`doc/training.rst`); it has not been run with the 8 pF hold.
 
 | Figure | tt | ss | ff | Limit or budget | Run |
 |---|---|---|---|---|---|
-| Lowest threshold at or above 0 mV | 9.3 mV | 13.1 mV | 8.7 mV | at most 30 mV | `detector` |
-| Lowest code's threshold, rise and fall | -68.7, -152.2 mV | -61.3 mV, below -305 mV | -89.3, -174.3 mV | | `detector` |
-| Highest threshold, the lower of the pair | 249.1 mV | 215.7 mV | 270.0 mV | at least 90 mV | `detector` |
-| Largest threshold step, 30 to 90 mV | 4.7 mV | 5.2 mV | 6.5 mV | at most 8 mV | `detector` |
-| Rise and fall detector delay at an 85 mV pulse | 18.0, 13.7 ps | 23.8, 18.8 ps | 13.9, 10.6 ps | within 8 ps of each other | `detector` |
-| Node time constant | 35.2 ps | 43.2 ps | 29.0 ps | 25 to 45 ps | `detector` |
-| Bias and one detector pair, supply current | 68 uA | 59 uA | 83 uA | | `detector` |
+| Lowest threshold at or above 0 mV | 9.3 mV | 13.3 mV | 9.1 mV | at most 30 mV | `detector` |
+| Lowest code's threshold, rise and fall | -69.9, -147.9 mV | -61.8 mV, below -305 mV | -93.1, -188.6 mV | | `detector` |
+| Highest threshold, the lower of the pair | 249.0 mV | 216.2 mV | 270.1 mV | at least 90 mV | `detector` |
+| Largest threshold step, 30 to 90 mV | 5.2 mV | 4.9 mV | 6.1 mV | at most 8 mV | `detector` |
+| Rise and fall detector delay at an 85 mV pulse | 17.8, 13.7 ps | 23.4, 18.7 ps | 13.8, 10.2 ps | within 8 ps of each other | `detector` |
+| Node time constant | 31.9 ps | 39.1 ps | 26.2 ps | 25 to 45 ps | `detector` |
+| Bias and one detector pair, supply current | 67 uA | 58 uA | 81 uA | | `detector` |
 | Strobe step | 3.6 ps | 3.9 ps | 4.1 ps | at most 5 ps at ss | `delay` |
 | Strobe range, codes 0 to 127 | 301 ps | 385 ps | 255 ps | at least 125 ps at ff | `delay` |
 | Strobe line duty error | 2.9 ps | 4.8 ps | 2.6 ps | at most 5 ps | `delay` |
@@ -171,6 +171,13 @@ supply (`doc/training.rst`); it has not been run with the 8 pF hold.
 | Flat divider, settled step over the swing | 0.250 | 0.214 | 0.288 | about 0.25 | `pulse` |
 | RX node load, electrode, ESD and receivers | 60.1 fF | 66.0 fF | 54.3 fF | 60 fF ±10 % | `pulse` |
 | Receiver input capacitance, bias and pair | 1.14 fF | 1.10 fF | 1.21 fF | at most 4 fF a detector | `pulse` |
+
+The detector rows, the delay rows at ss and ff and the plate edge at ss are
+from the benches of the `.ci/run` on a clean clone of commit f913e6d. The
+other delay and TX figures come from earlier runs of the same cells. The
+pulse rows are from `signoff sim
+signoff/clune.toml pulse --corner C` before the falling detector's local
+supply and the pulse stretchers, and were not run again.
 
 The pulse bench reads the capacitances by an AC analysis of the real cells at
 40 GHz, where the bias line's 8 pF no longer shows through the hold path.
@@ -195,51 +202,32 @@ row, and is left out at tt. To chase one die, `TRIM_ONLY_SEEDS=19` trims
 only the listed seeds and leaves out the chain stress, so its `seeds` figure
 fails the row.
 
-The chain figures below are from the trim benches of the last sign-off run,
-read from their logs while the run was still going, with the needs taken
-from the model with the wander bound.
+The figures below are from the trim benches of the `.ci/run` on a clean
+clone of commit f913e6d, with the needs taken from the model with the wander
+bound. The chain stress does not run at tt.
 
-| Figure | tt | ss | ff | Run |
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Need, largest unwanted and weakest wanted excursion (model) | 21.1, 108.5 mV | 19.9, 79.7 mV | 21.4, 140.7 mV | `trim` |
-| Chain weak: code 63, rise and fall | 148.3, 154.3 mV | 143.5, 171.2 mV | 156.6, 149.4 mV | `trim` |
-| Chain strong: code 0, rise and fall | -14.8, -92.8 mV | 17.1, -186.5 mV | -29.2, -89.0 mV | `trim` |
-| Least margin to the need | 35.9 mV | 2.8 mV | 8.7 mV | `trim` |
+| Seeds completed, of 20 | 20 | 20 | 20 | at least 20 |
+| Worst residual after trim to 60 mV | 1.52 mV | 1.33 mV | 1.61 mV | at most 15 mV |
+| Worst step, 30 to 90 mV, 3 swept seeds | 5.57 mV | 5.39 mV | 7.20 mV | at most 8 mV |
+| Step margin, mean less 4 sigma over the swept seeds | 2.11 mV | 1.28 mV | -0.10 mV | |
+| Monotonic on the swept seeds | yes | yes | yes | yes |
+| Need, largest unwanted and weakest wanted excursion (model) | 21.1, 108.4 mV | 19.9, 79.7 mV | 21.3, 141.0 mV | |
+| Span margin against the need, worst seed | 33.7 mV | 0.03 mV | 42.3 mV | at least 0 mV |
+| Span margin, mean less 4 sigma over 20 seeds | -69.1 mV | -95.8 mV | -86.8 mV | |
+| Chain weak: code 63, rise and fall | | 143.4, 172.0 mV | 157.2, 148.1 mV | |
+| Chain strong: code 0, rise and fall | | 17.3, -182.6 mV | -29.2, -95.7 mV | |
+| Span margin with the chain three sigma weak or strong | | 2.56 mV | 7.15 mV | at least 0 mV at ss and ff |
+| Offset sigma at the RX node, rise and fall | 12.8, 13.2 mV | 10.5, 13.0 mV | 14.4, 13.7 mV | about 15 mV |
+| Worst offset at the RX node | 42.9 mV | 33.1 mV | 50.8 mV | |
 
-The table below is from `signoff sim signoff/clune.toml trim --corner ss`
-before the bias hold went to 8 pF and before the need carried the wander,
-with 5 swept seeds and every chain group at three sigma of its own mean.
-
-| Figure | ss | Limit | Run |
-|---|---|---|---|
-| Seeds completed, of 20 | 20 | at least 20 | `trim` |
-| Worst residual after trim to 60 mV | 1.60 mV | at most 15 mV | `trim` |
-| Worst step, 30 to 90 mV, swept seeds | 5.84 mV | at most 8 mV | `trim` |
-| Step margin, mean less 4 sigma over the swept seeds | 0.76 mV (5 seeds) | | `trim` |
-| Monotonic on the swept seeds | yes | yes | `trim` |
-| Need, largest unwanted and weakest wanted excursion (model) | 18.6, 77.6 mV | | `trim` |
-| Span margin against the need, worst seed | -1.0 mV | at least 0 mV | `trim` |
-| Span margin, mean less 4 sigma over 20 seeds | -98.6 mV | | `trim` |
-| Span margin with the chain three sigma weak or strong | 25.3 mV | at least 0 mV at ss and ff | `trim` |
-| Offset sigma at the RX node, rise and fall | 10.5, 12.4 mV | about 15 mV | `trim` |
-| Worst offset at the RX node | 32.9 mV | | `trim` |
-
-`signoff sim signoff/clune.toml trim --corner ff` on this tree met every trim
-row: 20 seeds, a worst residual of 2.15 mV, a worst step of 7.20 mV on the
-swept seeds, monotonic, a span margin of 44.5 mV and a chain margin of
-8.6 mV. The offset sigma at the RX node was 14.4 mV (rise) and 13.3 mV
-(fall), and the worst offset 50.6 mV. The falling detector of seed 19 fires
-at rest at code 0, and its fixture without the latch finds no operating
-point from scratch at ff, so the bench retries it from the receiver's rest
-point of the same die and code.
-
-In that ss run the rising detector of seed 13 kept code 0 at 19.7 mV against a
-need of 18.6 mV without the wander. With the wander the need at ss is
-19.9 mV, so the same die clears it by about 0.2 mV, which is the thinnest
-margin of the span row. With every chain group at three sigma of its own
-mean at once, code 63 at ff read 122.6 mV (rising) and 78.4 mV (falling)
-against 135.9 mV. The trim figures of the last sign-off run at tt, ss and ff
-(residual, step, span, offsets) were not read before this was written.
+The span row's worst seed at ss clears its need by 0.03 mV. Its code 0 on
+the rising detector of seed 13 reads 19.9 mV against the largest unwanted
+excursion of 19.89 mV. The row is met with no margin to spare, so a small
+change of the front end can move it either way. With every chain group at three
+sigma of its own mean at once, the margin is 24.3 mV at ss and -61.2 mV at
+ff, printed for information only.
 
 The need comes from the model in the same run. The bench measures the edge
 responses at the RX node, the nominal die's thresholds at all 64 codes and
@@ -264,7 +252,7 @@ devices, the falling detector's offset was 1.6 to 1.9 times the rising
 one's (19.5 to 23.3 mV over tt, ss and ff), because its input, load, diode
 and feed each move its threshold by 8 to 9 mV per sigma of their 8-device
 mean (fixture runs at tt on an earlier sizing). With the copy split into 8
-one-fin devices it is 12.4 mV at ss against the rising detector's 10.5 mV.
+one-fin devices it is 13.0 mV at ss against the rising detector's 10.5 mV.
 The added devices move every later draw, so these are other dies than
 before (`signoff/pending`).
 
