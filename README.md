@@ -276,24 +276,20 @@ clock paths.
 
 | Figure, model | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Weakest wanted excursion, both aggressors at full swing | 106.1 mV | 77.6 mV | 136.9 mV | `model` |
-| Largest unwanted excursion | 19.3 mV | 18.6 mV | 19.6 mV | `model` |
-| Voltage margin at the best codes, worst detector | 41.7 mV | 29.5 mV | 56.9 mV | `model` |
-| Data detector windows, rise and fall | 28, 28 codes | 21, 19 codes | 34, 40 codes | `model` |
-| Eye at the sampler input, best codes | 0.904 UI | 0.849 UI | 0.936 UI | `model` |
-| Strobe window | 104 codes | 95 codes | 109 codes | `model` |
-| Timing margin | 50.7 ps | 47.4 ps | 53.3 ps | `model` |
-| Noise at the RX node | 228 uV rms | 248 uV rms | 218 uV rms | `model` |
-| BER estimate, log10 | -281 | -246 | -311 | `model` |
-| Shape fit, rms error of the rising detector | 0.011 | 0.098 | 0.014 | `model` |
+| Weakest wanted excursion, both aggressors at full swing | 109.1 mV | 79.7 mV | 141.3 mV | `model` |
+| Largest unwanted excursion | 20.8 mV | 19.9 mV | 21.2 mV | `model` |
+| Wander bound, data pair | 1.3 mV | 1.0 mV | 1.4 mV | `model` |
+| Voltage margin at the best codes, worst detector | 43.1 mV | 29.0 mV | 59.1 mV | `model` |
+| Data detector windows, rise and fall | 29, 30 codes | 22, 19 codes | 36, 43 codes | `model` |
+| Eye at the sampler input, trained codes | 0.902 UI | 0.845 UI | 0.938 UI | `model` |
+| Strobe window | 101 codes | 94 codes | 109 codes | `model` |
+| Timing margin | 50.5 ps | 47.1 ps | 53.5 ps | `model` |
+| Noise at the RX node | 230 uV rms | 249 uV rms | 219 uV rms | `model` |
+| BER estimate, log10 | -279 | -243 | -312 | `model` |
+| Shape fit, rms error of the rising detector | 0.008 | 0.125 | 0.012 | `model` |
 
-The table above is from the model bench before the training, the wander
-bound and the 8 pF hold. The tt model bench of the last sign-off run gives a
-weakest wanted excursion of 109.2 mV and a largest unwanted one of 20.8 mV
-(wander bound 1.3 mV), 42.6 mV of voltage margin at the best codes, an eye
-of 0.904 UI and 53.5 ps of sampling margin at the trained codes, a timing
-margin of 50.7 ps, a strobe window of 101 codes and a BER estimate of
-10^-281, with 230 uV rms of noise.
+The table above is from the model benches of the `.ci/run` on a clean clone
+of commit f913e6d.
 
 The shape fit is poor at ss: the ratio of ramp to driver threshold there
 changes with the code (from about 0.85 at 25 mV to 1.09), which one time
