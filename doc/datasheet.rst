@@ -430,29 +430,17 @@ the only error rate given is the model's estimate.
      - Command
      - Cells
    * - S
-     - ``.ci/run`` on a clean clone, the last sign-off run (``lane`` at every
-       corner, ``model`` at tt and ss, the ``trim`` chain stress at every
-       corner)
+     - ``.ci/run`` on a clean clone of commit f913e6d, the last sign-off run
+       (every bench at every corner of its rows)
      - as in this tree
-   * - M
-     - ``signoff sim signoff/clune.toml model --corner ff``
-     - as in this tree
-   * - D
-     - an earlier sign-off run on a clean clone (``detector``)
-     - before the bias hold went from 2 to 8 pF and the falling detector's
-       bias copy was split into 8 devices
    * - P
      - ``signoff sim signoff/clune.toml pulse --corner C``
-     - as for run D
+     - before the bias hold went from 2 to 8 pF, the falling detector's local
+       supply and the pulse stretchers
    * - B
      - ``signoff sim`` of the ``tx`` and ``delay`` benches at each corner,
        and of ``tx`` at ss and -20 °C
      - the cells these benches use have not changed since
-   * - T
-     - ``signoff sim signoff/clune.toml trim --corner ss``, 5 seeds swept
-       over all 64 codes
-     - before the 8 pF hold, with the model's need taken without the wander
-       bound
    * - C
      - ``make code-change`` at ss and ff
      - the cells this bench uses have not changed since
@@ -491,93 +479,93 @@ a corner in their limit hold at all three corners.
      - S
    * - Eye width at the sampler input
      - at least 0.55 UI at ss
-     - 0.921 UI
-     - 0.861 UI
-     - 0.940 UI
+     - 0.936 UI
+     - 0.892 UI
+     - 0.953 UI
      - schematic
      - S
    * - Eye agreement, model against transistors
      - at most 20 %
-     - 1.9 %
-     - 1.7 %
-     - 0.2 %
+     - 3.7 %
+     - 5.3 %
+     - 1.6 %
      - both
      - S
    * - Lane energy, IP supplies
      - at most 0.8 pJ/bit at tt (0.5 stretch)
-     - 0.137 pJ/bit
-     - 0.107 pJ/bit
-     - 0.183 pJ/bit
+     - 0.139 pJ/bit
+     - 0.109 pJ/bit
+     - 0.186 pJ/bit
      - schematic
      - S
    * - Sampling margin, strobe edge to the nearest data crossing
      - at least 31.25 ps
-     - 53.2 ps
-     - 47.8 ps
-     - 55.4 ps
+     - 54.4 ps
+     - 50.8 ps
+     - 56.5 ps
      - schematic
      - S
    * - Lowest threshold at or above 0 mV
      - at most 30 mV
      - 9.3 mV
-     - 13.1 mV
-     - 8.7 mV
+     - 13.3 mV
+     - 9.1 mV
      - schematic
-     - D
+     - S
    * - Highest threshold, the lower of the pair
      - at least 90 mV
-     - 249.1 mV
-     - 215.7 mV
-     - 270.0 mV
+     - 249.0 mV
+     - 216.2 mV
+     - 270.1 mV
      - schematic
-     - D
+     - S
    * - Largest threshold step, 30 to 90 mV
      - at most 8 mV
-     - 4.7 mV
      - 5.2 mV
-     - 6.5 mV
+     - 4.9 mV
+     - 6.1 mV
      - schematic
-     - D
+     - S
    * - Threshold monotonic, and toggles missed against pulses
      - 1, and 0
-     - not recorded
-     - not recorded
-     - not recorded
+     - 1, and 0
+     - 1, and 0
+     - 1, and 0
      - schematic
-     - none
+     - S
    * - Residual after trim to 60 mV, 20 seeds
      - at most 15 mV
-     - not read
-     - 1.60 mV
-     - not read
+     - 1.52 mV
+     - 1.33 mV
+     - 1.61 mV
      - schematic
-     - T
+     - S
    * - Largest step under mismatch, swept seeds
      - at most 8 mV
-     - not read
-     - 5.84 mV
-     - not read
+     - 5.57 mV
+     - 5.39 mV
+     - 7.20 mV
      - schematic
-     - T
+     - S
    * - Monotonic under mismatch, swept seeds
      - 1
-     - not read
      - 1
-     - not read
+     - 1
+     - 1
      - schematic
-     - T
+     - S
    * - Span margin against the model's need, worst seed
      - at least 0 mV
-     - not read
-     - -1.0 mV
-     - not read
+     - 33.7 mV
+     - 0.03 mV
+     - 42.3 mV
      - schematic
-     - T
+     - S
    * - Span margin with the chain three sigma weak or strong
      - at least 0 mV at ss and ff
-     - 35.9 mV
-     - 2.8 mV
-     - 8.7 mV
+     - not run
+     - 2.56 mV
+     - 7.15 mV
      - schematic
      - S
    * - Strobe step
@@ -586,62 +574,59 @@ a corner in their limit hold at all three corners.
      - 3.9 ps
      - 4.1 ps
      - schematic
-     - B
+     - B, S
    * - Strobe range, codes 0 to 127
      - at least 125 ps at ff
      - 301 ps
      - 385 ps
      - 255 ps
      - schematic
-     - B
+     - B, S
    * - Plate edge, 10 to 90 %
      - at most 15 ps at ss
      - 8.7 ps
      - 12.6 ps
      - 6.4 ps
      - schematic
-     - B
+     - B, S
    * - Every die trained, nominal and 8 with offsets
      - 1
      - 1
-     - 0
+     - 1
      - 1
      - model
-     - S, M
+     - S
    * - Longest training, every die
      - at most 2,048 word clocks
-     - 1,550
-     - 1,518
-     - 1,518
+     - 1,648
+     - 1,648
+     - 1,616
      - model
-     - S, M
+     - S
    * - Least margin at the trained codes, every die
      - at least 25 mV
-     - 32.0 mV
-     - -1.3 mV
-     - 43.7 mV
+     - 32.1 mV
+     - 21.6 mV
+     - 46.4 mV
      - model
-     - S, M
+     - S
    * - Received step of 28 mV ends in ``TIMEOUT``
      - 1
      - 1
      - 1
      - 1
      - model
-     - S, M
+     - S
 
-The TX also ran at ss and -20 °C with no error at the plate (run B). The span
-margin of run T was taken against a need of 18.6 mV without the wander bound.
-Against the 19.9 mV need with the wander, which the bench uses now, the same
-worst die clears it by about 0.2 mV. The training rows at ff are from run M.
+The TX also ran at ss and -20 °C with no error at the plate (run S). The
+strobe and plate rows at tt are from run B, and those at ss and ff from run
+S, on the same cells.
 
-The training rows fail at ss. Die 2 of the 8 offset dies stops in
-``TIMEOUT``, because its falling clock detector, 31 mV high, has its window
-in the low codes whose steps are 5 to 8 mV, where the window holds fewer than
-the 12 codes of the floor. The nominal die trains at ss with 24.0 mV at its
-trained codes against 29.3 mV at its best codes. Training centres each
-window in codes, and below 30 mV the codes step by 5 to 8 mV against about
-3 mV above, which puts the trained codes above the centre in millivolts.
+The training margin fails at ss. Every die trains there, but die 2 of the 8
+offset dies keeps 21.6 mV at its trained codes, and the nominal die 24.0 mV
+against 29.0 mV at its best codes. Training centres each window in codes,
+and below 30 mV the codes step by 5 to 8 mV against about 3 mV above, which
+puts the trained codes above the centre in millivolts.
 
 The logic bench's rows (failures, cases and unknown outputs after reset, held
 at tt) are not recorded in a result table. The most word clocks that a case
@@ -673,45 +658,45 @@ Lane and model
    * - Trained codes: data rise, data fall, clock rise, clock fall, strobe
      - 21, 26, 20, 25, 54
      - 15, 21, 15, 20, 37
-     - 25, 32, 23, 31, 69
+     - 24, 33, 23, 32, 69
      - model
      - S
    * - Capture margin at 2 GHz and at 1 GHz
      - 111, 239 ps
-     - 104, 233 ps
+     - 102, 233 ps
      - 114, 242 ps
      - schematic
      - S
    * - Model eye at the trained codes
-     - 0.904 UI
-     - 0.847 UI
+     - 0.902 UI
+     - 0.845 UI
      - 0.938 UI
      - model
      - S
    * - Model sampling margin at the trained codes
-     - 53.5 ps
-     - 48.1 ps
-     - 56.4 ps
+     - 53.0 ps
+     - 47.5 ps
+     - 55.9 ps
      - model
      - S
    * - Nominal die, margin at the trained and at the best codes
-     - 37.1, 42.6 mV
-     - 24.0, 29.3 mV
-     - 51.1, 58.8 mV
+     - 36.7, 43.1 mV
+     - 24.0, 29.0 mV
+     - 49.2, 59.1 mV
      - model
-     - S, M
+     - S
    * - Rise and fall detector delay at an 85 mV pulse
-     - 18.0, 13.7 ps
-     - 23.8, 18.8 ps
-     - 13.9, 10.6 ps
+     - 17.8, 13.7 ps
+     - 23.4, 18.7 ps
+     - 13.8, 10.2 ps
      - schematic
-     - D
+     - S
    * - Node time constant
-     - 35.2 ps
-     - 43.2 ps
-     - 29.0 ps
+     - 31.9 ps
+     - 39.1 ps
+     - 26.2 ps
      - schematic
-     - D
+     - S
    * - Strobe line duty error
      - 2.9 ps
      - 4.8 ps
@@ -779,7 +764,7 @@ own.
      - not measured alone
    * - Four detectors and two bias cells
      - 0.10 pJ/bit
-     - 68 µA for one bias cell and detector pair (run D)
+     - 67 µA for one bias cell and detector pair (run S)
    * - NRZ latches, samplers and SR latches
      - 0.06 pJ/bit
      - not measured alone
@@ -801,65 +786,48 @@ Trim yield
 
 The ``trim`` bench draws 15 mV of threshold offset on every device of the RX
 front end for each of 20 fixed seeds, trims each detector to the code nearest
-60 mV and sweeps all 64 codes on the first seeds. The only full set of its
-figures is from run T at ss. The residual, step, span and offset figures of
-run S were not read, at any corner.
+60 mV and sweeps all 64 codes on the first 3 seeds. The yield figures give
+the worst seed beside the mean less 4 sigma over the seeds.
 
-.. list-table:: Trim at ss (run T, schematic)
+.. list-table:: Trim yield (run S, schematic)
    :header-rows: 1
-   :widths: 40 20 22 18
+   :widths: 40 20 20 20
 
-   * - Figure
-     - Worst seed
-     - Mean less 4 sigma
-     - Limit
-   * - Residual after trim to 60 mV
-     - 1.60 mV
-     - not given
-     - at most 15 mV
-   * - Step margin, 8 mV less the largest step
-     - 2.16 mV
-     - 0.76 mV (5 seeds)
-     - at least 0 mV
-   * - Span margin against the need
-     - -1.0 mV
-     - -98.6 mV (20 seeds)
-     - at least 0 mV
-   * - Offset at the RX node, rise and fall
-     - 32.9 mV
-     - 10.5, 12.4 mV sigma
-     -
-
-The step margin's sigma comes from 5 swept seeds, so it is a rough one. The
-span margin's spread is mostly that of code 0, which lies anywhere from about
-20 mV to below the largest opposite pulse, so its 4-sigma figure lies far
-below the worst seed and says little about the yield. The chain that sets the
-string current was also stressed at the chain's three-sigma point in run S.
-
-.. list-table:: Chain stress (run S, schematic)
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure
+   * - Figure, worst seed (mean less 4 sigma)
      - tt
      - ss
      - ff
-   * - Need, largest unwanted and weakest wanted excursion (model)
-     - 21.1, 108.5 mV
-     - 19.9, 79.7 mV
-     - 21.4, 140.7 mV
-   * - Chain weak, code 63, rise and fall
-     - 148.3, 154.3 mV
-     - 143.5, 171.2 mV
-     - 156.6, 149.4 mV
-   * - Chain strong, code 0, rise and fall
-     - -14.8, -92.8 mV
-     - 17.1, -186.5 mV
-     - -29.2, -89.0 mV
-   * - Least margin to the need
-     - 35.9 mV
-     - 2.8 mV
-     - 8.7 mV
+   * - Residual after trim to 60 mV, at most 15 mV
+     - 1.52 mV
+     - 1.33 mV
+     - 1.61 mV
+   * - Step margin, 8 mV less the largest step, at least 0 mV
+     - 2.43 (2.11) mV
+     - 2.61 (1.28) mV
+     - 0.80 (-0.10) mV
+   * - Span margin against the need, at least 0 mV
+     - 33.7 (-69.1) mV
+     - 0.03 (-95.8) mV
+     - 42.3 (-86.8) mV
+   * - Offset sigma at the RX node, rise and fall
+     - 12.8, 13.2 mV
+     - 10.5, 13.0 mV
+     - 14.4, 13.7 mV
+   * - Worst offset at the RX node
+     - 42.9 mV
+     - 33.1 mV
+     - 50.8 mV
+   * - Span margin with the chain three sigma weak or strong
+     - not run
+     - 2.56 mV
+     - 7.15 mV
+
+The step margin's sigma comes from 3 swept seeds, so it is a rough one, and
+at ff its mean less 4 sigma is just below zero. The span margin's spread is
+mostly that of code 0, which lies anywhere from about 20 mV to below the
+largest opposite pulse, so its 4-sigma figure lies far below the worst seed
+and says little about the yield. At ss the worst seed clears the need by only
+0.03 mV (code 0 of the rising detector of seed 13 at 19.9 mV).
 
 Doubled wire loads
 ------------------
