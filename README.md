@@ -553,32 +553,34 @@ folder under `build/sweeps`:
 ### CI time
 
 CI aims at 30 minutes on 8 cores and about 200 CPU-minutes, and is far from
-both. The last CI run on record (of commit 5744f31) did not finish within
-its 120 minutes. The last whole `.ci/run` on a clean clone here, of commit
-d93daa6 with an empty HOME on 8 cores and nothing else running, took 84.6
-minutes of wall time and 580 CPU-minutes (user and system, under
-`/usr/bin/time`). It ended SIGNOFF OPEN with exit 0: 33 of 34 spec items
-passed, `training_margin` at ss was the one open, and the three faults that
-CI plants were all caught. `signoff run` starts 8 bench corners at once and
-plants the faults after every other check. The bench corners started and
-ended at these minutes of that run:
+both. The last whole `.ci/run` on a clean clone here, of commit f913e6d with
+an empty HOME on 8 cores and nothing else running, took 52.3 minutes of wall
+time and 351 CPU-minutes (user and system, under `/usr/bin/time`). It ended
+SIGNOFF OPEN with exit 0: 33 of 34 spec items passed, `training_margin` at
+ss was the one open, and the three faults that CI plants were all caught.
+The run before it, of commit d93daa6, took 84.6 minutes and 580 CPU-minutes,
+and the flow and `lane_wire2x` ended it. `signoff run` starts 8 bench
+corners at once and plants the faults after every other check. The bench
+corners started and ended at these minutes of the last run:
 
 | Bench | tt | ss | ff | Other |
 |---|---|---|---|---|
-| `detector` | 1 to 9 | 1 to 28 | 1 to 9 | |
-| `lane` | 1 to 56 | 1 to 56 | 1 to 57 | |
-| `trim` | 1 to 47 | 1 to 51 | 9 to 48 | |
-| `delay` | | 9 to 27 | 27 to 42 | |
-| `model` | 28 to 31 | 31 to 33 | 33 to 40 | |
-| `logic` | 40 to 51 | | | |
-| `flow` | | | | 42 to 75 |
-| `lane_wire2x` | | 47 to 79 | | |
-| `tx` | | 48 to 51 | | 51 to 53 at ss and -20 degC |
+| `detector` | 0 to 5 | 0 to 14 | 0 to 5 | |
+| `lane` | 0 to 35 | 0 to 35 | 0 to 36 | |
+| `trim` | 0 to 27 | 0 to 27 | 5 to 29 | |
+| `delay` | | 5 to 15 | 14 to 21 | |
+| `model` | 15 to 18 | 18 to 21 | 21 to 27 | |
+| `logic` | 21 to 27 | | | |
+| `flow` | | | | 27 to 48 |
+| `lane_wire2x` | | 27 to 49 | | |
+| `tx` | | 27 to 29 | | 27 to 29 at ss and -20 degC |
 
-The faults took the last 5.5 minutes. The flow and the doubled-load lane set
+The faults took the last 3 minutes. The flow and the doubled-load lane set
 the end of the run, because they come late in the order of the rows and
-wait for a free slot, and the RX top's detailed route alone takes about 110
-CPU-minutes.
+wait for a free slot. Between the two runs the CPU time fell from 580 to
+351 minutes and the flow from 33 to 21 minutes, with no cut to the benches
+in between. The cause has not been traced, so the lower figure may not
+repeat.
 
 These cuts were made after the run that did not finish:
 
@@ -586,10 +588,10 @@ These cuts were made after the run that did not finish:
 |---|---|---|
 | `trim`, `detector` | The search pulses take a 1.5 ps largest step in place of 1 ps. Over 31 searches at ss the thresholds moved by 0.06 mV typically and 0.4 mV at most, and every trim figure at ss stayed within 0.2 mV. | trim at ss 72 CPU-minutes under load (run s18 trim_ss), about 100 before |
 | `detector` | The supply step runs at ss only, where its figure is held. | 9 CPU-minutes at ff (run detector_fast_slow_passives), about 31 before |
-| `model` | The margin map moved to its own bench, which `make margin-map` runs, and the offset dies and the weak step train side by side. | 2 to 7 minutes a corner in the run above, 8 to 10 before |
+| `model` | The margin map moved to its own bench, which `make margin-map` runs, and the offset dies and the weak step train side by side. | 2 to 7 minutes a corner in the run of d93daa6, 8 to 10 before |
 | `logic` | The case groups run in four Icarus runs side by side. | 7 minutes of wall time (run s18 logic), 15 before |
-| `flow` | The two tops run side by side, and the RX top's detailed route on every core. | 33 minutes in the run above, 60 on 3 threads alone (run flow2_flow) |
-| faults | The bias hold fault, which its open row keeps from being caught, is planted only at a release. | 5.5 minutes in the run above, about 80 CPU-minutes more before |
+| `flow` | The two tops run side by side, and the RX top's detailed route on every core. | 33 minutes in the run of d93daa6, 60 on 3 threads alone (run flow2_flow) |
+| faults | The bias hold fault, which its open row keeps from being caught, is planted only at a release. | 5.5 minutes in the run of d93daa6, about 80 CPU-minutes more before |
 
 In a CI run the store measures each shared block once a corner, whichever
 bench asks first, and the other benches wait for it or copy it. What
