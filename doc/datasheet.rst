@@ -859,9 +859,9 @@ are below, all from the schematic unless marked as the model's.
      - 19.9 mV
      - ``model``, sign-off run and ``wire_model_2x_ss_b``
    * - Lane at ss on its trained codes: errors, eye width
-     - 0 in 296 bits, 0.861 UI
-     - 0 in 304 bits, 0.760 UI
-     - ``lane``, sign-off run, and ``lane_wire2x``, ``wire_lane_wire2x_ss``
+     - 0 in 296 bits, 0.892 UI
+     - 0 in 304 bits, 0.790 UI
+     - ``lane`` and ``lane_wire2x``, run S
 
 The lane's eye with doubled loads meets the stretch row's 0.45 UI. The
 threshold step at ss does not meet 8 mV with doubled loads, because every

@@ -454,8 +454,16 @@ model's windows at the corner.
      - 1518 word clocks
      - 1518 word clocks
 
+The table above predates the pulse stretchers, the overlap flag's new
+stack and the falling detector's local supply. In the ``.ci/run`` on a clean
+clone of commit f913e6d, with all three, the lane at ss counted 0 errors in
+296 bits with an eye of 0.892 UI at 1x, and ``lane_wire2x`` 0 errors in 304
+bits with an eye of 0.790 UI, 48.4 ps of sampling margin, 0.110 pJ/bit and
+the same trained codes (12, 18, 12, 18, 37), against a model eye of
+0.810 UI (2.5 %).
+
 The lane keeps its eye above the stretch row's 0.45 UI with 0.31 UI to
-spare. The odd samples lose most (0.760 against 0.822 UI for the even
+spare in the table above, and 0.34 UI in the later run. The odd samples lose most (0.760 against 0.822 UI for the even
 ones). The model's eye is now 6.7 % wider than the lane's, where at 1x it
 was 1.7 % narrower, which agrees with the poor shape fit above.
 
@@ -464,9 +472,9 @@ Not run
 
 The following were not run, so the tables above leave them out:
 
-- the ``trim`` bench at 1x at any corner on this tree (the 1.60 mV residual
-  in ``README.md`` is from before the bias hold went to 8 pF, so it is not a
-  1x figure of this circuit), and at ss at 2x with at least two swept seeds;
+- the ``trim`` bench at ss at 2x with at least two swept seeds (the 1x
+  trim figures of the present circuit are those of the ``.ci/run`` of
+  f913e6d in ``README.md``);
 - seed 10's rising detector at ss at 2x, alone, to find whether the fixture
   or the circuit has no rest point there;
 - the ``model`` bench at ss at 1x (the ss 1x column is the CI run's, which

@@ -90,7 +90,7 @@ switching. The model evaluates the same codes beside it.
 | PRBS7 errors, both aggressors switching | 0 | 0 | 0 | 0 | `lane` |
 | Bits compared | 304 | 296 | 304 | at least 254 | `lane` |
 | Eye width at the sampler input | 0.936 UI | 0.892 UI | 0.953 UI | at least 0.55 UI at ss | `lane` |
-| Eye width with the detector pair's wire loads doubled | | 0.760 UI | | at least 0.45 UI at ss (stretch) | `lane_wire2x` |
+| Eye width with the detector pair's wire loads doubled | | 0.790 UI | | at least 0.45 UI at ss (stretch) | `lane_wire2x` |
 | Sampling margin, strobe edge to the nearest data crossing | 54.4 ps | 50.8 ps | 56.5 ps | at least 31.25 ps | `lane` |
 | Model's sampling margin at the same codes | 53.0 ps | 47.5 ps | 55.9 ps | | `lane`, model |
 | Model eye at the same codes | 0.902 UI | 0.845 UI | 0.938 UI | | `lane`, model |
@@ -104,8 +104,8 @@ Every column is from `signoff sim signoff/clune.toml lane --corner C` on
 this tree's circuits (runs `pre_lane_tt`, `pre_lane_ss` and `pre_lane_ff`),
 with the pulse stretchers, the overlap flag's new stack and the falling
 detector's local supply. The doubled-load row is from the `lane_wire2x`
-bench of the `.ci/run` of commit d93daa6, before those three changes, which
-also ran 0 errors in 304 bits (`doc/doubled_loads.rst`). The eye grew by 0.013
+bench of the `.ci/run` on a clean clone of commit f913e6d, which also ran 0
+errors in 304 bits (`doc/doubled_loads.rst`). The eye grew by 0.013
 to 0.031 UI with those changes. The stretcher loads each detector output
 less than the toggle buffer did, so the NRZ latch switches 4.6 to 6.7 ps
 earlier at ss (scratch deck), which is the likely cause, but no run
