@@ -880,7 +880,8 @@ data detector at its trained code, and reads the threshold 1, 5 and 20 ns
 later (``doc/supply_step.rst``). At ss, with the data codes 15 and 21 (run
 ``supply_a2``, schematic), the largest shift of either detector is 2.77 mV,
 and no step fires a detector. At ss and -20 degC it is 2.27 mV (run
-``supply_a2_cold``). Before the local supply, the falling detector moved by
+``supply_a2_cold``). In run S, with the pulse stretchers and the new overlap
+flag as well, it is 2.56 mV at ss, and no step fires a detector. Before the local supply, the falling detector moved by
 +39.6 mV 1 ns after a step down at ss, and a step up fired it with no pulse.
 
 BIST margin map

@@ -201,10 +201,16 @@ Open
 ----
 
 The step case runs at ss only, so the shift has not been measured at tt or
-ff with the local supply. The model, lane, trim and margin benches have not
-been run on this schematic. The falling detector's threshold at each code
-has not been compared with the old schematic's in one run, so the ss
-windows in ``tests/cases/windows/ss`` and the model's trained codes must be
-regenerated with the model bench before the training and lane rows are read
-again. The 8 pF MOS capacitor is about the size of the bias cell's hold
-capacitor, and the layout must keep Rf and ``vloc`` local to the cell.
+ff with the local supply. The model, lane and trim benches ran on this
+schematic in the ``.ci/run`` on a clean clone of commit f913e6d, together
+with the pulse stretchers and the overlap flag's new stack, and met every
+row that they met before. The step case there gave 2.56 mV at ss with the
+same codes, and no step fired a detector. The windows in
+``tests/cases/windows`` that the logic bench reads were taken before the
+local supply and have not been regenerated (``make logic-windows``), but the
+model in that run trained the same codes at tt and ss, and at ff one code
+apart on the data pair (24 and 33 against 25 and 32). The gate resistor of
+50 kohm leaves a tail at the gate after each rising edge that the model does
+not carry (finding 44 in ``doc/design_review.rst``). The 8 pF MOS capacitor
+is about the size of the bias cell's hold capacitor, and the layout must keep
+Rf and ``vloc`` local to the cell.
