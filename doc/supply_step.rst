@@ -206,11 +206,11 @@ schematic in the ``.ci/run`` on a clean clone of commit f913e6d, together
 with the pulse stretchers and the overlap flag's new stack, and met every
 row that they met before. The step case there gave 2.56 mV at ss with the
 same codes, and no step fired a detector. The windows in
-``tests/cases/windows`` that the logic bench reads were taken before the
-local supply and have not been regenerated (``make logic-windows``), but the
-model in that run trained the same codes at tt and ss, and at ff codes one
-apart on the data pair and the falling clock detector (24, 33 and 32 against
-25, 32 and 31). The gate resistor of
+``tests/cases/windows`` that the logic bench reads were copied from that
+run's model benches (``make logic-windows``), and the logic bench passed all
+its 140 cases on them (run s20 windows_logic). The model there trained the
+same codes as before at tt and ss, and at ff codes one apart on the data pair
+and the falling clock detector (24, 33 and 32 against 25, 32 and 31). The gate resistor of
 50 kohm leaves a tail at the gate after each rising edge that the model does
 not carry (finding 44 in ``doc/design_review.rst``). The 8 pF MOS capacitor
 is about the size of the bias cell's hold capacitor, and the layout must keep
