@@ -959,9 +959,8 @@ What was not run
 ----------------
 
 No layout exists, so no figure comes from an extracted netlist. The trim
-bench with doubled wire loads printed its figures at tt and ff only, and its
-run at ss stopped before them, where the rising detector of seed 10 found no
-rest operating point. The supply-step case runs at
+bench with doubled wire loads ran at tt and ff before the falling detector's
+local supply, and at ss after it (``doc/doubled_loads.rst``). The supply-step case runs at
 ss only in CI, and has figures at the two crossings that start from ss and
 at ff, 100 degC and 0.665 V, all of them before the local supply. With the
 local supply it has run at ss and at ss and -20 degC. The margin map
@@ -988,9 +987,10 @@ The rows and parts below stay open in ``signoff/pending``.
      - with the chain at three sigma, code 55 can fall inside 30 to 90 mV at
        ss, so the jump into the last segment lands in the step window
    * - ``doubled_loads_step``, ``doubled_loads_training``,
-       ``doubled_loads_open``
+       ``doubled_loads_trim``
      - with doubled loads the threshold step at ss is 10.0 mV, an offset die
-       timed out at ss, and the trim bench has no figures at ss
+       timed out at ss, and the trim bench at ss misses its step (38.3 mV)
+       and span (-11.0 mV) rows
    * - ``review_gate_tail``
      - the falling detector's gate, behind 50 kohm, lags the RX node by about
        4 mV at ss after a rising edge, and the model does not carry it

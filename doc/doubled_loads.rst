@@ -467,16 +467,25 @@ spare in the table above, and 0.34 UI in the later run. The odd samples lose mos
 ones). The model's eye is now 6.7 % wider than the lane's, where at 1x it
 was 1.7 % narrower, which agrees with the poor shape fit above.
 
+Trim at ss with the local supply
+--------------------------------
+
+The ``trim`` bench at ss with ``--at wire_scale_det=2`` ran once more after
+the falling detector moved to its local supply (run s20 ``wire2x_trim_ss``,
+schematic, 20 seeds, 3 swept). Every seed trimmed, including the rising
+detector of seed 10, which found no rest operating point before, and the
+worst residual is 1.34 mV. Two trim rows miss. The largest step on the swept
+seeds is 38.3 mV against 8 mV, and the span margin is -11.0 mV, because code
+0 of seed 13's rising detector sits at 30.8 mV against the need of 19.8 mV.
+The rising detector's offset sigma at the RX node is 29.3 mV (worst
+126.9 mV), against 10.5 mV at 1x, and this has not been explained. The chain
+stress held (feed margin 71.8 mV). No fix has been tried.
+
 Not run
 -------
 
 The following were not run, so the tables above leave them out:
 
-- the ``trim`` bench at ss at 2x with at least two swept seeds (the 1x
-  trim figures of the present circuit are those of the ``.ci/run`` of
-  f913e6d in ``README.md``);
-- seed 10's rising detector at ss at 2x, alone, to find whether the fixture
-  or the circuit has no rest point there;
 - the ``model`` bench at ss at 1x (the ss 1x column is the CI run's, which
   gives no timing margin);
 - ``lane_wire2x`` at tt and ff, where the stretch row holds nothing.

@@ -397,8 +397,11 @@ Trim seed without a rest point with doubled wire loads
    Cause: seed 10's rising detector stopped with timestep too small at the RX
    node at ss with doubled loads, so ``seeds`` would read 19 there. At tt
    and ff with doubled loads the same detector trims (runs
-   ``wire2x_trim_tt`` and ``wire2x_trim_ff``). Fix, not made, and the ss
-   case has not been run alone (``doc/doubled_loads.rst``).
+   ``wire2x_trim_tt`` and ``wire2x_trim_ff``). With the falling detector on
+   its local supply the detector trims at ss with doubled loads too (code 13,
+   run ``wire2x_trim_ss``), but that run misses the step and span rows
+   (``doc/doubled_loads.rst``). The cause at ss before the local supply was
+   not found.
 
 Overlap flag missed a partial overlap
    Cause: set and reset pulled the flag node down through a stack of two
