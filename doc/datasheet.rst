@@ -851,7 +851,7 @@ are below, all from the schematic unless marked as the model's.
      - 10.0 mV
      - ``detector``, ``wire_detector_*_ss``
    * - Rising and falling delay at ss
-     - 23.8, 18.8 ps
+     - 23.8, 18.8 ps (23.4, 18.7 ps in run S)
      - 28.6, 22.6 ps
      - ``detector``, ``wire_detector_*_ss``
    * - Nominal die's margin at its trained codes, ss (model)
@@ -862,11 +862,27 @@ are below, all from the schematic unless marked as the model's.
      - 0 in 296 bits, 0.892 UI
      - 0 in 304 bits, 0.790 UI
      - ``lane`` and ``lane_wire2x``, run S
+   * - Trim at tt and ff: worst residual and step on the swept seeds
+     - 1.52, 5.57 mV; 1.61, 7.20 mV
+     - 2.92, 6.72 mV; 2.06, 7.78 mV
+     - ``trim``, run S, ``wire2x_trim_tt`` and ``wire2x_trim_ff``
+   * - Trim at ss: worst residual, step and span margin
+     - 1.33, 5.39, 0.03 mV
+     - 1.34, 38.3, -11.0 mV
+     - ``trim``, run S and ``wire2x_trim_ss``
+   * - Least training margin of 9 dies at ff (model)
+     - 46.1 mV
+     - 43.6 mV
+     - ``model``, ``wire2x_model_ff_1x`` and ``wire2x_model_ff``
 
 The lane's eye with doubled loads meets the stretch row's 0.45 UI. The
 threshold step at ss does not meet 8 mV with doubled loads, because every
 threshold moves away from zero and the gap next to the last code that fires
-at rest widens into the 30 to 90 mV range.
+at rest widens into the 30 to 90 mV range. The trim at ss with doubled loads
+misses its step and span rows, and its rising detector's offset sigma grows
+to 29.3 mV, which has not been explained. The 2x runs at tt and ff and the
+detector and model runs at ss came before the falling detector's local
+supply, and the 2x trim at ss after it.
 
 Supply step
 -----------
