@@ -553,34 +553,36 @@ folder under `build/sweeps`:
 ### CI time
 
 CI aims at 30 minutes on 8 cores and about 200 CPU-minutes, and is far from
-both. The last whole `.ci/run` on a clean clone here, of commit f913e6d with
-an empty HOME on 8 cores and nothing else running, took 52.3 minutes of wall
-time and 351 CPU-minutes (user and system, under `/usr/bin/time`). It ended
-SIGNOFF OPEN with exit 0: 33 of 34 spec items passed, `training_margin` at
-ss was the one open, and the three faults that CI plants were all caught.
-The run before it, of commit d93daa6, took 84.6 minutes and 580 CPU-minutes,
-and the flow and `lane_wire2x` ended it. `signoff run` starts 8 bench
-corners at once and plants the faults after every other check. The bench
-corners started and ended at these minutes of the last run:
+both. The last whole `.ci/run` on a clean clone here, of commit 3478243 with
+an empty HOME on 8 cores, took 44.7 minutes of wall time and 306
+CPU-minutes (user and system, under `/usr/bin/time`), with a trim bench of 3
+workers running beside it for its first 20 minutes. It ended SIGNOFF OPEN
+with exit 0: 33 of 34 spec items passed, `training_margin` at ss was the one
+open, and the three faults that CI plants were all caught. The run before
+it, of commit f913e6d with nothing else running, took 52.3 minutes and 351
+CPU-minutes with the same result, and one of commit d93daa6 took 84.6
+minutes and 580 CPU-minutes. `signoff run` starts 8 bench corners at once
+and plants the faults after every other check. The bench corners started
+and ended at these minutes of the run of 3478243:
 
 | Bench | tt | ss | ff | Other |
 |---|---|---|---|---|
-| `detector` | 0 to 5 | 0 to 14 | 0 to 5 | |
-| `lane` | 0 to 35 | 0 to 35 | 0 to 36 | |
-| `trim` | 0 to 27 | 0 to 27 | 5 to 29 | |
-| `delay` | | 5 to 15 | 14 to 21 | |
-| `model` | 15 to 18 | 18 to 21 | 21 to 27 | |
-| `logic` | 21 to 27 | | | |
-| `flow` | | | | 27 to 48 |
-| `lane_wire2x` | | 27 to 49 | | |
-| `tx` | | 27 to 29 | | 27 to 29 at ss and -20 degC |
+| `detector` | 0 to 5 | 0 to 13 | 0 to 5 | |
+| `lane` | 0 to 31 | 0 to 30 | 0 to 32 | |
+| `trim` | 0 to 24 | 0 to 25 | 5 to 26 | |
+| `delay` | | 5 to 14 | 13 to 20 | |
+| `model` | 14 to 16 | 16 to 19 | 19 to 25 | |
+| `logic` | 20 to 25 | | | |
+| `flow` | | | | 24 to 42 |
+| `lane_wire2x` | | 25 to 41 | | |
+| `tx` | | 25 to 26 | | 25 to 26 at ss and -20 degC |
 
 The faults took the last 3 minutes. The flow and the doubled-load lane set
 the end of the run, because they come late in the order of the rows and
-wait for a free slot. Between the two runs the CPU time fell from 580 to
-351 minutes and the flow from 33 to 21 minutes, with no cut to the benches
-in between. The cause has not been traced, so the lower figure may not
-repeat.
+wait for a free slot. Between the runs of d93daa6 and f913e6d the CPU time
+fell from 580 to 351 minutes and the flow from 33 to 21 minutes, with no cut
+to the benches in between. The cause has not been traced, so the lower
+figures may not repeat on another machine.
 
 These cuts were made after the run that did not finish:
 
