@@ -60,7 +60,7 @@ vrst rst_src 0 pwl(0 {{vdd}} {RESET_RELEASE * 1e12:.0f}p {{vdd}} {(RESET_RELEASE
 rrst rst_src rst {{200*r_scale}}
 
 xback data_nrz data_nrzb clk_nrz {strobe.code_ports()} rst
-+ w0 w1 w2 w3 w4 w5 w6 w7 clk1g vdd_back 0 rx_back
++ w0 w1 w2 w3 w4 w5 w6 w7 clk1g vdd_back vdd_back vdd_back 0 rx_back
 cword clk1g 0 {{1f*c_scale}}
 
 * Start from power-up, because at ff the latches' floating nodes leave the

@@ -73,6 +73,7 @@ def main():
     sampling = lane.sampling_margins(waves, vdd, t0, t1)
     margins = lane.capture_margins(waves, vdd, t0, t1)
     energy = lane.supply_energy(waves, vdd, t0, t1)
+    groups = lane.group_energy(waves, vdd, t0, t1)
     np.savez(folder / "eye.npz", t=waves["time"],
              v=waves["v(xrx.data_nrz)"] - waves["v(xrx.data_nrzb)"],
              edges=measure.crossings(waves["time"], waves["v(xrx.xback.strobe)"], vdd / 2, direction=1),
@@ -96,6 +97,10 @@ def main():
     print(f"eye_even_ui = {widths['even']:.4f}")
     print(f"eye_odd_ui = {widths['odd']:.4f}")
     print(f"energy_pj = {energy:.4f}")
+    for group, value in groups.items():
+        print(f"energy_{group}_pj = {value:.4f}")
+    summed = lane.check_groups(groups, energy)
+    report(f"block groups add up to {summed:.4f} pJ/bit, {(summed - energy) / energy * 100:+.2f} % of the IP supplies")
     for key, value in margins.items():
         print(f"{key} = {value:.2f}")
     print(f"sampling_margin_ps = {min(sampling.values()) * 1e12:.2f}")

@@ -26,6 +26,12 @@ COMPLEMENT_PLATES = ("a", "b")
 CODE_PORTS = ("tdr", "tdf", "tcr", "tcf", "s")
 CODE_BITS = {"tdr": 6, "tdf": 6, "tcr": 6, "tcf": 6, "s": strobe.BITS}
 WORD_NETS = [f"w{i}" for i in range(8)]
+SUPPLIES = {"vtx": "vdd_tx", "vrx": "vdd_rx"}
+GROUPS = {
+    "tree": "vtx", "plate": "vtx",
+    "det": "vrx", "count": "vrx", "latch": "vrx", "strobe": "vrx", "demux": "vrx",
+}
+GROUP_TOLERANCE = 0.01
 PROBES = [
     "pad_data", "rx_data", "rx_clk", "clk1g_tx", "clk1g_rx",
     "xrx.data_nrz", "xrx.data_nrzb", "xrx.clk_nrz", "xrx.xback.strobe", "xrx.xback.strobe_b",
@@ -168,6 +174,11 @@ def deck(codes, bits, stop, title, initial, drive="prbs"):
         "vrx vdd_rx 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
         "",
+        "* block groups",
+        "* Each group draws through a 0 V source from its side's supply. The source runs from the group",
+        "* to the supply, so its current has the supplies' sign and the groups must add up to them.",
+        *[f"vgroup_{group} vdd_{group} {SUPPLIES[supply]} 0" for group, supply in GROUPS.items()],
+        "",
         "* forwarded 4 GHz reference",
         f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_START - SOURCE_EDGE / 2:.4e} {SOURCE_EDGE:.4e} "
         f"{SOURCE_EDGE:.4e} {UI - SOURCE_EDGE:.4e} {CLOCK_PERIOD:.4e})",
@@ -181,7 +192,7 @@ def deck(codes, bits, stop, title, initial, drive="prbs"):
         "* TX word lines",
         *data_sources(bits, words, vdd),
         "",
-        "xtx clk4g rst_tx " + " ".join(f"d{i}" for i in range(8)) + " pad_data pad_clk clk1g_tx vdd_tx 0 tx_lane",
+        "xtx clk4g rst_tx " + " ".join(f"d{i}" for i in range(8)) + " pad_data pad_clk clk1g_tx vdd_tree vdd_plate 0 tx_lane",
         "",
         "* aggressor plates",
         *aggressor_sources(len(bits) + 8, vdd, drive),
@@ -192,7 +203,7 @@ def deck(codes, bits, stop, title, initial, drive="prbs"):
         *code_lines,
         "",
         f"xrx rx_data rx_clk {code_nodes} rst_rx clr {word_nodes} clk1g_rx overlap_data overlap_clk "
-        "tog_data_rise tog_data_fall tog_clk_rise tog_clk_fall vdd_rx 0 rx_lane",
+        "tog_data_rise tog_data_fall tog_clk_rise tog_clk_fall vdd_det vdd_count vdd_latch vdd_strobe vdd_demux 0 rx_lane",
         *[f"c{net} {net} 0 {{0.5f*c_scale}}" for net in ("tog_data_rise", "tog_data_fall", "tog_clk_rise", "tog_clk_fall")],
         "",
         "* front ends at rest",
@@ -204,7 +215,7 @@ def deck(codes, bits, stop, title, initial, drive="prbs"):
         "set wr_vecnames",
         "option numdgt=7",
         "run",
-        f"wrdata lane.dat {probe_text} i(vtx) i(vrx)",
+        f"wrdata lane.dat {probe_text} {' '.join(supply_currents())}",
         "quit",
         ".endc",
         ".end",
@@ -307,13 +318,44 @@ def capture_margins(waves, vdd, t0, t1):
     return margins
 
 
+def supply_currents():
+    """Current vectors of the IP supplies and of every block group's source."""
+    return [f"i({source})" for source in SUPPLIES] + [f"i(vgroup_{group})" for group in GROUPS]
+
+
+def source_energy(waves, source, vdd, t0, t1):
+    """Energy per bit drawn through one source over [t0, t1], in pJ."""
+    key = f"i({source})"
+    if key not in waves:
+        raise ValueError(f"the waveforms hold no current of {source}")
+    t = waves["time"]
+    return measure.energy(t, -waves[key], np.full_like(t, vdd), t0, t1) / ((t1 - t0) / UI) * 1e12
+
+
 def supply_energy(waves, vdd, t0, t1):
     """IP supply energy per bit over [t0, t1], in pJ; bench supplies are left out."""
-    t = waves["time"]
-    total = 0.0
-    for source in ("i(vtx)", "i(vrx)"):
-        total += measure.energy(t, -waves[source], np.full_like(t, vdd), t0, t1)
-    return total / ((t1 - t0) / UI) * 1e12
+    return sum(source_energy(waves, source, vdd, t0, t1) for source in SUPPLIES)
+
+
+def group_energy(waves, vdd, t0, t1):
+    """Energy per bit of each block group over [t0, t1], in pJ."""
+    return {group: source_energy(waves, f"vgroup_{group}", vdd, t0, t1) for group in GROUPS}
+
+
+def check_groups(groups, total, tolerance=GROUP_TOLERANCE):
+    """Fail unless the block groups are exactly the known ones and add up to the IP supplies' energy."""
+    if set(groups) != set(GROUPS):
+        missing = sorted(set(GROUPS) - set(groups))
+        extra = sorted(set(groups) - set(GROUPS))
+        raise ValueError(f"block groups missing {missing} or unknown {extra}")
+    if not np.isfinite(total) or total <= 0:
+        raise ValueError(f"the IP supplies drew {total} pJ/bit")
+    summed = sum(groups.values())
+    if not np.isfinite(summed) or abs(summed - total) > tolerance * total:
+        raise ValueError(f"the block groups add up to {summed:.4f} pJ/bit against {total:.4f} pJ/bit "
+                         f"from the IP supplies, more than {tolerance:.0%} apart, so a group source "
+                         "is missing, reversed or bypassed")
+    return summed
 
 
 def simulate(codes, bit_count, name, folder=None, drive="prbs"):
@@ -323,5 +365,5 @@ def simulate(codes, bit_count, name, folder=None, drive="prbs"):
     folder = folder or spice.run_dir() / name
     text = deck(codes, bits, stop, f"CLUNE lane {name}", front_end_ic(codes, folder), drive)
     spice.run(text, name, folder)
-    waves = spice.read_wrdata(folder / "lane.dat", [f"v({net})" for net in probes(drive)] + ["i(vtx)", "i(vrx)"])
+    waves = spice.read_wrdata(folder / "lane.dat", [f"v({net})" for net in probes(drive)] + supply_currents())
     return waves, bits, stop

@@ -73,7 +73,7 @@ rrst rstsrc rst {{100*r_scale}}
 {chr(10).join(sources)}
 
 * lane, with the word clock loaded by the logic's clock pins
-xtx clk4g rst d0 d1 d2 d3 d4 d5 d6 d7 pad_data pad_clk clk1g vdd_tx 0 tx_lane
+xtx clk4g rst d0 d1 d2 d3 d4 d5 d6 d7 pad_data pad_clk clk1g vdd_tx vdd_tx 0 tx_lane
 cword clk1g 0 {{2f*c_scale}}
 
 * channel, with the receiver nodes held near their bias
