@@ -133,9 +133,15 @@ clear is active high, and bit 0 of a code is pin 0.
    * - ``pad_data``, ``pad_clk``
      - out
      - data and clock TX electrodes
-   * - ``vdd``, ``vss``
+   * - ``vdd_tree``
      - supply
-     - TX supply (``vdd_tx``) and ground
+     - clock buffers, dividers and the 8:1 tree, from the TX supply (``vdd_tx``)
+   * - ``vdd_plate``
+     - supply
+     - data and clock plate drivers, from the TX supply
+   * - ``vss``
+     - supply
+     - ground
 
 .. list-table:: ``rx_lane`` (``netlist/rx_lane.spice``)
    :header-rows: 1
@@ -175,9 +181,24 @@ clear is active high, and bit 0 of a code is pin 0.
        ``tog_clk_fall``
      - out
      - detector toggles, one change of state a detector pulse
-   * - ``vdd``, ``vss``
+   * - ``vdd_det``
      - supply
-     - RX supply (``vdd_rx``) and ground
+     - both bias cells and the four detectors, from the RX supply (``vdd_rx``)
+   * - ``vdd_count``
+     - supply
+     - pulse stretchers, buffers and dividers of the four detector toggles, from the RX supply
+   * - ``vdd_latch``
+     - supply
+     - both NRZ latches, the samplers, their SR latches and the retiming latch, from the RX supply
+   * - ``vdd_strobe``
+     - supply
+     - strobe delay line and its buffer, from the RX supply
+   * - ``vdd_demux``
+     - supply
+     - RX word-clock dividers and the 1:8 demultiplexer, from the RX supply
+   * - ``vss``
+     - supply
+     - ground
 
 .. list-table:: ``tx_logic`` (``rtl/tx_logic.sv``)
    :header-rows: 1

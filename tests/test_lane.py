@@ -1,5 +1,7 @@
 """Lane bit recovery, eye, margins and energy."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -111,6 +113,128 @@ def test_supply_energy_sign_and_scale():
 
     # 1.5 mA at 0.7 V for 125 ps is 0.13125 pJ a bit
     assert lane.supply_energy(waves, VDD, 0.5e-9, 1.5e-9) == pytest.approx(0.13125, rel=1e-6)
+
+
+GROUP_CURRENTS = {"tree": 1.0e-3, "plate": 0.2e-3, "det": 0.4e-3, "count": 0.1e-3,
+                  "latch": 0.3e-3, "strobe": 0.6e-3, "demux": 0.25e-3}
+
+
+def group_waves(currents):
+    """Supply and group source currents in ngspice's sign, each supply carrying its own groups."""
+    time = np.arange(0, 2e-9, 1e-12)
+    waves = {"time": time}
+    for supply in lane.SUPPLIES:
+        drawn = sum(value for group, value in currents.items() if lane.GROUPS[group] == supply)
+        waves[f"i({supply})"] = np.full_like(time, -drawn)
+    for group, value in currents.items():
+        waves[f"i(vgroup_{group})"] = np.full_like(time, -value)
+    return waves
+
+
+def test_group_energy_known_answer():
+    groups = lane.group_energy(group_waves(GROUP_CURRENTS), VDD, 0.5e-9, 1.5e-9)
+
+    # 1 mA at 0.7 V for 125 ps is 0.0875 pJ a bit
+    assert groups["tree"] == pytest.approx(0.0875, rel=1e-6)
+    assert groups["strobe"] == pytest.approx(0.0525, rel=1e-6)
+    assert groups["count"] == pytest.approx(0.00875, rel=1e-6)
+    total = lane.supply_energy(group_waves(GROUP_CURRENTS), VDD, 0.5e-9, 1.5e-9)
+    assert total == pytest.approx(2.85 * 0.0875, rel=1e-6)
+    assert lane.check_groups(groups, total) == pytest.approx(total, rel=1e-6)
+
+
+def test_group_energy_follows_each_source_both_orders():
+    swapped = dict(GROUP_CURRENTS, tree=GROUP_CURRENTS["plate"], plate=GROUP_CURRENTS["tree"])
+    groups = lane.group_energy(group_waves(swapped), VDD, 0.5e-9, 1.5e-9)
+    assert groups["tree"] == pytest.approx(0.0175, rel=1e-6)
+    assert groups["plate"] == pytest.approx(0.0875, rel=1e-6)
+
+    # the sum check does not depend on the order of the groups
+    total = lane.supply_energy(group_waves(swapped), VDD, 0.5e-9, 1.5e-9)
+    backwards = dict(reversed(list(groups.items())))
+    assert lane.check_groups(backwards, total) == pytest.approx(lane.check_groups(groups, total))
+
+
+def test_group_sum_within_one_percent():
+    groups = {group: 0.01 for group in lane.GROUPS}
+    assert lane.check_groups(groups, 0.0695) == pytest.approx(0.07)
+    with pytest.raises(ValueError, match="add up"):
+        lane.check_groups(groups, 0.0685)
+    with pytest.raises(ValueError, match="add up"):
+        lane.check_groups(dict(groups, det=-0.01), 0.07)
+
+
+def test_missing_group_source_fails():
+    waves = group_waves(GROUP_CURRENTS)
+    del waves["i(vgroup_count)"]
+    with pytest.raises(ValueError, match="vgroup_count"):
+        lane.group_energy(waves, VDD, 0.5e-9, 1.5e-9)
+
+    waves = group_waves(GROUP_CURRENTS)
+    del waves["i(vrx)"]
+    with pytest.raises(ValueError, match="vrx"):
+        lane.supply_energy(waves, VDD, 0.5e-9, 1.5e-9)
+
+    groups = {group: 0.01 for group in lane.GROUPS if group != "count"}
+    with pytest.raises(ValueError, match="count"):
+        lane.check_groups(groups, 0.06)
+    with pytest.raises(ValueError):
+        lane.check_groups({group: 0.01 for group in lane.GROUPS}, float("nan"))
+
+
+def test_deck_feeds_every_group_from_its_side(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = lane.deck(lane.Codes(30, 30, 30, 30, 60), [0, 1] * 16, 2e-9, "* lane", [])
+    lines = text.splitlines()
+    assert "vgroup_tree vdd_tree vdd_tx 0" in lines
+    assert "vgroup_demux vdd_demux vdd_rx 0" in lines
+    assert sum(line.startswith("vgroup_") for line in lines) == len(lane.GROUPS)
+
+    # no IP instance takes a supply straight
+    instances = [line for line in lines if line.startswith(("xtx ", "xrx "))]
+    assert len(instances) == 2
+    assert not any(" vdd_tx " in line or " vdd_rx " in line for line in instances)
+    written = next(line for line in lines if line.startswith("wrdata"))
+    assert all(current in written.split() for current in lane.supply_currents())
+
+
+def subcircuits(path):
+    """Ports and instance lines of each subcircuit in a netlist, with continuation lines joined."""
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    found, name = {}, None
+    for line in joined:
+        words = line.split()
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(words)
+    return found
+
+
+def test_every_lane_device_sits_in_one_group():
+    root = Path(__file__).resolve().parent.parent / "netlist"
+    levels = {**subcircuits(root / "tx_lane.spice"), **subcircuits(root / "rx_lane.spice")}
+    ports = {port for name in ("tx_lane", "rx_lane") for port in levels[name][0] if port.startswith("vdd")}
+    assert ports == {f"vdd_{group}" for group in lane.GROUPS}
+
+    # every cell takes one group port of its own level, and no cell a plain vdd
+    for name in ("tx_lane", "rx_lane", "rx_back"):
+        own, instances = levels[name]
+        for words in instances:
+            supplies = {node for node in words[1:-1] if node.startswith("vdd")}
+            assert supplies and supplies <= set(own), f"{name}.{words[0]} takes {supplies}"
+            assert "vdd" not in supplies, f"{name}.{words[0]} takes a plain vdd"
+            if words[-1] not in levels:
+                assert len(supplies) == 1, f"{name}.{words[0]} takes {supplies}"
 
 
 def test_capture_margins_levels():
