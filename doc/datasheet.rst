@@ -465,6 +465,10 @@ the only error rate given is the model's estimate.
    * - C
      - ``make code-change`` at ss and ff
      - the cells this bench uses have not changed since
+   * - E
+     - ``signoff sim signoff/clune.toml lane --corner C`` at tt, ss and ff,
+       with ``MODEL_WORKERS=1`` and ``CLUNE_SPICE_STORE=off``
+     - as in this tree
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -765,42 +769,92 @@ edges, so the model's upper edges are 0.5 to 3.8 mV on the safe side there
 Energy
 ~~~~~~
 
-The lane bench reads the energy of both IP supplies together, so the lane's
-0.137 pJ/bit at tt is not broken down by block yet. The table gives the
-budget of each block group at tt beside what the block benches give on their
-own.
+Each block group of the lane draws its supply through its own port of
+``tx_lane`` or ``rx_lane``, and the lane bench feeds every port through a
+0 V source from the TX or RX supply. The bench prints each group's energy per
+bit over the compared bits as ``energy_GROUP_pj`` beside the lane's
+``energy_pj``, which still counts both IP supplies whole. It fails when the
+groups and the two supplies differ by more than 1 %. The bench's own sources
+(aggressor drivers, data, clock, reset and code sources) are left out of both.
 
-.. list-table::
+The pulse stretchers, buffers and dividers that turn each detector pulse into
+a toggle for the training counters are fed on their own port (``vdd_count``)
+and printed as their own figure. They serve only the detectors' count path,
+so they are charged to the detectors' line of the budget. They toggle on
+every detector pulse in data mode too.
+
+.. list-table:: Energy by block group (``lane`` bench, run E, schematic)
    :header-rows: 1
-   :widths: 44 18 38
+   :widths: 31 19 14 12 12 12
 
    * - Block group
+     - Figure
      - Budget at tt
-     - Block bench at tt
-   * - TX clocking and 8:1 tree
+     - tt
+     - ss
+     - ff
+   * - TX clock buffers, dividers and 8:1 tree
+     - ``energy_tree_pj``
      - 0.25 pJ/bit
-     - not measured alone
+     - 0.0076 pJ/bit
+     - 0.0067 pJ/bit
+     - 0.0094 pJ/bit
    * - Data and clock plate drivers
+     - ``energy_plate_pj``
      - 0.06 pJ/bit
-     - not measured alone
-   * - Four detectors and two bias cells
-     - 0.10 pJ/bit
-     - 67 µA for one bias cell and detector pair (run S)
-   * - NRZ latches, samplers and SR latches
+     - 0.0495 pJ/bit
+     - 0.0446 pJ/bit
+     - 0.0570 pJ/bit
+   * - Two bias cells and four detectors
+     - ``energy_det_pj``
+     - 0.10 pJ/bit with the toggles
+     - 0.0139 pJ/bit
+     - 0.0112 pJ/bit
+     - 0.0181 pJ/bit
+   * - Detector toggles
+     - ``energy_count_pj``
+     - in the line above
+     - 0.0077 pJ/bit
+     - 0.0069 pJ/bit
+     - 0.0092 pJ/bit
+   * - NRZ latches, samplers, SR latches and retiming latch
+     - ``energy_latch_pj``
      - 0.06 pJ/bit
-     - not measured alone
-   * - Strobe delay line
+     - 0.0027 pJ/bit
+     - 0.0023 pJ/bit
+     - 0.0032 pJ/bit
+   * - Strobe delay line and its buffer
+     - ``energy_strobe_pj``
      - 0.08 pJ/bit
-     - 0.061 pJ/bit (run B)
-   * - RX dividers and demultiplexer
+     - 0.0562 pJ/bit
+     - 0.0358 pJ/bit
+     - 0.0872 pJ/bit
+   * - RX word-clock dividers and demultiplexer
+     - ``energy_demux_pj``
      - 0.15 pJ/bit
-     - not measured alone
+     - 0.0012 pJ/bit
+     - 0.0011 pJ/bit
+     - 0.0014 pJ/bit
    * - Reserve
+     -
      - 0.10 pJ/bit
      -
-   * - Lane
+     -
+     -
+   * - Lane, both IP supplies
+     - ``energy_pj``
      - 0.80 pJ/bit
-     - 0.137 pJ/bit (run S)
+     - 0.1389 pJ/bit
+     - 0.1085 pJ/bit
+     - 0.1855 pJ/bit
+
+At every corner the groups add up to the IP supplies to better than 0.01 %.
+The plate drivers and the strobe line take most of the lane's energy, and
+both stay inside their lines at tt. The strobe line moves more with the
+corner than the other groups, and at ff it draws more than its tt line. Its
+switched loads follow the trained strobe code, which was 37 at ss, 54 at tt
+and 69 at ff. On its own bench the line without its buffer drew 0.061 pJ/bit
+at tt, averaged over all 128 codes (run B).
 
 Trim yield
 ~~~~~~~~~~
