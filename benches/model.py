@@ -7,10 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 from clune import model, spice, training
 
-# Offset sigma of one detector at the RX node, the larger of the trim bench's ss and ff figures with
-# the falling copy as 8 one-fin devices (rise 10.5 and 14.4 mV, fall 12.4 and 13.3 mV). With the earlier
-# copy tt lay between ss and ff for both detectors.
-OFFSET_SIGMA_MV = {"rise": 14.4, "fall": 13.3}
+# Offset sigma of one detector at the RX node, the larger of the trim bench's ss and ff figures
+# (rise 10.5 and 14.4 mV, fall 13.0 and 13.7 mV, trim benches of the .ci/run of f913e6d).
+OFFSET_SIGMA_MV = {"rise": 14.4, "fall": 13.7}
 DIES = 8
 DIE_SEED = 7
 
