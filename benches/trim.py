@@ -54,8 +54,17 @@ def draws(seed, name, devices, folder):
     circuit += detector.fixture("b", True, detector.QUIET_CODE, detector.QUIET_CODE)
     prints = [f"print @{device[0]}.{instance}_{copy}.{device}[delvtrand]"
               for copy in "ab" for cell, instance in RX_INSTANCES.items() for device in devices[cell]]
-    deck = f"* mismatch draws, seed {seed}\n" + circuit + "\n".join([".control", "op", *prints, ".endc", ".end"]) + "\n"
-    return trim.parse_draws(spice.run(deck, name, folder, fresh=True))
+    control = "\n".join([".control", "op", *prints, ".endc", ".end"]) + "\n"
+
+    # Retry with the 1 Tohm shunt when the fixtures find no operating point from scratch. The draws are
+    # instance parameters, which the shunt leaves alone; at ss seed 1 found none without it.
+    try:
+        log = spice.run(f"* mismatch draws, seed {seed}\n" + circuit + control, name, folder, fresh=True)
+    except spice.SimulationError as error:
+        print(f"  {str(error).splitlines()[0]}; retrying with the shunt", flush=True)
+        log = spice.run(f"* mismatch draws, seed {seed}\n" + circuit + detector.SHUNT + control, f"{name}_shunt",
+                        folder, fresh=True)
+    return trim.parse_draws(log)
 
 
 def draw_check(folder):

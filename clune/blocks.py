@@ -179,6 +179,10 @@ def crossing_time(t, v, level, direction, what):
     return float(found[0])
 
 
+# codes tried in turn for one shape-fit code whose fixture has no operating point
+SHAPE_CODE_TRIES = 3
+
+
 def shape_search_deck(kind, codes, nodesets_circuit):
     """One run that bisects every fixture's coupling at once, one fixture per code and shape."""
     circuit, nodesets = nodesets_circuit
@@ -264,19 +268,54 @@ def parse_shapes(log, codes):
     return {shape: np.array([found[(code, shape)] for code in codes]) for shape in SHAPES}
 
 
+def shape_fixtures(kind, code):
+    """Driver and ramp fixtures of one code, the other detector quiet."""
+    rising = kind == "rise"
+    rise_code, fall_code = (code, detector.QUIET_CODE) if rising else (detector.QUIET_CODE, code)
+    return {fixture_name(code, "driver"): detector.fixture(fixture_name(code, "driver"), rising, rise_code, fall_code),
+            fixture_name(code, "ramp"): ramp_fixture(fixture_name(code, "ramp"), rising, rise_code, fall_code)}
+
+
+def settled_shape_codes(kind, codes, folder):
+    """(codes, fixtures, nodesets) of the shape fit, a code whose fixtures find no operating point replaced
+    by the next code up.
+
+    Near the code that first stops firing at rest the detector's output rests close to its first
+    inverter's trip, and the fixture with its latch can have no DC solution that ngspice finds: at ss
+    codes 2 to 4 of the graded rising string failed by every method while code 5 converged. The fit
+    only needs codes spread over the pulse, so the next code serves.
+    """
+    used, fixtures, nodesets = [], {}, []
+    for code in codes:
+        for trial in range(code, min(code + SHAPE_CODE_TRIES, 64)):
+            if trial in used:
+                continue
+            pair = shape_fixtures(kind, trial)
+
+            # Start the ramp fixture from its driver twin, because its own operating point can fail from a
+            # cold start (ss with cc_scale=1.1, c_scale=0.9, r_scale=0.9) while the receiver is the same.
+            twins = {fixture_name(trial, "ramp"): fixture_name(trial, "driver")}
+            try:
+                nodesets.append(operating_points(pair, f"shape_{kind}", folder, twins))
+            except spice.SimulationError as error:
+                print(f"  shape fit, {kind} code {trial}: {str(error).splitlines()[0]}; trying the next code", flush=True)
+                continue
+            used.append(trial)
+            fixtures.update(pair)
+            break
+        else:
+            raise spice.SimulationError(f"shape fit, {kind} detector: no operating point at codes {code} to "
+                                        f"{code + SHAPE_CODE_TRIES - 1}")
+    if used != list(codes):
+        print(f"  shape fit, {kind} detector: codes {list(codes)} taken as {used}", flush=True)
+    return used, fixtures, "".join(nodesets)
+
+
 def shape_thresholds(kind, codes, folder):
     """Thresholds of the given codes with the plate driver's edge and with the ramp, and both pulse shapes."""
     rising = kind == "rise"
-    fixtures = {}
-    for code in codes:
-        rise_code, fall_code = (code, detector.QUIET_CODE) if rising else (detector.QUIET_CODE, code)
-        fixtures[fixture_name(code, "driver")] = detector.fixture(fixture_name(code, "driver"), rising, rise_code, fall_code)
-        fixtures[fixture_name(code, "ramp")] = ramp_fixture(fixture_name(code, "ramp"), rising, rise_code, fall_code)
+    codes, fixtures, nodesets = settled_shape_codes(kind, codes, folder)
     circuit = front_end("".join(fixtures.values()))
-    # Start each ramp fixture from its driver twin, because the ramp fixture's own operating point can fail
-    # from a cold start (ss with cc_scale=1.1, c_scale=0.9, r_scale=0.9) while the receiver is the same.
-    twins = {fixture_name(code, "ramp"): fixture_name(code, "driver") for code in codes}
-    nodesets = operating_points(fixtures, f"shape_{kind}", folder, twins)
     log = spice.run(shape_search_deck(kind, codes, (circuit, nodesets)), f"shape_{kind}", folder)
     levels = parse_shapes(log, codes)
 

@@ -144,3 +144,36 @@ def test_operating_points_retry_with_the_shunt(monkeypatch, tmp_path):
     assert found == "* shape_rise_op_d12\n* shape_rise_op_d16_shunt\n"
     with pytest.raises(spice.SimulationError):
         blocks.operating_points({"d20": "fixture d20\n"}, "shape_rise", tmp_path)
+
+
+def shape_fixtures_failing(monkeypatch, failing):
+    """Shape fixtures whose operating point fails at the given codes."""
+    monkeypatch.setattr(blocks, "shape_fixtures", lambda kind, code: {f"d{code}": f"* d{code}\n", f"r{code}": f"* r{code}\n"})
+
+    def points(fixtures, name, folder, twins=None):
+        code = int(next(iter(fixtures))[1:])
+        if code in failing:
+            raise spice.SimulationError(f"shape_op_d{code}: no operating point")
+        return f".nodeset v(x_d{code})=0.1\n"
+    monkeypatch.setattr(blocks, "operating_points", points)
+
+
+def test_shape_codes_step_past_a_fixture_without_operating_point(monkeypatch, tmp_path):
+    print("code 4 has no operating point, so the fit takes code 5; codes that converge stay")
+    shape_fixtures_failing(monkeypatch, {4})
+    codes, fixtures, nodesets = blocks.settled_shape_codes("rise", [4, 13, 20], tmp_path)
+    assert codes == [5, 13, 20]
+    assert sorted(fixtures) == ["d13", "d20", "d5", "r13", "r20", "r5"]
+    assert nodesets.count(".nodeset") == 3
+
+    print("a replacement never repeats a code already in the fit")
+    shape_fixtures_failing(monkeypatch, {4, 5})
+    codes, _, _ = blocks.settled_shape_codes("rise", [3, 4], tmp_path)
+    assert codes == [3, 6]
+
+
+def test_shape_codes_fail_when_no_neighbour_converges(monkeypatch, tmp_path):
+    print("codes 4 to 6 without an operating point fail the fit")
+    shape_fixtures_failing(monkeypatch, {4, 5, 6})
+    with pytest.raises(spice.SimulationError, match="codes 4 to 6"):
+        blocks.settled_shape_codes("rise", [4, 13], tmp_path)
