@@ -356,7 +356,19 @@ def node_noise(folder):
 
     # give the analysis an input of its own; only the output noise is used
     circuit += "vac_n ac_n 0 dc 0 ac 1\nrac_n ac_n 0 {1k*r_scale}\n"
-    deck = "* RX node noise\n" + circuit + "\n".join([
+    try:
+        return parse_noise(spice.run(noise_deck(circuit), "noise", folder))
+    except spice.SimulationError as error:
+        print(f"  noise: {str(error).splitlines()[0]}; retrying with the shunt", flush=True)
+
+    # With the graded string trims the fixture at ss found no operating point without the 1 Tohm shunt.
+    # Its current noise, about 0.1 fA/sqrt(Hz) a node, is far below the front end's own.
+    return parse_noise(spice.run(noise_deck(circuit + detector.SHUNT), "noise_shunt", folder))
+
+
+def noise_deck(circuit):
+    """Output noise of the RX data node over the fixture's input source."""
+    return "* RX node noise\n" + circuit + "\n".join([
         ".control",
         f"noise v(rx_n) vac_n dec 20 {NOISE_START:g} {NOISE_STOP:g}",
         "setplot noise2",
@@ -364,7 +376,6 @@ def node_noise(folder):
         ".endc",
         ".end",
     ]) + "\n"
-    return parse_noise(spice.run(deck, "noise", folder))
 
 
 def strobe_codes():
