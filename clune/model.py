@@ -431,14 +431,21 @@ def delay_residual(node, kind, level_mv, measured):
     time = node.responses["time"]
     pulse = node.responses["rise"] if kind == "rise" else -node.responses["fall"]
     level = level_mv * 1e-3 * node.gain[kind]
-    overdrive, residual = [], []
+    overdrive, residual, short = [], [], []
     for peak_mv, delay in measured:
         filtered = low_pass(time, pulse * peak_mv * 1e-3 / pulse.max(), node.tau)
         crossing = first_crossing(time, filtered, level)[0]
         if np.isnan(crossing):
-            raise ValueError(f"a {peak_mv:.1f} mV pulse never reaches the {level_mv:.1f} mV threshold")
+            short.append(peak_mv)
+            continue
         overdrive.append(peak_mv - level_mv)
         residual.append(delay - crossing)
+
+    # A pulse within a few millivolts of the threshold can fire the transistor fixture while its filtered
+    # copy stays under the level. It has no crossing to take a residual from, so it is left out.
+    if not overdrive:
+        raise ValueError(f"no measured pulse ({', '.join(f'{peak:.1f}' for peak in short)} mV) reaches the "
+                         f"{level_mv:.1f} mV threshold")
     order = np.argsort(overdrive)
     return np.array(overdrive)[order], np.array(residual)[order]
 

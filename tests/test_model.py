@@ -260,8 +260,14 @@ def test_delay_residual_known_ramp():
     assert list(residual) == pytest.approx([15e-12, 15.5e-12], abs=0.02e-12)
     with pytest.raises(ValueError):
         model.delay_residual(node, "rise", 50.0, [(100.0, float("nan"))])
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="reaches the 150.0 mV"):
         model.delay_residual(node, "rise", 150.0, [(100.0, 20e-12)])
+
+    print("a measured pulse under the threshold is left out, in either order")
+    for pairs in ([(40.0, 30e-12), (100.0, 20e-12)], [(100.0, 20e-12), (40.0, 30e-12)]):
+        overdrive, residual = model.delay_residual(node, "rise", 50.0, pairs)
+        assert list(overdrive) == pytest.approx([50.0])
+        assert list(residual) == pytest.approx([15.5e-12], abs=0.02e-12)
 
 
 # asymmetric, filtered and timing cases
