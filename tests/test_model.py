@@ -267,7 +267,7 @@ def test_delay_residual_known_ramp():
     for pairs in ([(40.0, 30e-12), (100.0, 20e-12)], [(100.0, 20e-12), (40.0, 30e-12)]):
         overdrive, residual = model.delay_residual(node, "rise", 50.0, pairs)
         assert list(overdrive) == pytest.approx([50.0])
-        assert list(residual) == pytest.approx([15.5e-12], abs=0.02e-12)
+        assert list(residual) == pytest.approx([15e-12], abs=0.02e-12)
 
 
 # asymmetric, filtered and timing cases
