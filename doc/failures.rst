@@ -393,6 +393,18 @@ Threshold step of 10.0 mV at ss with doubled wire loads
    5, 22.1 to 32.1 mV; detector bench with ``--at wire_scale_det=2``). Fix,
    not made: finer taps at the bottom of the first coarse segment.
 
+Fixtures without an operating point after the graded tap trees
+   Cause: with the graded trees and their select stages, some fixtures of
+   the front end that had converged from a cold start found none by any
+   method, all nodes reading NaN: the trim bench's draw check at ss (seed 1),
+   the model's noise fixture at code 32, and the shape-fit fixtures of the
+   rising detector at codes 2 to 4, whose outputs rest near the first
+   inverter's trip. Each detector alone converged, as did every fixture with
+   the 1 Tohm shunt except the shape fits. Fix: the draw check and the noise
+   run retry with the shunt (noise within 0.01 % of the run without it on the
+   old cells), and a shape-fit code without an operating point gives way to
+   the next code up, which the bench reports.
+
 Trim seed without a rest point with doubled wire loads
    Cause: seed 10's rising detector stopped with timestep too small at the RX
    node at ss with doubled loads, so ``seeds`` would read 19 there. At tt
@@ -470,17 +482,28 @@ A numpy warning was read as a figure
 
 Trained codes left less margin than the best codes at ss
    Cause: the logic centres each window in codes, and the string trim's steps
-   below 30 mV are 5 to 8 mV against about 2.4 mV above, so the code centre
-   sits one to five codes above the voltage centre. The nominal die kept
-   22.9 mV at its trained codes against 25.4 mV at its best (model bench at
-   ss, 2 pF hold). Fix under way: a nominal threshold table in the logic that
-   centres each window in millivolts, and a larger bias hold capacitor.
+   near the code that first stops firing at rest were 5 to 10 mV against
+   about 2.4 mV higher up, so the code centre sat one to five codes above the
+   voltage centre. The nominal die kept 24.0 mV at its trained codes against
+   29.0 mV at its best, and the worst offset die 21.6 mV (model bench at ss).
+   Three attempts did not reach 25 mV: a 2 pF hold (22.9 mV), the 8 pF hold
+   (24.0 mV), and centring in millivolts from a threshold table in the logic
+   (25.4 mV on the nominal windows only, not adopted). Fix: each detector's
+   diode gate takes the codes next to its rest-firing edge from a second, graded
+   tap tree (rising codes 0 to 7, falling codes 8 to 15) whose taps shrink
+   toward that edge, so the steps there are about 2.4 to 3 mV at ss. The
+   nominal die keeps 27.0 mV against 29.2 mV at its best, and the worst of
+   the 8 offset dies 26.8 mV (model bench at ss, run g1_model_ss). A die
+   whose offset moves the rest-firing edge by more than a few codes meets
+   the uniform steps there again.
 
 A die's window fell under the floor in the coarse low codes
    Cause: a falling clock detector 31 mV high moved its window into codes
    with 5 to 8 mV steps, so it held 8 codes against the floor of 12 though it
-   was 34 mV wide, and training stopped in TIMEOUT. Fix under way: the floor
-   judged in millivolts from the same table.
+   was 34 mV wide, and training stopped in TIMEOUT. Fix: the offset dies are
+   drawn at the trim bench's sigma (next entry), and the graded tap trees
+   step the codes next to the rest-firing edge by about 2.4 to 3 mV at ss
+   (previous entry).
 
 Model passed a strobe code that fails on the lane at ss
    Cause: on the trained data codes the model's margin map leaves 1.4 ps of
