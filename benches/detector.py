@@ -3,16 +3,17 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
 
-from clune import detector, spice, supply_step, toggle, training
+from clune import detector, powerup, spice, supply_step, toggle, training
 
 CODES = list(detector.CODES)
 
 WEAK_PEAK_MV = 85.0
 WEAK_THRESHOLD_MV = 53.0
 
-# The supply step is held at the slow corner, where the voltage margin is least, and its trials cost
-# more than the rest of the bench, so the other corners leave it out.
-SUPPLY_STEP_CORNER = "ss"
+# The supply step and the power-up are held at the slow corner, where the voltage margin is least and
+# the hold charges slowest, and they cost more than the rest of the bench, so the other corners leave
+# them out.
+SLOW_CORNER = "ss"
 
 
 def main():
@@ -54,8 +55,8 @@ def main():
 
     # RX supply step at the data pair's trained codes
     stepped = {}
-    if corner != SUPPLY_STEP_CORNER:
-        print(f"RX supply step left out at {corner}, run at {SUPPLY_STEP_CORNER} only", flush=True)
+    if corner != SLOW_CORNER:
+        print(f"RX supply step and power-up left out at {corner}, run at {SLOW_CORNER} only", flush=True)
     else:
         windows = spice.ROOT / "tests" / "cases" / "windows" / corner
         trained = training.train(windows, folder / "logic", "supply_step")
@@ -76,6 +77,17 @@ def main():
         stepped["supply_step_fired_by_step"] = len(early)
         stepped["supply_step_rise_code"] = step_codes["rise"]
         stepped["supply_step_fall_code"] = step_codes["fall"]
+
+        # power-up, each detector at its first coarse code quiet at rest
+        print(f"power-up in {powerup.RAMP * 1e9:g} ns with the hold from 0 V, threshold within "
+              f"{powerup.LIMIT_MV:g} mV of rest", flush=True)
+        settled = powerup.measure(levels, CODES, folder / "powerup", report=lambda text: print(text, flush=True))
+        kind, count = powerup.worst(settled)
+        print(f"  worst: {kind} detector, {count} word clocks after the supply", flush=True)
+        stepped["powerup_words"] = count
+        for kind in detector.KINDS:
+            stepped[f"powerup_{kind}_words"] = settled[kind][2]
+            stepped[f"powerup_{kind}_code"] = settled[kind][0]
 
     figures = dict(rows)
     for kind in detector.KINDS:

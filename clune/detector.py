@@ -460,11 +460,11 @@ def threshold_from_bracket(lo, hi, peak_lo, peak_hi, lo_tried=True, hi_tried=Tru
     return 0.5 * (peak_lo + peak_hi) * 1e3
 
 
-def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=False, cells=None):
+def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=False, cells=None, extra=""):
     """Preamble and fixture of a search, with mismatch drawn from the seed when one is given.
 
     codes, when given, sets the searched detector's code in place of the idle one. cells replaces
-    signoff's cell netlist.
+    signoff's cell netlist, and extra lines follow the fixture.
     """
     params = {} if seed is None else {"mm_sigma": MISMATCH_SIGMA}
     circuit = spice.preamble(params, cells) + SHUNT
@@ -478,10 +478,10 @@ def search_circuit(kind, seed=None, idle=None, latch=True, codes=None, opposite=
     rise_code, fall_code = idle, idle
     if codes is not None:
         rise_code, fall_code = (codes, idle) if kind == "rise" else (idle, codes)
-    return circuit + fixture("s", kind == "rise", rise_code, fall_code, latch=latch, opposite=opposite)
+    return circuit + fixture("s", kind == "rise", rise_code, fall_code, latch=latch, opposite=opposite) + extra
 
 
-def rest_points(kind, codes, folder, seed=None, name=None, cells=None, idle=None):
+def rest_points(kind, codes, folder, seed=None, name=None, cells=None, idle=None, extra=""):
     """(codes at which the detector fires at rest, receiver node voltages by code), one operating point a code.
 
     The fixture has no latch, because a latch held set by a detector behind the tap trees makes the
@@ -491,7 +491,7 @@ def rest_points(kind, codes, folder, seed=None, name=None, cells=None, idle=None
     name = name or f"rest_{kind}"
     own = "tr" if kind == "rise" else "tf"
     output = "set_s" if kind == "rise" else "reset_s"
-    circuit = search_circuit(kind, seed, idle, latch=False, cells=cells)
+    circuit = search_circuit(kind, seed, idle, latch=False, cells=cells, extra=extra)
 
     def deck(text, chosen):
         control = [".control"]
@@ -624,14 +624,14 @@ def search_codes(kind, codes, circuit, base, points, folder, name, guess, width,
 
 
 def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUESS, first_width=FIRST_HALF_WIDTH,
-           nodesets=None, beyond=False, cells=None, idle=None):
+           nodesets=None, beyond=False, cells=None, idle=None, extra=""):
     """(signed thresholds in mV, pulses run, received mV per unit k) of the codes, in the order given.
 
     Without nodesets, the fixture's own operating point at rest supplies those of the plate driver and
     latch; the receiver's come from each code's own operating point. Codes at which the detector fires
     at rest are searched in a fixture without the latch, on the detector's output. With beyond, a code
-    past the largest pulse of either polarity reads as -inf or +inf. cells replaces signoff's cell netlist, and
-    idle sets the other detector's code.
+    past the largest pulse of either polarity reads as -inf or +inf. cells replaces signoff's cell netlist,
+    idle sets the other detector's code, and extra lines follow the fixture.
     """
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
@@ -640,13 +640,13 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
         raise ValueError("codes must be distinct and at least one")
     folder = folder or spice.run_dir()
     name = name or f"thr_{kind}"
-    fired, points = rest_points(kind, codes, folder, seed, f"{name}_rest", cells, idle)
+    fired, points = rest_points(kind, codes, folder, seed, f"{name}_rest", cells, idle, extra)
     quiet = [code for code in codes if code not in fired]
     found, trials, scales = {}, 0, []
 
     # quiet codes: wanted pulses, the latch in place
     if quiet:
-        circuit = search_circuit(kind, seed, idle, cells=cells)
+        circuit = search_circuit(kind, seed, idle, cells=cells, extra=extra)
         sets = nodesets if nodesets is not None else settled_point(circuit, f"{name}_op", folder, SEARCH_FREE)
         levels, count, scales = search_codes(kind, quiet, circuit, parse_nodesets(sets), points, folder, name,
                                              first_guess, first_width, True, "quiet", beyond)
@@ -656,7 +656,8 @@ def search(kind, codes, folder=None, seed=None, name=None, first_guess=FIRST_GUE
     # codes that fire at rest: opposite pulses, highest code first
     if fired:
         order = sorted(fired, reverse=True)
-        circuit = search_circuit(kind, seed, idle, latch=False, codes=order[0], opposite=True, cells=cells)
+        circuit = search_circuit(kind, seed, idle, latch=False, codes=order[0], opposite=True, cells=cells,
+                                 extra=extra)
         base = fired_point(circuit, points[order[0]], f"{name}_fired_op", folder)
         levels, count, _ = search_codes(kind, order, circuit, base, points, folder, f"{name}_fired",
                                         -first_width, first_width, False, "fired", beyond)

@@ -900,6 +900,60 @@ and no step fires a detector. At ss and -20 degC it is 2.27 mV (run
 flag as well, it is 2.56 mV at ss, and no step fires a detector. Before the local supply, the falling detector moved by
 +39.6 mV 1 ns after a step down at ss, and a step up fired it with no pulse.
 
+Power-up
+--------
+
+``rx_bias`` charges its bias line, the 8 pF hold, through 30 kohm against
+its 12-fin diode, and both detectors take their string current from that
+line, so every threshold moves until the hold has settled. Training starts at
+reset release with the coarse codes 0, 4, 8 and 12. At ss the ``detector``
+bench therefore starts its own fixture (plate driver, channel, ``rx_bias``,
+both detectors and the NRZ latch) with every node at 0 V and the supply
+rising in 1 ns, and takes the end of that edge as reset release. Each
+detector is followed at the first coarse code that training can pass, which
+is the lowest code of 0, 4, 8 and so on that is quiet at rest once settled
+(a code that fires at rest has a negative threshold). The bench records the
+bias line and reads the threshold off it through threshold searches with the
+line held at ten offsets from +1 to -16 mV of its rest value. The figure is
+the time after which the threshold stays within 1 mV of its settled value, in
+word clocks of 2 ns, rounded up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure (schematic)
+     - ss
+     - ss, -20 degC
+   * - First coarse code quiet at rest, rise and fall
+     - 4, 12
+     - 8, 12
+   * - Rising detector settled (``powerup_rise_words``)
+     - 125 word clocks (249 ns)
+     - 108 word clocks (215 ns)
+   * - Falling detector settled (``powerup_fall_words``)
+     - 110 word clocks (220 ns)
+     - 95 word clocks (189 ns)
+   * - Later of the two (``powerup_words``)
+     - 125 word clocks
+     - 108 word clocks
+
+The figures are from runs ``powerup_det_ss`` and ``powerup_det_ss_cold``
+(``signoff sim signoff/clune.toml detector --corner ss`` with
+``CLUNE_SPICE_STORE=off``, the second with ``--at temp=-20``). The wait that
+training needs after reset must cover the later figure, and 160 word clocks
+cover both, by 35 word clocks at ss. The rising detector settles last at
+both, because at ss its threshold moves by about 1.25 mV for each millivolt
+of bias line, against 0.5 mV for the falling one. The searches step by
+about 0.25 mV, so each figure is known to about 2 word clocks. The threshold
+is read as a function of the bias line alone, because every other node that
+sets it settles within about 10 ns, while the line's last millivolts have a
+time constant of about 30 ns. The case adds about 3.3 CPU-minutes to the
+bench at ss, 141 s for the run from power-up and 58 s for the 20 held
+searches, which take 2.4 minutes on the bench's 2 workers. The whole bench took 13.3 CPU-minutes in
+``powerup_det_ss``, against 10.2 in ``powerup_before_ss`` on the same tree
+without the case.
+
 BIST margin map
 ---------------
 
@@ -983,7 +1037,9 @@ local supply it has run at ss and at ss and -20 degC. The margin map
 bench is not part of CI (``make margin-map``). ``make retrain`` has not
 run with the 8 pF hold (with the 2 pF hold, codes trained at -20 °C left
 12.5 mV at 100 °C, and codes trained at 0.735 V left 20.6 mV at 0.665 V).
-The code change bench has not run at tt.
+The code change bench has not run at tt. The power-up case runs at ss only,
+and has a figure at ss and -20 degC. No slower supply edge than 1 ns has
+been run, nor a power-up at tt or ff.
 
 The rows and parts below stay open in ``signoff/pending``.
 

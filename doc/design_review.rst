@@ -688,3 +688,33 @@ cases miss one edge at a single position of the trial.
      - Carry the gate's high-pass in the model's falling path, or lengthen
        the gate's time constant. Not built.
      - open (``signoff/pending``)
+
+Review of the training, the start-up and the benches
+----------------------------------------------------
+
+The fourth review read the front end as changed, the training logic and the
+model, and ran a set of training cases against the RTL in Icarus outside the
+project. Its findings are listed here as their runs are made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The 8 pF bias hold charges from 0 V at power-up while training runs
+       its first coarse detector trials from reset release, so a code can
+       fail its count while its threshold still moves.
+     - lower window edges read 4 to 8 codes high at ss, trained codes 2 to
+       4 codes above centre
+     - A wait after reset that covers the settling of the first coarse code
+       that training can pass: 125 word clocks at ss and 108 at ss and
+       -20 degC, so 160 word clocks cover it. The wait is not in ``rtl/``
+       yet.
+     - ``detector`` bench power-up case, ``powerup_words`` (runs
+       ``powerup_det_ss`` and ``powerup_det_ss_cold``); the logic bench case
+       that starts training while the thresholds move is not built

@@ -747,3 +747,19 @@ Fault aimed at an open row
    detector's shape fit. Fix: none yet; the fault stays listed as open
    (``bias_hold_fault``) and is planted only at a release until the row is
    met.
+
+Power-up run stopped at ss and -20 degC
+   Cause: with a 10 ps largest step, the transient from power-up stopped on
+   "timestep too small" where a detector that fires at rest while the bias
+   line is still low flips the NRZ latch (2.9 ns and 74 ns after the supply
+   edge). Gear integration and a 7 times tighter truncation error stopped at
+   the same points. Fix: a 5 ps largest step, about 140 CPU-seconds a run.
+
+Probe train read the power-up threshold 1 mV low
+   Cause: a train of probe pulses from power-up could only be judged on the
+   detector's output, since nothing resets the latch between probes, and at
+   ss a pulse 1 mV under the latch threshold of rising code 4 already takes
+   that output to 0.59 V, so the settled probes 1 mV under the threshold
+   fired. Fix: the bias line is recorded from power-up and mapped to the
+   threshold through the latch-judged searches with the line held at offsets
+   from its rest value.

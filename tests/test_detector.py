@@ -373,3 +373,21 @@ def test_rest_points_fail_when_a_code_fails_both_ways(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         detector.rest_points("rise", [5, 59], tmp_path)
+
+
+def test_extra_lines_reach_every_search_deck(monkeypatch, tmp_path):
+    print("a held bias line given as extra lines is in the rest deck and the search deck")
+    monkeypatch.setattr(spice, "preamble", lambda *args, **kwargs: "* preamble\n")
+    decks = []
+
+    def run(deck, name, folder):
+        decks.append(deck)
+        if name.endswith("_rest"):
+            return "REST 4 0.0\nPOINT 4\nrx_s = 0.25\nibias_s = 0.2495\n"
+        return "SEARCH 4 0.12 0.124 0.0131 0.0134 1 1 9\nIDLE 0.0\n"
+    monkeypatch.setattr(spice, "run", run)
+    hold = "vhold ibias_s 0 0.2495\n"
+    levels, trials, _ = detector.search("rise", [4], tmp_path, nodesets=".nodeset v(rx_s)=0.25\n", extra=hold)
+    assert levels == [pytest.approx(13.25)] and trials == 9
+    assert len(decks) == 2 and all(hold in deck for deck in decks)
+    assert hold not in detector.search_circuit("rise", codes=4)
