@@ -13,21 +13,25 @@ Parallel CMOS Imager" (Section II.B), built as a pair: one detector for rising
 edges and one for falling edges, setting and resetting a latch that restores
 NRZ. Each detector's threshold is n·UT·ln(X) for a mirror ratio X set by a
 6-bit code. The code moves the load mirror's gate against its diode's gate
-along a resistor string that carries the bias copy's current: the diode's
-gate sits on one of 8 fine taps and the load's gate on one of 8 coarse taps,
-each through an 8:1 tree of pass devices. Every code adds one unit of gate
-offset, so the threshold rises with the code on every die (resistors carry
-no mismatch, and the taps draw no current). Each device that sets the
-threshold (input, load, diode, the string's feed, and the falling detector's
-bias copy and reference diode) is split into 8 to 10 one-fin devices with their own
-mismatch draws, so each contributes 15/√8 = 5.3 mV or less, and the bias
-line's diode is split into 12. The lowest codes fire at rest (codes 0 to 4
-of the rising detector and 0 to 9 of the falling one at tt), which leaves
-room for an offset of either sign. The last coarse segment is 3.6 segments
-long on the rising detector and 7 on the falling one, so codes 56 to 63
-reach 200 mV and more at every corner for dies with a large negative offset.
-The carry from code 55 to 56 is therefore a jump of 67 and 111 mV at tt,
-from 163 and 140 mV, above the 30 to 90 mV window of the trimmed threshold
+along a resistor string that carries the bias copy's current: the load's
+gate sits on one of 8 coarse taps, and the diode's gate on one of 8 fine
+taps of one of two trees. The uniform tree steps the diode's gate one unit
+a code. The graded tree serves the coarse segment where the detector first
+stops firing at rest (codes 0 to 7 of the rising detector, 8 to 15 of the
+falling one), and its taps shrink toward that edge, so the threshold steps
+there are about 2.4 to 3 mV at ss instead of 5 to 10 mV. A window that
+starts at that edge is then centred in codes within about half a step of its
+centre in millivolts. Every code adds gate offset, so the threshold rises
+with the code on every die (resistors carry no mismatch, and the taps draw
+no current). Each device that sets the threshold (input, load, diode, the
+string's feed, and the falling detector's bias copy and reference diode) is
+split into 8 to 10 one-fin devices with their own mismatch draws, so each
+contributes 15/√8 = 5.3 mV or less, and the bias line's diode is split into
+12. The lowest codes fire at rest, which leaves room for an offset of either
+sign. The last coarse segment is 3.6 segments long on the rising detector
+and 7 on the falling one, so codes 56 to 63 reach about 200 mV and more at
+every corner for dies with a large negative offset, with a jump from code 55
+to 56 above the 30 to 90 mV window of the trimmed threshold
 (`detector` bench).
 
 Each detector output also drives a toggle stage, a `clk_buffer` and a `div2`
