@@ -718,3 +718,36 @@ project. Its findings are listed here as their runs are made.
      - ``detector`` bench power-up case, ``powerup_words`` (runs
        ``powerup_det_ss`` and ``powerup_det_ss_cold``); the logic bench case
        that starts training while the thresholds move is not built
+   * - 48
+     - A content-keyed store of ngspice runs and a store of flow reports
+       answer a bench from another bench's or an earlier run's results, and
+       the key leaves out the transistor model library.
+     - a changed model can reuse old runs
+     - Remove both stores. Not built.
+     - open (``signoff/pending``)
+   * - 49
+     - The string trim's steps near the code that first stops firing at rest
+       were 5 to 10 mV at ss against about 2.4 mV above, so training, which
+       centres each window in codes, kept 24.0 mV (nominal die) and 21.6 mV
+       (worst offset die) at ss against 29.0 mV at the best codes.
+     - ``training_margin`` missed at ss
+     - A second, graded fine tree in each detector for the coarse segment of
+       its rest-firing edge, with taps that shrink toward that edge, so the
+       steps there are about 2.4 to 3 mV at ss.
+     - ``training_margin`` at tt, ss and ff in the ``model`` bench; the
+       ``trim`` bench's step and monotonic rows under mismatch
+   * - 50
+     - The offset dies were drawn at 13.3 mV falling sigma, where the trim
+       bench gives 13.7 mV at ff.
+     - offset dies slightly optimistic
+     - The dies are drawn at 14.4 mV (rising) and 13.7 mV (falling), the
+       larger of the trim bench's ss and ff figures.
+     - ``model`` bench
+   * - 51
+     - The ``lane`` bench at ss and -20 degC stops in its model part, because
+       the falling shape fixture at code 29 finds no operating point, and the
+       crossing table predates the present circuits.
+     - no lane figures at the slow, cold crossing
+     - Start every fixture from a point that holds at every crossing, and
+       run ``make crossings`` whole. Not built.
+     - open (``signoff/pending``)
