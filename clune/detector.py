@@ -157,42 +157,93 @@ def scale_lines(name, k):
 NODE_VALUE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def point_values(circuit, name, folder):
+    """Every node voltage of the circuit's operating point, by node name."""
+    deck = f"* {name} operating point\n{circuit}.control\nop\nprint all\n.endc\n.end\n"
+    log = spice.run(deck, name, folder)
+    values = {}
+    for line in log.splitlines():
+        match = NODE_VALUE.match(line)
+        if match and "#" not in match.group(1):
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise spice.SimulationError(f"{name}: no node voltages in the operating point")
+    return values
+
+
+def rest_nodesets(values, free=()):
+    """.nodeset lines of the node voltages, leaving out the free prefixes and the latch's state."""
+    kept = {node: value for node, value in values.items()
+            if not node.startswith(("q_", "qb_")) and not node.startswith(tuple(free))}
+    if not kept:
+        raise spice.SimulationError("no node voltages left for the nodesets")
+    return nodeset_lines(kept)
+
+
 def operating_point(circuit, name, folder, free=()):
     """Node voltages of the circuit at rest, as .nodeset lines for the decks that follow.
 
     Nodes whose names start with one of the free prefixes are left out, and so is the latch's state,
     which a fixture holds as an initial condition.
     """
-    deck = f"* {name} operating point\n{circuit}.control\nop\nprint all\n.endc\n.end\n"
-    log = spice.run(deck, name, folder)
-    values = {}
-    for line in log.splitlines():
-        match = NODE_VALUE.match(line)
-        if not match:
-            continue
-        node = match.group(1)
-        if "#" in node or node.startswith(("q_", "qb_")):
-            continue
-        if node.startswith(tuple(free)):
-            continue
-        values[node] = float(match.group(2))
-    if not values:
-        raise spice.SimulationError(f"{name}: no node voltages in the operating point")
-    return nodeset_lines(values)
+    return rest_nodesets(point_values(circuit, name, folder), free)
+
+
+INITIAL = re.compile(r"v\(([\w.]+)\)=(\S+)")
+
+
+def held_states(circuit):
+    """Node voltages that the circuit's .ic lines hold, by node name."""
+    held = {}
+    for line in circuit.splitlines():
+        if line.startswith(".ic "):
+            found = INITIAL.findall(line)
+            if not found:
+                raise spice.SimulationError(f"garbled initial condition: {line!r}")
+            for node, value in found:
+                held[node] = float(value)
+    return held
+
+
+def released_point(circuit, name, folder, free=()):
+    """operating_point with the latch's initial conditions taken out, kept only where the latch settles
+    within a quarter of the supply of the state they hold.
+    """
+    held = held_states(circuit)
+    if not held:
+        raise spice.SimulationError(f"{name}: no initial condition to release")
+    released = "".join(line + "\n" for line in circuit.splitlines() if not line.startswith(".ic "))
+    values = point_values(released, name, folder)
+    vdd = spice.corner_params()["vdd"]
+    for node, value in held.items():
+        if node not in values:
+            raise spice.SimulationError(f"{name}: no voltage for the held node {node}")
+        if abs(values[node] - value) > vdd / 4:
+            raise spice.SimulationError(f"{name}: {node} settled at {values[node]:.3f} V against the "
+                                        f"{value:.3f} V it is held at")
+    return rest_nodesets(values, free)
 
 
 def settled_point(circuit, name, folder, free=()):
-    """operating_point of one fixture, retried with the 1 Tohm shunt added or taken out when it finds none.
+    """operating_point of one fixture, retried with the 1 Tohm shunt added or taken out, and then with the
+    latch's initial condition released, when it finds none.
 
-    Neither way converges everywhere. At ss a rising fixture at code 16 found its point only with the
-    shunt, and at ss and -20 C a rising fixture at code 32 found its point only without it.
+    Neither shunt setting converges everywhere. At ss a rising fixture at code 16 found its point only with
+    the shunt, and at ss and -20 C a rising fixture at code 32 found its point only without it. With the
+    graded tap trees, a delay fixture at ff found none either way while its latch was held, and found the
+    held state at once when released; the decks that follow converge from those nodesets with the hold
+    in place.
     """
     try:
         return operating_point(circuit, name, folder, free)
     except spice.SimulationError as error:
         other, label, suffix = toggled_shunt(circuit)
         print(f"  {name}: {str(error).splitlines()[0]}; retrying {label}", flush=True)
+    try:
         return operating_point(other, f"{name}_{suffix}", folder, free)
+    except spice.SimulationError as error:
+        print(f"  {name}_{suffix}: {str(error).splitlines()[0]}; retrying with the latch released", flush=True)
+    return released_point(circuit, f"{name}_released", folder, free)
 
 
 def toggled_shunt(circuit):

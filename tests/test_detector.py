@@ -391,3 +391,54 @@ def test_extra_lines_reach_every_search_deck(monkeypatch, tmp_path):
     assert levels == [pytest.approx(13.25)] and trials == 9
     assert len(decks) == 2 and all(hold in deck for deck in decks)
     assert hold not in detector.search_circuit("rise", codes=4)
+
+
+def test_held_states_read_every_initial_condition():
+    print("initial conditions of two fixtures, and a garbled one")
+    circuit = "* a\n.ic v(q_r)=0 v(qb_r)=0.735\nx1 a b c\n.ic v(q_f)=0.735 v(qb_f)=0\n"
+    assert detector.held_states(circuit) == {"q_r": 0.0, "qb_r": 0.735, "q_f": 0.735, "qb_f": 0.0}
+    assert detector.held_states("* none\n") == {}
+    with pytest.raises(spice.SimulationError, match="garbled"):
+        detector.held_states(".ic q_r=0\n")
+
+
+def released_fixture(monkeypatch, q, qb):
+    """point_values that answers with the latch at q, qb and records the circuit it was given."""
+    seen = []
+
+    def point_values(circuit, name, folder):
+        seen.append(circuit)
+        return {"q_r": q, "qb_r": qb, "rx_r": 0.31, "xnrz_r.s": 0.7}
+    monkeypatch.setattr(detector, "point_values", point_values)
+    return seen
+
+
+def test_released_point_keeps_the_held_latch_state(monkeypatch, tmp_path):
+    print("the released latch settles where it was held: nodesets without the latch state, and no .ic")
+    seen = released_fixture(monkeypatch, 0.0, 0.735)
+    circuit = "* fixture r\n.ic v(q_r)=0 v(qb_r)=0.735\n"
+    found = detector.released_point(circuit, "delay_op_r_released", tmp_path)
+    assert found == ".nodeset v(rx_r)=0.31\n.nodeset v(xnrz_r.s)=0.7\n"
+    assert ".ic" not in seen[0] and seen[0].startswith("* fixture r\n")
+
+
+@pytest.mark.parametrize("q, qb", [(0.735, 0.0), (0.0, 0.4), (0.4, 0.735)])
+def test_released_point_fails_on_another_latch_state(monkeypatch, tmp_path, q, qb):
+    print(f"the released latch settles at q {q} V, qb {qb} V against 0 and 0.735 V held: a failure")
+    released_fixture(monkeypatch, q, qb)
+    with pytest.raises(spice.SimulationError, match="settled at"):
+        detector.released_point("* r\n.ic v(q_r)=0 v(qb_r)=0.735\n", "op_released", tmp_path)
+
+
+def test_settled_point_releases_the_latch_last(monkeypatch, tmp_path):
+    print("no operating point with or without the shunt: the released latch gives the nodesets")
+    calls = []
+
+    def operating_point(circuit, name, folder, free=()):
+        calls.append(name)
+        raise spice.SimulationError(f"{name}: timestep too small")
+    monkeypatch.setattr(detector, "operating_point", operating_point)
+    released_fixture(monkeypatch, 0.0, 0.735)
+    found = detector.settled_point("* r\n.ic v(q_r)=0 v(qb_r)=0.735\n", "delay_op_r", tmp_path)
+    assert calls == ["delay_op_r", "delay_op_r_shunt"]
+    assert found.startswith(".nodeset v(rx_r)=0.31\n")
