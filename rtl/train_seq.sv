@@ -83,23 +83,25 @@ module train_seq (
     CAUSE_ALIGN_ERRORS   = 4'd9,
     CAUSE_NO_PULSES      = 4'd10,
     CAUSE_CLOCK_LOST     = 4'd11,
-    CAUSE_FIFO_FAULT     = 4'd12
+    CAUSE_FIFO_FAULT     = 4'd12,
+    CAUSE_CONFIRM        = 4'd13
   } cause_t;
 
   typedef enum logic [1:0] {LOWER, UPPER, FINISHED} side_t;
 
   typedef enum logic [1:0] {BOTH, RISE_ALONE, FALL_ALONE} recheck_t;
 
-  typedef enum logic [2:0] {FIND, CONFIRM, SLIP, FLUSH, CHECK} align_t;
+  typedef enum logic [2:0] {FIND, CONFIRM, SLIP, FLUSH, CHECK, HOLD} align_t;
 
   localparam int TIMEOUT_WORDS  = 2048;
-  localparam int RESET_HOLD     = 16;
-  localparam int RESET_WORDS    = 20;
+  localparam int FILL_WORDS     = 4;
   localparam int FWD_HOLD       = 8;
   localparam int FWD_WORDS      = 16;
   localparam int COUNT          = 16;
   localparam int MARKER_WAIT    = 48;
   localparam int DET_STRIDE     = 4;
+  localparam int COARSE_FIRST   = 1;
+  localparam int COARSE_LAST    = 14;
   localparam int EDGE_STRIDE    = 4;
   localparam int STROBE_STRIDE  = 4;
   localparam int STROBE_CODES   = 32;
@@ -107,6 +109,12 @@ module train_seq (
   localparam int MONITOR_WORDS  = 16;
   localparam int MAP_SIDE       = 16;
   localparam int MAP_FULL       = 15;
+
+  // The first coarse trial starts this many word clocks after a training start, so that its counts
+  // see settled thresholds. After power-up the bias hold of rx_bias comes within 1 mV of its final
+  // value in about 120 word clocks at ss by hand estimate, and more slowly when cold. The
+  // forwarded-clock logic stays in reset until FILL_WORDS before the end of the wait.
+  localparam int START_WAIT = 160;
 
   // A detector trial takes its first count 6 word clocks after the code is written, so with the
   // counter's synchroniser and register it counts pulses from 3 word clocks (15 time constants
@@ -165,6 +173,8 @@ module train_seq (
   logic [1:0]      confirms;
   logic [8:0]      sweep_time;
   logic            recheck_upper;
+  logic            recheck_moved;
+  logic            confirm_passed;
   logic [3:0]      align_position;
   logic [3:0]      slips_left;
   logic [8:0]      align_errors;
@@ -213,6 +223,7 @@ module train_seq (
   logic [6:0]      setup_pass_a;
   logic [6:0]      setup_fail_a;
   logic            setup_known_a;
+  logic            setup_soft_a;
   logic [6:0]      setup_first_a;
   logic            setup_first_valid_a;
   logic [2:0]      setup_step_a;
@@ -220,6 +231,7 @@ module train_seq (
   logic [6:0]      search_pass_a, search_pass_b;
   logic [6:0]      search_fail_a, search_fail_b;
   logic            search_known_a, search_known_b;
+  logic            search_soft_a;
   logic [6:0]      search_first_a, search_first_b;
   logic            search_first_valid_a, search_first_valid_b;
   logic [2:0]      search_step_a;
@@ -319,6 +331,7 @@ module train_seq (
       search_first_valid_a = search_first_a != search_pass_a;
       search_fail_a        = upper_a ? search_first_a + 7'(EDGE_STRIDE) : search_first_a - 7'(EDGE_STRIDE);
       search_known_a       = upper_a ? high_fail_known[own_a] : low_fail_known[own_a];
+      search_soft_a        = 1'b0;
       search_step_a        = 3'(EDGE_STRIDE);
       search_limit_a       = 7'd63;
     end else begin
@@ -328,6 +341,7 @@ module train_seq (
       search_first_valid_a = setup_first_valid_a;
       search_fail_a        = setup_fail_a;
       search_known_a       = setup_known_a;
+      search_soft_a        = setup_soft_a;
       search_step_a        = setup_step_a;
       search_limit_a       = 7'd127;
     end
@@ -335,7 +349,8 @@ module train_seq (
 
   edge_search search_a (
     .clk(clk), .rst_n(rst_n), .load(load_a), .load_up(search_up_a), .load_pass(search_pass_a),
-    .load_fail(search_fail_a), .load_fail_known(search_known_a), .load_first(search_first_a),
+    .load_fail(search_fail_a), .load_fail_known(search_known_a), .load_soft(search_soft_a),
+    .load_first(search_first_a),
     .load_first_valid(search_first_valid_a), .load_step(search_step_a), .limit(search_limit_a),
     .result(result_a), .result_pass(result_pass_a),
     .probe(probe_a), .done(done_a), .found(found_a), .edge_code(edge_a)
@@ -343,7 +358,8 @@ module train_seq (
 
   edge_search search_b (
     .clk(clk), .rst_n(rst_n), .load(load_b), .load_up(search_up_b), .load_pass(search_pass_b),
-    .load_fail(search_fail_b), .load_fail_known(search_known_b), .load_first(search_first_b),
+    .load_fail(search_fail_b), .load_fail_known(search_known_b), .load_soft(1'b0),
+    .load_first(search_first_b),
     .load_first_valid(search_first_valid_b), .load_step(3'(EDGE_STRIDE)), .limit(7'd63),
     .result(result_b), .result_pass(result_pass_b),
     .probe(probe_b), .done(done_b), .found(found_b), .edge_code(edge_b)
@@ -405,6 +421,8 @@ module train_seq (
       confirms            <= '0;
       sweep_time          <= '0;
       recheck_upper       <= 1'b0;
+      recheck_moved       <= 1'b0;
+      confirm_passed      <= 1'b0;
       align_position      <= '0;
       slips_left          <= '0;
       align_errors        <= '0;
@@ -440,6 +458,7 @@ module train_seq (
       setup_pass_a        <= '0;
       setup_fail_a        <= '0;
       setup_known_a       <= 1'b0;
+      setup_soft_a        <= 1'b0;
       setup_first_a       <= '0;
       setup_first_valid_a <= 1'b0;
       setup_step_a        <= 3'd1;
@@ -546,15 +565,17 @@ module train_seq (
         fail_step  <= step;
         fail_cause <= CAUSE_TIMER;
       end else begin
+        logic align_begin;
+        align_begin = 1'b0;
         case (step)
 
-          // hold the forwarded-clock logic in reset, then let the FIFO fill
+          // wait for the bias hold with the forwarded-clock logic in reset, then let the FIFO fill
           RESET_FILL: begin
-            fwd_reset <= wait_time < 12'(RESET_HOLD - 1);
-            if (wait_time == 12'(RESET_WORDS - 1)) begin
+            fwd_reset <= wait_time < 12'(START_WAIT - FILL_WORDS - 1);
+            if (wait_time == 12'(START_WAIT - 1)) begin
               step           <= DET_COARSE;
-              index          <= '0;
-              det_target     <= '0;
+              index          <= 4'(COARSE_FIRST);
+              det_target     <= {4{6'(DET_STRIDE * COARSE_FIRST)}};
               det_coarse     <= '0;
               det_count_fail <= '0;
               ambiguous      <= '0;
@@ -575,6 +596,15 @@ module train_seq (
           DET_COARSE: begin
             logic [3:0] pair_passes;
             pair_passes = {clock_passed, clock_passed, data_passed, data_passed};
+
+            // The coarse codes do not depend on the results, so the next code is written in the
+            // clock of the last count, after which neither its counts nor its flags can move.
+            if (trial_end && !rescan && index != 4'(COARSE_LAST)) begin
+              det_target    <= {4{6'(DET_STRIDE) * 6'(index + 1'b1)}};
+              trial_running <= 1'b1;
+              trial_data    <= 1'b0;
+              trial_time    <= '0;
+            end
 
             if (trial_done && !rescan) begin
               logic [3:0]  passes;
@@ -599,15 +629,10 @@ module train_seq (
                 ambiguous[p] <= map;
               end
               pulses_seen <= seen;
-              if (index != 4'd15) begin
-                index         <= index + 1'b1;
-                det_target    <= {4{6'(DET_STRIDE) * 6'(index + 1'b1)}};
-                trial_running <= 1'b1;
-                trial_data    <= 1'b0;
-                trial_time    <= '0;
-              end else begin
+              if (index != 4'(COARSE_LAST))
+                index <= index + 1'b1;
+              else
                 coarse_done <= 1'b1;
-              end
             end
 
             if (trial_done && rescan) begin
@@ -821,10 +846,13 @@ module train_seq (
             logic        choose;
             choose = 1'b0;
             passes = strobe_coarse;
+            // Once the last code's words are sampled the strobe heads for code 0, so that most of
+            // its descent to the chosen run passes while the last words and the scan are still due.
+            // A rise is immediate, so this costs nothing when the run lies higher.
             if (!sweep_done && (sweep_time != '0 || strobe_code == strobe_goal)) begin
               sweep_time    <= sweep_time + 1'b1;
               next_slot     = 6'((sweep_time + 1'b1) >> 3);
-              strobe_target <= 7'(STROBE_STRIDE) * 7'(next_slot > 6'(STROBE_CODES - 1) ? 6'(STROBE_CODES - 1) : next_slot);
+              strobe_target <= next_slot > 6'(STROBE_CODES - 1) ? 7'd0 : 7'(STROBE_STRIDE) * 7'(next_slot);
             end
             since = sweep_time - 9'(DATA_LEAD);
             slot  = since[7:3];
@@ -844,7 +872,8 @@ module train_seq (
             end
 
             // A short count can pass a failing code, so a full trial confirms the chosen run's
-            // centre, and a run that fails it is dropped.
+            // centre, and a run that fails it is dropped. A short count can also fail a passing
+            // code during an error burst, so the coarse codes that bound the run are soft.
             if (trial_done && sweep_done) begin
               if (strobe_passed) begin
                 step                <= STROBE_EDGES;
@@ -854,8 +883,9 @@ module train_seq (
                 setup_pass_a        <= 7'(STROBE_STRIDE) * 7'(strobe_run_high);
                 setup_fail_a        <= 7'(STROBE_STRIDE) * 7'(strobe_run_high + 1'b1);
                 setup_known_a       <= 1'b1;
+                setup_soft_a        <= 1'b1;
                 setup_first_valid_a <= 1'b0;
-                setup_step_a        <= 3'd1;
+                setup_step_a        <= 3'(STROBE_STRIDE);
               end else begin
                 for (int i = 0; i < STROBE_CODES; i++)
                   if (5'(i) >= strobe_run_low && 5'(i) <= strobe_run_high)
@@ -889,28 +919,40 @@ module train_seq (
             end
           end
 
-          // strobe edges, the upper first because the scan ends at the top
+          // Strobe edges. Step 7 searches the upper edge first, because the strobe rises at once
+          // from the run's centre. Step 9 searches the lower edge first, so that the strobe's last
+          // descent, from the upper edge to the centre, passes through the window during alignment.
           STROBE_EDGES, STROBE_EDGES_AGAIN: begin
             logic again;
             again = step == STROBE_EDGES_AGAIN;
             if (trial_done && done_a) begin
-              if (side_a == UPPER) begin
-                edge_high[STROBE]   <= edge_a;
+              logic       second;
+              logic [6:0] low, high, centre;
+              second = again ? side_a == UPPER : side_a == LOWER;
+              low    = side_a == LOWER ? edge_a : edge_low[STROBE];
+              high   = side_a == UPPER ? edge_a : edge_high[STROBE];
+              centre = 7'((8'(low) + 8'(high)) >> 1);
+              if (side_a == LOWER)
+                edge_low[STROBE] <= edge_a;
+              else
+                edge_high[STROBE] <= edge_a;
+              if (!second) begin
+                if (again)
+                  side_a <= UPPER;
+                else
+                  side_a <= LOWER;
                 edge_found[STROBE]  <= found_a;
-                side_a              <= LOWER;
                 load_a              <= 1'b1;
-                setup_up_a          <= 1'b0;
+                setup_up_a          <= again;
                 setup_pass_a        <= again ? trained_code[STROBE] : 7'(STROBE_STRIDE) * 7'(strobe_run_low);
                 setup_fail_a        <= 7'(STROBE_STRIDE) * 7'(strobe_run_low - 1'b1);
                 setup_known_a       <= !again;
-                setup_first_a       <= edge_low[STROBE];
+                setup_soft_a        <= !again;
+                setup_first_a       <= edge_high[STROBE];
                 setup_first_valid_a <= again;
-                setup_step_a        <= 3'd1;
+                setup_step_a        <= again ? 3'd1 : 3'(STROBE_STRIDE);
               end else begin
-                logic [6:0] centre;
-                centre = 7'((8'(edge_a) + 8'(edge_high[STROBE])) >> 1);
-                edge_low[STROBE] <= edge_a;
-                side_a           <= FINISHED;
+                side_a <= FINISHED;
                 if (!(found_a && edge_found[STROBE])) begin
                   step       <= TIMEOUT;
                   fail_step  <= step;
@@ -923,6 +965,7 @@ module train_seq (
                   if (!again) begin
                     step                  <= DATA_RECHECK;
                     recheck_upper         <= 1'b0;
+                    recheck_moved         <= 1'b0;
                     recheck_mode          <= BOTH;
                     det_target[DATA_RISE] <= 6'(edge_low[DATA_RISE]);
                     det_target[DATA_FALL] <= 6'(edge_low[DATA_FALL]);
@@ -930,13 +973,7 @@ module train_seq (
                     trial_data            <= 1'b1;
                     trial_time            <= '0;
                   end else begin
-                    step        <= ALIGN;
-                    if (seen_count == 2'd2)
-                      align_phase <= SLIP;
-                    else
-                      align_phase <= FIND;
-                    slips_left  <= seen_position;
-                    wait_time   <= '0;
+                    align_begin = 1'b1;
                   end
                 end
               end
@@ -968,6 +1005,7 @@ module train_seq (
               default:    if (passed) side_done = 1'b1; else move_fall = 1'b1;
             endcase
             if (move_rise || move_fall) begin
+              recheck_moved <= 1'b1;
               if (recheck_upper) begin
                 rise_high = rise_high - 7'(move_rise);
                 fall_high = fall_high - 7'(move_fall);
@@ -991,15 +1029,23 @@ module train_seq (
               trained_code[DATA_FALL] <= (fall_low + fall_high) >> 1;
               det_target[DATA_RISE]   <= 6'((rise_low + rise_high) >> 1);
               det_target[DATA_FALL]   <= 6'((fall_low + fall_high) >> 1);
-              step                    <= STROBE_EDGES_AGAIN;
-              side_a                  <= UPPER;
-              load_a                  <= 1'b1;
-              setup_up_a              <= 1'b1;
-              setup_pass_a            <= trained_code[STROBE];
-              setup_known_a           <= 1'b0;
-              setup_first_a           <= edge_high[STROBE];
-              setup_first_valid_a     <= 1'b1;
-              setup_step_a            <= 3'd1;
+
+              // Unmoved data edges leave the data codes where step 7 found the strobe edges, so
+              // searching them again would repeat the same trials.
+              if (!recheck_moved) begin
+                align_begin = 1'b1;
+              end else begin
+                step                <= STROBE_EDGES_AGAIN;
+                side_a              <= LOWER;
+                load_a              <= 1'b1;
+                setup_up_a          <= 1'b0;
+                setup_pass_a        <= trained_code[STROBE];
+                setup_known_a       <= 1'b0;
+                setup_soft_a        <= 1'b0;
+                setup_first_a       <= edge_low[STROBE];
+                setup_first_valid_a <= 1'b1;
+                setup_step_a        <= 3'd1;
+              end
             end else begin
               logic     upper;
               recheck_t mode;
@@ -1024,8 +1070,20 @@ module train_seq (
 
           // marker twice at one offset, slip onto it, and see it at the word boundary
           ALIGN: begin
+            logic aligned;
+            aligned = 1'b0;
             if (checked && align_phase == CHECK)
               align_errors <= align_errors + 9'(errors);
+            if (trial_done) begin
+              if (data_passed && clock_passed) begin
+                confirm_passed <= 1'b1;
+              end else begin
+                step       <= TIMEOUT;
+                fail_step  <= ALIGN;
+                fail_cause <= CAUSE_CONFIRM;
+                fail_codes <= {1'b0, {2{!clock_passed}}, {2{!data_passed}}};
+              end
+            end
             case (align_phase)
               FIND: if (marker_seen) begin
                 align_position <= marker_position;
@@ -1063,15 +1121,21 @@ module train_seq (
                   step       <= TIMEOUT;
                   fail_step  <= ALIGN;
                   fail_cause <= CAUSE_ALIGN_ERRORS;
+                end else if (confirm_passed) begin
+                  aligned = 1'b1;
                 end else begin
-                  step         <= TRAINED;
-                  monitor_time <= '0;
-                  start_edges  <= rx_edges;
-                  bist_done    <= bist_exit;
+                  align_phase <= HOLD;
                 end
               end
+              HOLD: aligned = confirm_passed;
               default: align_phase <= FIND;
             endcase
+            if (aligned) begin
+              step         <= TRAINED;
+              monitor_time <= '0;
+              start_edges  <= rx_edges;
+              bist_done    <= bist_exit;
+            end
             if ((align_phase == FIND || align_phase == CONFIRM || align_phase == CHECK)
                 && wait_time == 12'(MARKER_WAIT) && !marker_seen) begin
               step       <= TIMEOUT;
@@ -1154,14 +1218,28 @@ module train_seq (
             if (strobe_code != strobe_goal) begin
               wait_time <= '0;
             end else if (wait_time == 12'(FLUSH_WORDS - 1)) begin
-              step        <= ALIGN;
-              align_phase <= FIND;
-              wait_time   <= '0;
+              align_begin = 1'b1;
             end
           end
 
           default: ;
         endcase
+
+        // Alignment slips at once when steps 7 to 9 saw the marker twice at one offset. No search
+        // tries a trained detector code itself, so a detector trial at the trained codes runs beside
+        // the alignment and must pass before TRAINED.
+        if (align_begin) begin
+          step           <= ALIGN;
+          align_phase    <= FIND;
+          if (seen_count == 2'd2 && step != BIST_RESTORE)
+            align_phase <= SLIP;
+          slips_left     <= seen_position;
+          wait_time      <= '0;
+          confirm_passed <= 1'b0;
+          trial_running  <= 1'b1;
+          trial_data     <= 1'b0;
+          trial_time     <= '0;
+        end
       end
     end
   end
