@@ -1,5 +1,6 @@
 # CLUNE logic bench
 
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,8 @@ from clune.spice import ROOT, SimulationError, bench, run_dir
 RUN_TIMEOUT = 1800
 
 # Split the case groups over several Icarus runs, so that the bench's wall time is a few minutes.
+# LOGIC_WORKERS runs fewer of them at once on a shared machine; the split, and so every case's
+# start time, stays the same.
 PARTS = 4
 
 # the groups in the order in which the testbench runs them
@@ -28,6 +31,16 @@ def case_groups():
 def split(groups, count):
     """Groups dealt over count parts in turn, leaving out empty parts."""
     return [groups[index::count] for index in range(count) if groups[index::count]]
+
+
+def workers_allowed(parts):
+    """Parts run at once: all of them, or LOGIC_WORKERS when it is set."""
+    text = os.environ.get("LOGIC_WORKERS", "")
+    if not text:
+        return parts
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"LOGIC_WORKERS={text!r} is not a positive count")
+    return min(parts, int(text))
 
 
 def run_part(compiled, folder, index, groups):
@@ -57,7 +70,9 @@ def main():
     parts = split(case_groups(), PARTS)
     for index, groups in enumerate(parts):
         print(f"part {index}: {', '.join(groups)}", flush=True)
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+    workers = workers_allowed(len(parts))
+    print(f"{workers} parts at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         outputs = list(pool.map(lambda pair: run_part(compiled, folder, *pair), enumerate(parts)))
 
     figures = training.combine_parts([training.parse_part(output) for output in outputs])

@@ -688,3 +688,63 @@ cases miss one edge at a single position of the trial.
      - Carry the gate's high-pass in the model's falling path, or lengthen
        the gate's time constant. Not built.
      - open (``signoff/pending``)
+
+Review of the training and the front end's start-up
+---------------------------------------------------
+
+One reviewer read the changed front end (the falling detector's local
+supply, the pulse stretchers, the overlap flag and the 8 pF hold), the
+training logic and the model, and ran a set of training cases outside the
+project against the RTL in Icarus. Of its 73 cases, 68 agreed with the rules
+of ``doc/training.rst``. Two of the other five showed faults of the logic
+(finding 46), one a weakness of the rules themselves (finding 47), and two
+had wrong expectations. The rows below cover the training logic, and
+findings 48 to 51 of this round concern the benches and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - ``rx_bias`` charges its 8 pF hold through 30 kohm, so at ss the bias
+       line is still 1 to 10 mV off its final value while the coarse trials
+       of codes 0 to 12 count (word clocks 25 to 110). A code that fails
+       there is a known fail that the edge search never tests below.
+     - lower window edges 4 to 8 codes high at ss, trained codes 2 to 4
+       codes above centre
+     - A start-up wait of 160 word clocks before the first coarse trial,
+       with the forwarded-clock logic in reset. A transistor run from
+       power-up that gives the settling time is not built.
+     - ``logic`` bench ``ss_windows_settling_from_8_codes_up_at_reset``:
+       windows 4 codes up where the first count started without the wait,
+       settled at the first count, trained onto the settled centres (run
+       logic_bench)
+   * - 46
+     - The coarse scan visits every fourth code and the searches test codes
+       near the edges, so a code at a window's centre that misses or adds a
+       pulse is never tried before a detector is set on it.
+     - a detector trained on a failing code
+     - A detector trial at all four trained codes beside the word alignment,
+       which must pass by the pair rule before ``TRAINED``, else
+       ``TIMEOUT`` with step 10 and cause 13.
+     - ``logic`` bench ``tt_data_rise_adds_a_pulse_at_its_centre_code_21``
+       and ``tt_clock_fall_misses_a_pulse_at_its_centre_code_25``, both
+       stopped with cause 13 and the pair named (run logic_bench)
+   * - 47
+     - At ff, a burst of 16 word clocks of errors during the coarse strobe
+       sweep failed a coarse code inside the window. The lower edge search
+       halved against it, and the repeated search walked back one code a
+       trial until the time-out.
+     - training fails on a transient
+     - The coarse codes that bound the chosen run are soft, and a search
+       that closes on one tries it again with a full trial. A failing code
+       that then passes no longer bounds the window.
+     - ``logic`` bench
+       ``ff_burst_of_16_word_clocks_from_coarse_strobe_code_48_at_the_lower_edge``
+       (1,680 word clocks) and ``..._68_in_the_middle`` (1,812), each with
+       2 coarse codes failed by the burst (run logic_bench)

@@ -709,6 +709,30 @@ Logic centring in millivolts not adopted
    not adopted; an edge confirmed by repeated trials and a centre found over
    several clock cycles are next.
 
+Training over the room with the start-up wait
+   Cause: the wait of 160 word clocks added 140 to every training. With the
+   wait, the soft coarse strobe bounds, the early strobe descent and no
+   repeated strobe search after an unmoved recheck, the recheck case
+   (``recheck_moves_only_the_failing_detector``) still took 1,872 word
+   clocks against the 1,843 allowed, because its data recheck moves an edge
+   and step 9 runs (run logic_dev r1). Fix: the coarse detector scan leaves
+   out codes 0 and 60 and writes each next code in the last word clock of a
+   count, and the repeated strobe search takes the lower edge first, so that
+   the final descent falls within alignment. The case then took 1,840.
+
+Coarse strobe code that passed on four words set an edge
+   Cause: the 4-word count of the coarse sweep passed failing code 92 above
+   the ss window of codes 63 to 90 in one order of the cases, the upper edge
+   search took it as its passing code, and
+   ``ss_falling_windows_up_14_codes`` trained the strobe on 77 against the
+   centre 76 (run logic_dev r1). Fix: both coarse codes that bound the chosen
+   run are soft, and a search that closes on one retests it with a full
+   trial. A false pass that joins a window to a run reaching code 0 or 124
+   still drops that window, which made
+   ``ff_strobe_band_of_4_codes_at_phase_18`` stop with cause 5 in a two-part
+   run of the logic before these changes (run logic_base). That is not
+   fixed.
+
 Benches
 -------
 

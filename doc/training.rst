@@ -20,7 +20,9 @@ needs the TX's edges on both lanes. The RX starts training when its reset is
 released, and again whenever you write 1 to bit 0 of the control register, so
 release the RX reset after the TX is running, or write the request once it
 is. A request made while the TX sends nothing stops in the coarse scan with
-cause 10. Poll the status register until ``trained`` or ``timeout`` is set.
+cause 10. Every training first waits 160 word clocks for the bias hold (see
+below), and then takes about 1,360 more on the model's windows. Poll the
+status register until ``trained`` or ``timeout`` is set.
 After ``TRAINED``, set
 ``data_mode`` high: the TX then takes a 16-bit word from ``data_in`` in every
 cycle where ``ready`` is high, and the RX delivers the aligned words on
@@ -224,8 +226,9 @@ because a toggle moves only while its detector fires, and each pair's two
 flags reach ``ref_clk`` through a two-flop synchroniser.
 
 ``fwd_reset`` must reset the lane's RX dividers together with the RX logic's
-forwarded-clock side. The RX logic asserts it for 16 word clocks at the start
-of training and for 8 word clocks after the clock pair is trained.
+forwarded-clock side. The RX logic asserts it from the start of training
+until 4 word clocks before the first coarse trial (156 word clocks), and for
+8 word clocks after the clock pair is trained.
 
 Registers
 ---------
@@ -318,22 +321,24 @@ Sequence
      - ss
      - ff
    * - 1
-     - Reset of the forwarded-clock logic and FIFO fill
-     - 20
-     - 20
-     - 20
-     - 20
+     - Start-up wait for the bias hold, with the forwarded-clock logic in
+       reset, and FIFO fill
+     - 160
+     - 160
+     - 160
+     - 160
    * - 2
-     - Coarse scan of every 4th code of all four detectors, and the rescan
-       of a detector left without a pass
-     - 16 trials of 23 and a scan of 17, and up to 16 more trials and a scan
-     - 386
-     - 386
-     - 386
+     - Coarse scan of codes 4, 8, ..., 56 of all four detectors, and the
+       rescan of a detector left without a pass
+     - 14 trials of 22 and a scan of 17, and up to 14 more trials of 23 and
+       a scan
+     - 327
+     - 327
+     - 327
    * - 3
      - Edges of the rising detectors of both pairs
      - 6 trials of 23, more when a search steps outwards
-     - 188
+     - 187
      - 211
      - 188
    * - 4
@@ -351,16 +356,17 @@ Sequence
    * - 6
      - Coarse strobe sweep over codes 0, 4, ..., 124, and the confirming
        trial
-     - 275, a scan of 33, the strobe's descent and 1 trial of 32
-     - 399
-     - 417
-     - 387
+     - 275, a scan of 33 during the strobe's descent, and 1 trial of 32
+     - 358
+     - 376
+     - 342
    * - 7
      - Strobe window edges
-     - 4 trials of 32 and the strobe's descent
-     - 172
-     - 162
-     - 182
+     - 4 trials of 32, 1 more for each retested coarse code, and the
+       strobe's descent
+     - 205
+     - 196
+     - 212
    * - 8
      - Data windows rechecked at the trained strobe
      - 2 trials of 32, 1 more for each detector tested alone
@@ -368,40 +374,61 @@ Sequence
      - 65
      - 65
    * - 9
-     - Strobe window edges again
+     - Strobe window edges again, only when step 8 moved a data edge
      - 4 trials of 32 and the strobe's descent
-     - 172
-     - 162
-     - 180
+     - not run
+     - not run
+     - not run
    * - 10
-     - Word alignment
-     - up to 48 for a marker, and 15
-     - 34
-     - 45
-     - 60
+     - Word alignment, with the confirming detector trial beside it
+     - up to 48 for a marker, and 15; the detector trial takes 23
+     - 38
+     - 37
+     - 46
    * -
      - Total (time-out 2,048)
      -
-     - 1,617
-     - 1,649
-     - 1,649
+     - 1,521
+     - 1,553
+     - 1,521
 
 The last three columns are word clocks of the logic bench on the model's
-windows at each corner. A detector trial takes 23 word clocks and a data
-trial 32 once the strobe has reached its code, each including the word clock
-in which its registered result is used. The strobe's descents come
-from the top of the sweep to the run's centre and from the upper edge to the
-lower one. Alignment finishes within a marker period because the marker's
-offset is noted during steps 7 to 9.
+windows at each corner (run logic_bench). A detector trial takes 23 word
+clocks and a data trial 32 once the strobe has reached its code, each
+including the word clock in which its registered result is used. A coarse
+detector trial takes 22, because the next coarse code is written in the word
+clock of the last count. The strobe descends from the top of the sweep to the
+run's centre, partly during the scan, and from the upper edge to the lower
+one in step 7. Alignment finishes within a marker period because the
+marker's offset is noted during steps 7 to 9, so a saving of less than a
+marker period in an earlier step often does not show in the total.
+
+Step 1 waits 160 word clocks (320 ns) before the first coarse trial.
+``rx_bias`` charges its 8 pF hold through 30 kohm after power-up, and at ss
+the bias line comes within 10, 3 and 1 mV of its final value about 85, 104
+and 120 word clocks after power-up (a hand estimate), more slowly when cold.
+A count taken on unsettled thresholds fails codes near a window's lower edge,
+and the edge search never tests below a code that failed, so the lower edges
+would read high. The wait is the parameter ``START_WAIT`` of
+``rtl/train_seq.sv`` and cannot be read through the registers. It applies to
+every training, including one started by a request, and it is counted in the
+training time. The forwarded-clock logic is held in reset until the FIFO
+fills in the last 4 word clocks of the wait.
+
+Step 9 repeats the strobe edge search only when step 8 moved a data edge.
+Otherwise the data codes are those at which step 7 found the strobe edges,
+and a repeated search would repeat the same trials. In the logic bench's
+recheck case, where step 8 moves the rising data detector's lower edge by 3
+codes, step 9 took 151 word clocks and training 1,840.
 
 The logic bench also moves the falling windows of both pairs from 8 codes
-below to 20 codes above the rising ones at several strobe phases. The most
-word clocks of any case that trained is 1,807, with the falling windows 18
-codes up at ss, 241 under the time-out (run s18 logic). A case's count moves
-by a few tens of word clocks with the time at which it starts, because the
-bench runs its cases in four parts side by side. In one order of the cases
-the falling windows 16 codes up took 1,840, and there step 2 rescanned the
-rising clock detector over 7 codes.
+below to 20 codes above the rising ones at several strobe phases, and the
+most word clocks of those cases is 1,679. The most of any training in the
+bench is 1,840, in the recheck case, and a burst of errors in the middle of
+the ff strobe window during the coarse sweep costs the most of the special
+cases, 1,812 (run logic_bench). A case's count can move by a marker period
+with the time at which it starts, because the bench runs its cases in four
+parts and the stand-in's random errors carry over from case to case.
 
 Pass rules
 ----------
@@ -517,8 +544,11 @@ floor wide. Every trained code is the centre of its window, rounded down.
 Searches
 --------
 
-The coarse detector scan sets all four detectors to codes 0, 4, ..., 60
-together, and each detector gets its own map of passing codes. Where both
+The coarse detector scan sets all four detectors to codes 4, 8, ..., 56
+together, and each detector gets its own map of passing codes. Codes 0 and
+60 are left out, because a window that reaches them is cut at the end of the
+range. When a coarse run ends next to one of them, the edge search steps out
+onto it as onto any code that did not fail on its own count. Where both
 counts of a pair are in bound and the pair fails, the shared overlap flag
 and the word-clock edges cannot say which detector failed. A detector left
 with no passing code while its partner has some is then rescanned alone over
@@ -547,22 +577,46 @@ edges cannot be found, and the longest of the other runs is taken. Four words
 can miss the errors of a failing code, so a full data trial at the run's
 centre confirms the run. A run that fails it is dropped and the next longest
 is tried, three runs at most. Each choice of a run is a scan of 33 word
-clocks over the 32 codes. The upper edge is found by halving between the
-run's last code and the failing code above it, then its lower edge likewise.
+clocks over the 32 codes. Once the sweep's last code has been sampled, the
+strobe already descends towards code 0 while the last words and the scan are
+due, and rises at once to the chosen run's centre if that lies higher.
+
+The upper edge is found by halving between the run's last code and the
+failing code above it, then the lower edge likewise. Both of these coarse
+codes were judged on 4 words only, so they are soft: four words can pass a
+failing code, and an error burst can fail a passing one. When the halving
+closes on a soft code, that code is tried again with a full trial, the
+failing one first. A soft failing code that passes no longer bounds the
+window, and the search steps outwards 4 codes a trial until a code fails,
+and then halves. A soft passing code that fails becomes the failing code,
+the next coarse code inside takes its place, and the halving goes on. A burst
+of 16 word clocks during the sweep therefore costs a few trials, not the
+training.
 
 The data windows are rechecked at the trained strobe with both lower edges
 in one trial and both upper edges in the next. When a recheck fails, each
 detector is tested alone at its edge with its partner at its trained code,
 and only a detector that fails alone moves its edge inwards, one code a trial
-until it passes. The strobe edges are then searched again from the previous
-edges, one code outwards while they pass and by halving inwards when they
-fail.
+until it passes. When a data edge moved, the strobe edges are searched again
+from the previous edges, the lower one first, one code outwards while they
+pass and by halving inwards when they fail.
 
 For alignment, the logic notes every marker the checker sees during steps 7
 to 9. When the marker appeared twice at one bit offset, the gearbox slips the
 word boundary by that many bits, one bit a word clock, at once. Otherwise the
 logic waits for two markers at one offset. After 15 words the next marker
-must sit at offset 0 with no PRBS error in between, and the lane is trained.
+must sit at offset 0 with no PRBS error in between.
+
+No scan or search tries a trained detector code itself, so a code inside a
+window that fails on its own (a pulse missed or added there and nowhere
+else) would otherwise be trained on. A detector trial with all four
+detectors at their trained codes therefore starts with the alignment and
+runs beside it. Both pairs must pass it by the pair rule before the lane is
+trained. When alignment ends first, the logic waits for the trial. When a
+pair fails it, training stops with step 10 and cause 13, and the failing
+codes register names both detectors of that pair, because the pair rule
+cannot say which one failed. The same trial runs when alignment is repeated
+after BIST.
 
 Special cases
 -------------
@@ -600,6 +654,9 @@ Special cases
        after ``TRAINED``
    * - 12
      - the FIFO ran empty or held more than 8 words after ``TRAINED``
+   * - 13
+     - a detector pair failed the confirming trial at its trained codes
+       during alignment
 
 A received step too weak for any window stops in the coarse detector scan
 with cause 2, and a lane with no pulses at all with cause 10. A window narrower than the floor stops after the falling edges
@@ -756,10 +813,31 @@ the trained codes and the repeated alignment as the other BIST cases do.
 Because the model's timing margin changes from row to row, this map's
 strobe edges differ from those of the strobe window file.
 
-Each case prints ``PASS`` or ``FAIL`` with the review finding it covers, and a
-case that trains fails when it takes more than 1,843 word clocks, 10 % under
-the time-out. The ``logic`` bench of ``signoff/clune.toml`` runs every case
-and prints the failures, the cases, the unknown output bits after reset and
-the most word clocks of any case that trained. ``clune.training.train`` runs
+Three cases cover the start-up wait, the confirming trial and the soft
+strobe bounds. In ``ss_windows_settling_from_8_codes_up_at_reset`` the
+stand-in moves every detector window 8 codes up at the RX reset release, and
+the shift decays as exp(-t/40 word clocks), rounded to whole codes, so it is
+gone after about 110 word clocks. The windows are still 4 codes up at word
+clock 26, where the first coarse count started without the wait, and the
+case requires them settled at the first coarse count and the lane trained
+onto the settled windows' centres. The two ``tt_*_a_pulse_at_its_centre``
+cases give a code at a window's centre a toggle that adds one pulse (data
+rising detector, code 21) or misses one (clock falling detector, code 25)
+per trial, the ``ONCE_AT``-th after ``clr``, while the NRZ latch takes every
+pulse. Only the pair rule can see such a code, and neither centre is a
+coarse code. Both cases must stop with step 10, cause 13 and the failing
+pair named. The two ``ff_burst_of_16_word_clocks`` cases make the sampler
+flip about one bit in 8 for 16 word clocks from the moment the coarse sweep
+sets code 48 (the lower edge of the ff window of codes 46 to 92) or code 68
+(its middle). Each must fail at least 2 passing coarse codes and still train
+onto the window's centre within the bench's limit.
+
+Each case prints ``PASS`` or ``FAIL`` with the review finding it covers, and
+every training in a case fails it when it takes more than 1,843 word clocks,
+10 % under the time-out. The ``logic`` bench of ``signoff/clune.toml`` runs
+every case and prints the failures, the cases, the unknown output bits after
+reset and the most word clocks of any training. It runs its case groups in
+four Icarus runs side by side. On a shared machine, set ``LOGIC_WORKERS`` to
+run fewer of them at a time; each run keeps its cases and their order. ``clune.training.train`` runs
 the training case alone on a folder of window files for the model and lane
 benches.

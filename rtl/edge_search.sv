@@ -29,7 +29,8 @@ module edge_search (
   logic       soft_fail, soft_fail_next;
   logic [6:0] first_code, first_next;
   logic       first_pending, first_pending_next;
-  logic [2:0] step, step_next;
+  logic [4:0] step, step_next;
+  logic       widen, widen_next;
   logic [6:0] tested;
   logic       retest_pass, retest_fail;
   logic [6:0] pass_inward;
@@ -43,7 +44,7 @@ module edge_search (
   // one first.
   function automatic logic [6:0] probe_of(logic up_dir, logic [6:0] passing, logic [6:0] failing,
                                           logic fail_seen, logic pass_soft, logic fail_soft,
-                                          logic first_left, logic [6:0] first, logic [2:0] stride,
+                                          logic first_left, logic [6:0] first, logic [4:0] stride,
                                           logic [6:0] top);
     logic [7:0] sum;
     if (first_left)
@@ -103,6 +104,7 @@ module edge_search (
     first_next         = first_code;
     first_pending_next = first_pending;
     step_next          = step;
+    widen_next         = widen;
     if (load) begin
       up_next            = load_up;
       pass_next          = load_pass;
@@ -112,16 +114,19 @@ module edge_search (
       soft_fail_next     = load_soft;
       first_next         = load_first;
       first_pending_next = load_first_valid;
-      step_next          = load_step;
+      step_next          = 5'(load_step);
+      widen_next         = load_soft;
     end else if (result) begin
       first_pending_next = 1'b0;
 
-      // A soft failing code that passes no longer bounds the search, which gallops on. A soft
-      // passing code that fails becomes the failing code, and the next short-count code inside
-      // takes its place.
+      // A soft failing code that passes no longer bounds the search, which gallops on, doubling
+      // its stride after each pass up to 16 codes. A soft passing code that fails becomes the
+      // failing code, and the next short-count code inside takes its place.
       if (result_pass) begin
         pass_next      = tested;
         soft_pass_next = 1'b0;
+        if (widen && !known && step < 5'd16)
+          step_next = step << 1;
         if (retest_fail) begin
           known_next     = 1'b0;
           soft_fail_next = 1'b0;
@@ -155,7 +160,8 @@ module edge_search (
       soft_fail     <= 1'b0;
       first_code    <= '0;
       first_pending <= 1'b0;
-      step          <= 3'd1;
+      step          <= 5'd1;
+      widen         <= 1'b0;
     end else begin
       up            <= up_next;
       pass_code     <= pass_next;
@@ -166,6 +172,7 @@ module edge_search (
       first_code    <= first_next;
       first_pending <= first_pending_next;
       step          <= step_next;
+      widen         <= widen_next;
     end
   end
 

@@ -65,6 +65,22 @@ module lane_standin (
   bit     reversed;
   bit     stuck_zero;
 
+  // windows moved up by settle_codes at the RX reset release, decaying with settle_tau word clocks
+  integer settle_codes;
+  real    settle_tau;
+  integer settle_shift;
+  integer settle_start;
+
+  // A hole code moves its detector's toggle once per trial, at the ONCE_AT-th pulse after clr,
+  // without touching the NRZ latch: the toggle misses that pulse, or adds one a UI later.
+  integer hole_code [4];
+  bit     hole_adds [4];
+  integer hole_count [4];
+  bit     hole_pending [4];
+
+  // sampler errors for burst_left more UIs, whatever the codes
+  integer burst_left;
+
   // BIST grid points answered from a margin map table: trained data and strobe codes, 1 where a point passes
   bit     map_answers;
   integer map_codes [3];
@@ -109,6 +125,17 @@ module lane_standin (
     stuck_zero  = 0;
     slip_bits   = 0;
     map_answers = 0;
+    settle_codes = 0;
+    settle_tau   = 1.0;
+    settle_shift = 0;
+    settle_start = 0;
+    burst_left   = 0;
+    for (int k = 0; k < 4; k++) begin
+      hole_code[k]    = -1;
+      hole_adds[k]    = 0;
+      hole_count[k]   = 0;
+      hole_pending[k] = 0;
+    end
   end
 
   // first code of each detector that misses wanted edges
@@ -196,6 +223,11 @@ module lane_standin (
     return !map_pass[(moved + 16) / 2][strobe / 8];
   endfunction
 
+  // position of a code in a detector's window file, with its offset and the settling shift
+  function automatic integer code_index(integer k, integer code);
+    return code + offset[k] - settle_shift;
+  endfunction
+
   // status of a detector at its code, with its offset; far above the window every pulse is lost
   function automatic integer code_status(integer k, integer code);
     integer index;
@@ -203,7 +235,7 @@ module lane_standin (
     // keep the data detectors on every edge while the table answers, so that only the table makes errors
     if (map_answers && k < 2)
       return 0;
-    index = code + offset[k];
+    index = code_index(k, code);
     if (index < 0)
       return 1;
     if (index >= upper[k] + NEAR_CODES || index > 63)
@@ -268,6 +300,8 @@ module lane_standin (
     tog_clk_rise  = 0;
     tog_clk_fall  = 0;
   end
+
+  always @(posedge rx_rst_n) settle_start = tick;
 
   always @(rx_byte_sampled) rx_byte <= #(demux_delay) rx_byte_sampled;
   always @(rx_clk_sampled)  rx_clk  <= #(demux_delay + 1) rx_clk_sampled;
@@ -335,10 +369,29 @@ module lane_standin (
         else if (fires_unwanted(3, m))
           reset_clock = 1;
       end
-      if (set_data)    -> fire_data_rise;
-      if (reset_data)  -> fire_data_fall;
-      if (set_clock)   -> fire_clk_rise;
-      if (reset_clock) -> fire_clk_fall;
+      // toggles, with a hole code's missing or added pulse
+      begin
+        bit fired [4];
+        bit toggles [4];
+        fired = '{set_data, reset_data, set_clock, reset_clock};
+        for (int k = 0; k < 4; k++) begin
+          toggles[k]      = fired[k] || hole_pending[k];
+          hole_pending[k] = 0;
+          if (fired[k] && code_index(k, detector_code(k)) == hole_code[k]) begin
+            hole_count[k] = hole_count[k] + 1;
+            if (hole_count[k] == ONCE_AT) begin
+              if (hole_adds[k])
+                hole_pending[k] = 1;
+              else
+                toggles[k] = 0;
+            end
+          end
+        end
+        if (toggles[0]) -> fire_data_rise;
+        if (toggles[1]) -> fire_data_fall;
+        if (toggles[2]) -> fire_clk_rise;
+        if (toggles[3]) -> fire_clk_fall;
+      end
 
       // sticky overlap flags while a detector sits below its window
       if (clr) begin
@@ -347,6 +400,7 @@ module lane_standin (
         for (int k = 0; k < 4; k++) begin
           since_clear[k] = 0;
           once_added[k]  = 0;
+          hole_count[k]  = 0;
         end
       end else begin
         if (code_status(0, thr_data_rise) == 1 || code_status(1, thr_data_fall) == 1)
@@ -374,8 +428,10 @@ module lane_standin (
       sampled = stuck_zero ? 1'b0 : data_nrz;
       if ((map_answers ? map_point_fails()
                        : strobe_status[strobe] != 0 || data_code_fails(0, thr_data_rise)
-                         || data_code_fails(1, thr_data_fall)) && noise[2:0] == 3'd0)
+                         || data_code_fails(1, thr_data_fall) || burst_left > 0) && noise[2:0] == 3'd0)
         sampled = !sampled;
+      if (burst_left > 0)
+        burst_left = burst_left - 1;
 
       // divider on the restored clock, held in reset with the receiver
       if (!rx_rst_n || fwd_reset) begin
@@ -395,6 +451,10 @@ module lane_standin (
           rx_clk_sampled  = 1;
         end
       end
+
+      // RC decay of the settling shift, updated once a word clock
+      if (tick % 16 == 0)
+        settle_shift = $rtoi(settle_codes * $exp(-(tick - settle_start) / (16.0 * settle_tau)) + 0.5);
 
       #(UI);
       tick = tick + 1;

@@ -22,6 +22,7 @@ module logic_tb;
   localparam int CAUSE_NO_PULSES = 10;
   localparam int CAUSE_CLOCK_LOST = 11;
   localparam int CAUSE_FIFO_FAULT = 12;
+  localparam int CAUSE_CONFIRM = 13;
   localparam int TRAINED_STEP = 11;
   localparam int ALIGN_STEP = 10;
   localparam int BIST_SWEEP = 13;
@@ -175,6 +176,29 @@ module logic_tb;
             alternation_catches = alternation_catches + 1;
         end
 
+  // Settling windows: the stand-in's shift when the first coarse count starts, and at the word clock
+  // where it started before the start-up wait (20 word clocks of step 1 and the trial's lead).
+  localparam int UNWAITED_COUNT = 26;
+  integer first_count_shift;
+  integer unwaited_shift;
+  bit     settle_required;
+  always @(posedge ref_clk) begin
+    if (first_count_shift < 0 && rx.sequencer.step == DET_COARSE && rx.sequencer.trial_time == rx.sequencer.DET_LEAD)
+      first_count_shift = lane.settle_shift;
+    if (unwaited_shift < 0 && rx.sequencer.word_count == UNWAITED_COUNT)
+      unwaited_shift = lane.settle_shift;
+  end
+
+  // a burst of sampler errors, 16 word clocks from when the coarse strobe sweep sets burst_code
+  integer burst_code;
+  integer burst_slots;
+  bit     burst_required;
+  always @(posedge ref_clk)
+    if (burst_code >= 0 && rx.sequencer.step == STROBE_COARSE && !rx.sequencer.sweep_done && strobe == burst_code) begin
+      lane.burst_left = 16 * 16;
+      burst_code      = -1;
+    end
+
   integer cases, failures;
 
   // word clocks of each step, printed while step_log is set
@@ -319,7 +343,13 @@ module logic_tb;
     lane.tx_silent   = 0;
     lane.slip_bits   = 0;
     lane.map_answers = 0;
+    lane.settle_codes = 0;
+    lane.burst_left   = 0;
+    burst_code        = -1;
+    burst_slots       = 0;
     for (int k = 0; k < 4; k++) begin
+      lane.hole_code[k]   = -1;
+      lane.hole_adds[k]   = 0;
       lane.weak_codes[k]  = 0;
       lane.extra_codes[k] = 0;
       lane.weak_count[k]  = 0;
@@ -330,6 +360,10 @@ module logic_tb;
     alternation_catches  = 0;
     alternation_escapes  = 0;
     alternation_required = 0;
+    first_count_shift    = -1;
+    unwaited_shift       = -1;
+    settle_required      = 0;
+    burst_required       = 0;
   endtask
 
   function automatic bit once_code(input integer k);
@@ -347,6 +381,16 @@ module logic_tb;
            && (p == 0 ? !rx.sequencer.overlap_data : !rx.sequencer.overlap_clk && rx.sequencer.edges_ok)
            && first - second <= 1 && second - first <= 1;
   endfunction
+
+  // a training's word clocks into the worst over the cases, failing one past the room
+  task automatic count_training(input string name, input integer words, inout string reason);
+    if (words > ROOM_WORDS)
+      reason = {reason, $sformatf(" %0d word clocks, more than %0d;", words, ROOM_WORDS)};
+    if (words > worst_words) begin
+      worst_words = words;
+      worst_case  = name;
+    end
+  endtask
 
   // run training to its end, bounded by word clocks
   task automatic train(output integer words);
@@ -497,15 +541,30 @@ module logic_tb;
                                     alternation_catches, alternation_escapes)};
     end
 
+    // the first coarse count must see the settled windows, where the count without the wait did not
+    if (settle_required) begin
+      $display("    windows %0d codes up at word clock %0d, %0d codes up at the first coarse count",
+               unwaited_shift, UNWAITED_COUNT, first_count_shift);
+      if (first_count_shift != 0 || unwaited_shift <= 0)
+        reason = {reason, $sformatf(" windows %0d codes up at word clock %0d and %0d at the first count;",
+                                    unwaited_shift, UNWAITED_COUNT, first_count_shift)};
+    end
+
+    // the burst must have failed coarse strobe codes that pass without it
+    if (burst_required) begin
+      burst_slots = 0;
+      for (int i = 0; i < 32; i++)
+        if (lane.strobe_status[4 * i] == 0 && !rx.sequencer.strobe_coarse[i])
+          burst_slots = burst_slots + 1;
+      $display("    the burst failed %0d passing coarse strobe codes", burst_slots);
+      if (burst_slots < 2)
+        reason = {reason, $sformatf(" the burst failed %0d coarse strobe codes;", burst_slots)};
+    end
+
     if (!trained) begin
       reason = {reason, " not trained;"};
     end else begin
-      if (words > ROOM_WORDS)
-        reason = {reason, $sformatf(" %0d word clocks, more than %0d;", words, ROOM_WORDS)};
-      if (words > worst_words) begin
-        worst_words = words;
-        worst_case  = name;
-      end
+      count_training(name, words, reason);
       check_codes(reason);
       check_words(reason);
       if (data_check)
@@ -705,6 +764,8 @@ module logic_tb;
     train(words);
     if (!trained)
       reason = " not trained;";
+    else
+      count_training("clean_prbs_and_line_at_zero", words, reason);
     clean = 0; clean_words = 0; waited = 0;
     while (clean_words < CHECK_WORDS && waited < 2 * CHECK_WORDS) begin
       @(posedge ref_clk);
@@ -749,6 +810,8 @@ module logic_tb;
     $display("  a line held at 0 shows at the checker after %0d word clocks", waited);
     if (!trained)
       reason = " not trained;";
+    else
+      count_training("words_in_flight", words, reason);
     if (waited > rx.sequencer.DATA_LEAD - 2)
       reason = {reason, $sformatf(" %0d word clocks in flight, more than the %0d a data trial waits less 2;",
                                   waited, rx.sequencer.DATA_LEAD)};
@@ -868,6 +931,8 @@ module logic_tb;
     train(words);
     if (!trained)
       reason = " not trained;";
+    else
+      count_training("registers_and_retraining", words, reason);
     bus_read_word(8'h01, value);
     if (value[4] != 1'b1 || value[3:0] != 4'd11)
       reason = {reason, $sformatf(" status %h;", value)};
@@ -910,6 +975,8 @@ module logic_tb;
     $display("  floor 12 again: %s", status_text());
     if (!trained)
       reason = {reason, $sformatf(" retraining: %s;", status_text())};
+    else
+      count_training("registers_and_retraining", words, reason);
     for (int k = 0; k < 5; k++)
       if (any_code(k) != first[k])
         reason = {reason, $sformatf(" code %0d retrained to %0d from %0d;", k, any_code(k), first[k])};
@@ -1003,6 +1070,8 @@ module logic_tb;
     $display("  first training: %s", status_text());
     if (!trained)
       reason = " first training failed;";
+    else
+      count_training("retrain_windows_up", words, reason);
     for (int k = 0; k < 4; k++)
       lane.offset[k] = -shift;
     for (int c = 0; c < 128; c++)
@@ -1017,8 +1086,7 @@ module logic_tb;
     if (!trained) begin
       reason = {reason, " not retrained;"};
     end else begin
-      if (words > ROOM_WORDS)
-        reason = {reason, $sformatf(" %0d word clocks;", words)};
+      count_training("retrain_windows_up", words, reason);
       check_codes(reason);
       check_words(reason);
     end
@@ -1082,6 +1150,8 @@ module logic_tb;
     fall_centre = (file_low[1] + file_high[1]) / 2;
     if (!trained)
       reason = " not trained;";
+    else
+      count_training("recheck_moves_only_the_failing_detector", words, reason);
     if (thr_data_rise != (low + high) / 2)
       reason = {reason, $sformatf(" data rise at %0d, expected %0d;", thr_data_rise, (low + high) / 2)};
     if (thr_data_fall != fall_centre)
@@ -1112,6 +1182,7 @@ module logic_tb;
     if (!trained) begin
       reason = " not trained;";
     end else begin
+      count_training($sformatf("demux_latency_%0d_ps_ref_phase_%0d_of_8", latency, phase), words, reason);
       check_codes(reason);
       check_words(reason);
     end
@@ -1144,6 +1215,8 @@ module logic_tb;
     train(words);
     if (!trained)
       reason = " not trained;";
+    else
+      count_training("dead_forwarded_clock_after_trained", words, reason);
     repeat (40) @(posedge ref_clk);
     bus_read_word(8'h01, value);
     if (value[6] || !value[4])
@@ -1167,6 +1240,8 @@ module logic_tb;
     train(words);
     if (!trained)
       reason = {reason, $sformatf(" retraining: %s;", status_text())};
+    else
+      count_training("dead_forwarded_clock_after_trained", words, reason);
     report("dead_forwarded_clock_after_trained (finding 42)", reason);
   endtask
 
@@ -1193,10 +1268,71 @@ module logic_tb;
     if (!trained) begin
       reason = {reason, " not trained after the TX start;"};
     end else begin
+      count_training("training_before_tx_start", words, reason);
       check_codes(reason);
       check_words(reason);
     end
     report("training_before_tx_start (finding 43)", reason);
+  endtask
+
+  // Every detector window 8 codes up at the RX reset release, decaying like the bias hold's RC
+  // charge over about 110 word clocks. Without the start-up wait the first coarse counts saw the
+  // shifted windows. With it they see the settled ones, so training must end on their centres.
+  task automatic case_settling();
+    default_lane();
+    load_windows({windows_root, "/ss"});
+    lane.settle_codes = 8;
+    lane.settle_tau   = 40.0;
+    settle_required   = 1;
+    reset_lane(0, 0, 0);
+    expect_trained("ss_windows_settling_from_8_codes_up_at_reset (finding 45)", 0);
+  endtask
+
+  // A code at a window's centre whose toggle misses or adds one pulse a trial while the latch takes
+  // every pulse, so only the pair rule sees it. No scan or search tries that code, and the
+  // confirming trial during alignment must stop training with the pair's detectors named.
+  task automatic case_hole(input integer k, input bit adds);
+    integer words, centre;
+    string  name, reason, action;
+    string  names [4];
+    names  = '{"data_rise", "data_fall", "clock_rise", "clock_fall"};
+    action = "misses";
+    if (adds)
+      action = "adds";
+    reason = "";
+    default_lane();
+    load_windows({windows_root, "/tt"});
+    lane.find_upper();
+    centre = detector_centre(k);
+    name   = $sformatf("tt_%s_%s_a_pulse_at_its_centre_code_%0d (finding 46)", names[k], action, centre);
+    lane.hole_code[k] = centre;
+    lane.hole_adds[k] = adds;
+    reset_lane(0, 0, 0);
+    train(words);
+    $display("  %s: %s, failing codes %b", name, status_text(), rx.sequencer.fail_codes);
+    if (centre % rx.sequencer.DET_STRIDE == 0)
+      reason = {reason, $sformatf(" centre %0d is a coarse code;", centre)};
+    if (!timed_out)
+      reason = {reason, trained ? " trained;" : " neither trained nor timed out;"};
+    else if (rx.sequencer.fail_step != ALIGN_STEP || rx.sequencer.fail_cause != CAUSE_CONFIRM)
+      reason = {reason, $sformatf(" step %0d cause %0d, expected step %0d cause %0d;",
+                                  rx.sequencer.fail_step, rx.sequencer.fail_cause, ALIGN_STEP, CAUSE_CONFIRM)};
+    else if (rx.sequencer.fail_codes != (k < 2 ? 5'b00011 : 5'b01100))
+      reason = {reason, $sformatf(" failing codes %b;", rx.sequencer.fail_codes)};
+    if (code_out(k) != centre)
+      reason = {reason, $sformatf(" detector at %0d, not on the centre;", code_out(k))};
+    report(name, reason);
+  endtask
+
+  // A burst of 16 word clocks of sampler errors as the coarse strobe sweep reaches a code of the ff
+  // window (46 to 92), which fails two coarse codes that pass without it.
+  task automatic case_burst(input string where, input integer code);
+    default_lane();
+    load_windows({windows_root, "/ff"});
+    burst_code     = code;
+    burst_required = 1;
+    reset_lane(0, 0, 0);
+    expect_trained($sformatf("ff_burst_of_16_word_clocks_from_coarse_strobe_code_%0d_%s (finding 47)", code, where), 0);
   endtask
 
   function automatic bit off_range(input integer rise, input integer fall, input integer strobe_code);
@@ -1277,6 +1413,7 @@ module logic_tb;
       report(name, " not trained;");
       return;
     end
+    count_training(name, words, reason);
     check_codes(reason);
     for (int k = 0; k < 5; k++)
       trained_codes[k] = any_code(k);
@@ -1403,6 +1540,7 @@ module logic_tb;
       report(name, " not trained;");
       return;
     end
+    count_training(name, words, reason);
     check_codes(reason);
     for (int k = 0; k < 5; k++)
       trained_codes[k] = any_code(k);
@@ -1562,6 +1700,11 @@ module logic_tb;
     if (chosen("bist")) case_bist("ff", 16, -16, 2, 8, 0);
     if (chosen("bist")) case_bist("ss", 8, -30, 4, 9, 1);
     if (chosen("bist_map")) case_bist_margin_map();
+    if (chosen("settling")) case_settling();
+    if (chosen("hole")) case_hole(0, 1);
+    if (chosen("hole")) case_hole(3, 0);
+    if (chosen("burst")) case_burst("at_the_lower_edge", 48);
+    if (chosen("burst")) case_burst("in_the_middle", 68);
 
     $display("  most word clocks: %0d in %s", worst_words, worst_case);
     $display("cases = %0d", cases);

@@ -1,9 +1,11 @@
 # Training driver
 
+import importlib.util
+
 import pytest
 
 from clune import training
-from clune.spice import SimulationError
+from clune.spice import ROOT, SimulationError
 
 NAMES = ("data_rise", "data_fall", "clock_rise", "clock_fall")
 
@@ -34,7 +36,8 @@ def test_trains_onto_known_centres(tmp_path):
     assert 0 < result["train_words"] <= 2048
     assert result["slew_violations"] == 0
     rows = result["trace"].read_text().splitlines()
-    assert rows[0].startswith("word_clock,step,") and len(rows) > 40
+    assert rows[0].startswith("word_clock,step,") and len(rows) > 30
+    assert rows[-1].split(",")[1] == "10", "the last trial is not the confirming trial during alignment"
 
 
 def test_weak_step_times_out(tmp_path):
@@ -162,3 +165,25 @@ def test_parts_without_one_reset_fail(texts):
     print(f"{len(texts)} parts")
     with pytest.raises(SimulationError):
         training.combine_parts([training.parse_part(text) for text in texts])
+
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("setting, parts, expected", [("", 4, 4), ("2", 4, 2), ("1", 4, 1), ("8", 4, 4), ("2", 3, 2)])
+def test_logic_workers(monkeypatch, setting, parts, expected):
+    print(f"LOGIC_WORKERS={setting!r} with {parts} parts")
+    monkeypatch.setenv("LOGIC_WORKERS", setting)
+    assert logic_bench().workers_allowed(parts) == expected
+
+
+@pytest.mark.parametrize("setting", ["0", "-1", "two", "2.5"])
+def test_logic_workers_garbled_fail(monkeypatch, setting):
+    print(f"LOGIC_WORKERS={setting!r}")
+    monkeypatch.setenv("LOGIC_WORKERS", setting)
+    with pytest.raises(SimulationError):
+        logic_bench().workers_allowed(4)
