@@ -7,9 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 from clune import model, spice, training
 
-# Offset sigma of one detector at the RX node, the larger of the trim bench's ss and ff figures
-# (rise 10.5 and 14.4 mV, fall 13.0 and 13.7 mV, trim benches of the .ci/run of f913e6d).
-OFFSET_SIGMA_MV = {"rise": 14.4, "fall": 13.7}
+# Offset sigma of one detector at the RX node, the larger of the trim bench's ss and ff figures on the
+# graded tap trees (rise 10.5 and 14.4 mV, fall 13.4 and 14.2 mV, trim runs g4_trim_ss and g4_trim_ff).
+OFFSET_SIGMA_MV = {"rise": 14.4, "fall": 14.2}
 DIES = 8
 DIE_SEED = 7
 
