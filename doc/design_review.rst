@@ -783,3 +783,50 @@ findings 48 to 51 of this round concern the benches and the model.
      - Start every fixture from a point that holds at every crossing, and
        run ``make crossings`` whole. Not built.
      - open (``signoff/pending``)
+
+Review of the graded tap trees and the training changes
+-------------------------------------------------------
+
+The graded tap trees of the string trims and the training's start-up wait,
+confirm trials and strobe retests were reviewed by one reviewer with no
+part in them, from the schematics, the RTL and the threshold tables of the
+trim bench's swept seeds at ss (runs ``g1_trim_ss`` and ``g2_trim_ss``). No
+simulation or logic case was run for the review. The select stages leave
+no node without a DC path in any code, and every measured table rose with
+its code, with steps of at most 4.4 mV (rising) and 4.6 mV (falling) inside
+30 to 90 mV at ss. An earlier falling string left a 19.3 mV step between
+codes 7 and 8 on one die, which the present string, whose low codes end
+just under its graded codes, removes (trim runs ``g4_trim_ss`` and
+``g4_trim_ff``: largest step 5.7 and 7.0 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - The model shifts the nominal threshold table by one offset in mV to
+       make an offset die, while a real die's rest-firing edge moves in
+       code past the graded segment. Centred by hand on measured tables at
+       ss, rising seeds 1 and 2 keep 24.9 and 25.1 mV against 27.1 to
+       29.5 mV for the shifted tables.
+     - the model's training margin can hide a die under 25 mV
+     - Draw the model's dies as measured tables. Not built.
+     - open (``signoff/pending``)
+   * - 53
+     - With every chain group at three sigma of its own mean weak, code 55
+       reads 84.7 mV (rising) and 64.9 mV (falling) at ss, so the jump into
+       the last coarse segment still starts inside 30 to 90 mV (finding 24).
+     - a negative offset on such a die puts the jump in the window
+     - Spread the last segment's span over the uniform segments. Not built.
+     - open (``signoff/pending``)
+   * - 54
+     - The detector trial that confirms the trained codes has no retry, so
+       a burst of errors on it ends training in ``TIMEOUT`` with cause 13.
+     - training fails on a transient
+     - Retry the confirm trial once. Not built.
+     - open (``signoff/pending``)
