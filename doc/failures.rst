@@ -393,6 +393,17 @@ Threshold step of 10.0 mV at ss with doubled wire loads
    5, 22.1 to 32.1 mV; detector bench with ``--at wire_scale_det=2``). Fix,
    not made: finer taps at the bottom of the first coarse segment.
 
+Falling string's low codes after the graded tree
+   Cause: the first falling string with a graded tree kept its codes 0 to
+   7 deep, about 5.6 units of gate offset under the graded codes, so a die
+   whose rest-firing edge lay low (trim seed 2 at ss) stepped 19.3 mV from
+   code 7 to code 8 (run g1_trim_ss). Ending codes 0 to 7 just under the
+   graded codes then left code 0 of that die at 24.3 mV, above the 19.9 mV
+   need (run g2_trim_ss). Fix: a 218 ohm uniform unit, so codes 0 to 7 span
+   more offset, with code 7 just under code 8; largest step 5.7 and 7.0 mV
+   and span margin 0.27 and 11.8 mV at ss and ff (runs g4_trim_ss and
+   g4_trim_ff).
+
 Fixtures without an operating point after the graded tap trees
    Cause: with the graded trees and their select stages, some fixtures of
    the front end that had converged from a cold start found none by any
