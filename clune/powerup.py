@@ -129,7 +129,10 @@ def bias_line(codes, folder):
 
 def rest_point(kind, code, folder):
     """(bias line in volts, nodesets) at the operating point of the search fixture."""
-    circuit = detector.search_circuit(kind, codes=code)
+    # Solve the fixture at the idle code, as the search itself does: the bias line draws no current that
+    # depends on the code, and the searched code's own nodes come from its rest point in the search. With
+    # the graded tap trees the fixture at rising code 4 at ss found no operating point with its latch held.
+    circuit = detector.search_circuit(kind)
     sets = detector.settled_point(circuit, f"{kind}_rest_op", folder, detector.SEARCH_FREE)
     values = detector.parse_nodesets(sets)
     if "ibias_s" not in values:
