@@ -24,7 +24,11 @@ demultiplexer hands bytes at 1 GHz to ``rx_logic``.
 
 Each detector's threshold is set by a 6-bit code, which offsets the load
 mirror's gate from its diode along a resistor string. The threshold therefore
-rises with the code on any die, whatever the device mismatch. ``rx_logic``
+rises with the code on any die, whatever the device mismatch. The coarse
+segment where a detector first stops firing at rest takes the diode's gate
+from a second, graded tap tree, so the codes there step by about 2.4 to 3 mV
+at ss instead of 5 to 10 mV, and a window that starts at that edge is
+centred in codes close to its centre in millivolts. ``rx_logic``
 finds the four detector codes and the strobe code from the TX's training
 stream, aligns the words and reports ``TRAINED``. No signal runs from the RX
 back to the TX.
