@@ -723,7 +723,7 @@ findings 48 to 51 of this round concern the benches and the model.
        clocks at ss and 108 at ss and -20 degC.
      - ``detector`` bench power-up case, ``powerup_words`` (runs
        ``powerup_det_ss`` and ``powerup_det_ss_cold``, schematic); ``logic``
-       bench ``ss_windows_settling_from_8_codes_up_at_reset``: windows 4
+       bench ``ss_windows_settling_from_16_codes_up_at_reset``: windows 7
        codes up where the first count started without the wait, settled at
        the first count, trained onto the settled centres (run logic_bench)
    * - 46
@@ -736,7 +736,9 @@ findings 48 to 51 of this round concern the benches and the model.
        ``TIMEOUT`` with step 10 and cause 13.
      - ``logic`` bench ``tt_data_rise_adds_a_pulse_at_its_centre_code_21``
        and ``tt_clock_fall_misses_a_pulse_at_its_centre_code_25``, both
-       stopped with cause 13 and the pair named (run logic_bench)
+       stopped with cause 13 and the pair named (run logic_bench); both
+       trained with the trial's result ignored in a scratch copy of the RTL
+       (run logic_proof)
    * - 47
      - At ff, a burst of 16 word clocks of errors during the coarse strobe
        sweep failed a coarse code inside the window. The lower edge search
@@ -748,8 +750,10 @@ findings 48 to 51 of this round concern the benches and the model.
        that then passes no longer bounds the window.
      - ``logic`` bench
        ``ff_burst_of_16_word_clocks_from_coarse_strobe_code_48_at_the_lower_edge``
-       (1,680 word clocks) and ``..._68_in_the_middle`` (1,812), each with
-       2 coarse codes failed by the burst (run logic_bench)
+       (1,712 word clocks) and ``..._68_in_the_middle`` (1,776), each with
+       2 coarse codes failed by the burst (run logic_bench); with the bounds
+       taken as certain in a scratch copy of the RTL they trained the strobe
+       on 72 and 56 against the centre 69 (run logic_proof)
    * - 48
      - A content-keyed store of ngspice runs and a store of flow reports
        answer a bench from another bench's or an earlier run's results, and

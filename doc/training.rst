@@ -18,11 +18,11 @@ Hold the TX in training mode (``data_mode`` low) and start it first. A
 training request must follow the TX start, because the coarse detector scan
 needs the TX's edges on both lanes. The RX starts training when its reset is
 released, and again whenever you write 1 to bit 0 of the control register, so
-release the RX reset after the TX is running, or write the request once it
-is. A request made while the TX sends nothing stops in the coarse scan with
+release the RX reset after the TX is running, or write the request once it is.
+A request made while the TX sends nothing stops in the coarse scan with
 cause 10. Every training first waits 160 word clocks for the bias hold (see
-below), and then takes about 1,360 more on the model's windows. Poll the
-status register until ``trained`` or ``timeout`` is set.
+below), and then takes about 1,360 to 1,400 more on the model's windows. Poll
+the status register until ``trained`` or ``timeout`` is set.
 After ``TRAINED``, set
 ``data_mode`` high: the TX then takes a 16-bit word from ``data_in`` in every
 cycle where ``ready`` is high, and the RX delivers the aligned words on
@@ -419,16 +419,18 @@ Step 9 repeats the strobe edge search only when step 8 moved a data edge.
 Otherwise the data codes are those at which step 7 found the strobe edges,
 and a repeated search would repeat the same trials. In the logic bench's
 recheck case, where step 8 moves the rising data detector's lower edge by 3
-codes, step 9 took 151 word clocks and training 1,840.
+codes, step 9 took 151 word clocks (a traced run of that case alone, run
+logic_proof) and training 1,840 (run logic_bench).
 
 The logic bench also moves the falling windows of both pairs from 8 codes
-below to 20 codes above the rising ones at several strobe phases, and the
-most word clocks of those cases is 1,679. The most of any training in the
-bench is 1,840, in the recheck case, and a burst of errors in the middle of
-the ff strobe window during the coarse sweep costs the most of the special
-cases, 1,812 (run logic_bench). A case's count can move by a marker period
-with the time at which it starts, because the bench runs its cases in four
-parts and the stand-in's random errors carry over from case to case.
+below to 20 codes above the rising ones at several strobe phases, and the most
+word clocks of those cases is 1,680. The most of any training in the bench is
+1,840, in the recheck case. Of the special cases, a burst of errors in the
+middle of the ff strobe window during the coarse sweep costs the most, 1,776
+(run logic_bench, Icarus on the RTL against the model's windows). A case's
+count can move by a marker period with the time at which it starts, because
+the bench runs its cases in four parts and the stand-in's random errors carry
+over from case to case.
 
 Pass rules
 ----------
@@ -581,17 +583,16 @@ clocks over the 32 codes. Once the sweep's last code has been sampled, the
 strobe already descends towards code 0 while the last words and the scan are
 due, and rises at once to the chosen run's centre if that lies higher.
 
-The upper edge is found by halving between the run's last code and the
-failing code above it, then the lower edge likewise. Both of these coarse
-codes were judged on 4 words only, so they are soft: four words can pass a
-failing code, and an error burst can fail a passing one. When the halving
-closes on a soft code, that code is tried again with a full trial, the
-failing one first. A soft failing code that passes no longer bounds the
-window, and the search steps outwards 4 codes a trial until a code fails,
-and then halves. A soft passing code that fails becomes the failing code,
-the next coarse code inside takes its place, and the halving goes on. A burst
-of 16 word clocks during the sweep therefore costs a few trials, not the
-training.
+The upper edge is found by halving between the run's last code and the failing
+code above it, then the lower edge likewise. Both of these coarse codes were
+judged on 4 words only, so they are soft: four words can pass a failing code,
+and an error burst can fail a passing one. When the halving closes on a soft
+code, that code is tried again with a full trial, the failing one first. A
+soft failing code that passes no longer bounds the window, and the search
+steps outwards by 4, 8 and then 16 codes a trial until a code fails, and then
+halves. A soft passing code that fails becomes the failing code, the next
+coarse code inside takes its place, and the halving goes on. A burst of 16
+word clocks during the sweep therefore costs a few trials, not the training.
 
 The data windows are rechecked at the trained strobe with both lower edges
 in one trial and both upper edges in the next. When a recheck fails, each
@@ -814,13 +815,17 @@ Because the model's timing margin changes from row to row, this map's
 strobe edges differ from those of the strobe window file.
 
 Three cases cover the start-up wait, the confirming trial and the soft
-strobe bounds. In ``ss_windows_settling_from_8_codes_up_at_reset`` the
-stand-in moves every detector window 8 codes up at the RX reset release, and
-the shift decays as exp(-t/40 word clocks), rounded to whole codes, so it is
-gone after about 110 word clocks. The windows are still 4 codes up at word
+strobe bounds. In ``ss_windows_settling_from_16_codes_up_at_reset`` the
+stand-in moves every detector window 16 codes up at the RX reset release,
+and the shift decays as exp(-t/35 word clocks), rounded to whole codes, so
+it is gone after 121 word clocks. The windows are still 7 codes up at word
 clock 26, where the first coarse count started without the wait, and the
 case requires them settled at the first coarse count and the lane trained
-onto the settled windows' centres. The two ``tt_*_a_pulse_at_its_centre``
+onto the settled windows' centres. In the stand-in a code below its window
+keeps its own count in bound, so the shift records no known fail. With the
+wait cut to 20 word clocks in a scratch copy of the RTL, the case still
+trained onto the same codes and failed only on the shift at the first count
+(run logic_proof). The two ``tt_*_a_pulse_at_its_centre``
 cases give a code at a window's centre a toggle that adds one pulse (data
 rising detector, code 21) or misses one (clock falling detector, code 25)
 per trial, the ``ONCE_AT``-th after ``clr``, while the NRZ latch takes every

@@ -1275,17 +1275,19 @@ module logic_tb;
     report("training_before_tx_start (finding 43)", reason);
   endtask
 
-  // Every detector window 8 codes up at the RX reset release, decaying like the bias hold's RC
-  // charge over about 110 word clocks. Without the start-up wait the first coarse counts saw the
-  // shifted windows. With it they see the settled ones, so training must end on their centres.
+  // Every detector window 16 codes up at the RX reset release, decaying like the bias hold's RC
+  // charge to under half a code after 121 word clocks. The first coarse count must see the settled
+  // windows, where a count without the start-up wait saw them 7 codes up, and training must end on
+  // their centres. A code below its window keeps its own count in bound in this stand-in, so the
+  // shift alone leaves no known fail and does not move the trained codes.
   task automatic case_settling();
     default_lane();
     load_windows({windows_root, "/ss"});
-    lane.settle_codes = 8;
-    lane.settle_tau   = 40.0;
+    lane.settle_codes = 16;
+    lane.settle_tau   = 35.0;
     settle_required   = 1;
     reset_lane(0, 0, 0);
-    expect_trained("ss_windows_settling_from_8_codes_up_at_reset (finding 45)", 0);
+    expect_trained("ss_windows_settling_from_16_codes_up_at_reset (finding 45)", 0);
   endtask
 
   // A code at a window's centre whose toggle misses or adds one pulse a trial while the latch takes
