@@ -658,8 +658,9 @@ and below 30 mV the codes step by 5 to 8 mV against about 3 mV above, which
 puts the trained codes above the centre in millivolts.
 
 The logic bench's rows (failures, cases and unknown outputs after reset, held
-at tt) are not recorded in a result table. The most word clocks that a case
-of the logic bench took to train is 1,807 (run s18 logic, ``doc/training.rst``).
+at tt) are not recorded in a result table. The most word clocks that a
+training of the logic bench took is 1,840, in the recheck case, with the
+start-up wait of 160 (run logic_bench, ``doc/training.rst``).
 
 Both logic tops pass the stock OpenROAD flow on ASAP7 with every flow row
 met (run flow2_flow). The worst setup slack is 0.042 ns (``rx_logic``) and
