@@ -664,21 +664,18 @@ other checks have ended. Each was run by hand as below before it was listed.
 
 | Fault | Patch | Row that must fail | Run by hand |
 |---|---|---|---|
-| Bias hold capacitor of `rx_bias` typed as 0.8 pF in place of 8 pF | `tests/faults/bias_hold_0p8.patch` | `training_margin` (model) | at tt 23.35 mV, missed (at least 25), against 32.03 mV on the clean tree; data wander beyond the history -8.17 to +7.89 mV against -1.31 to +1.28 mV (runs `map_fault_model_tt` and `map_model_tt`); at ss the model stopped at the rising detector's shape fit (run `fault_model_ss`) |
+| Bias hold capacitor of `rx_bias` typed as 0.8 pF in place of 8 pF | `tests/faults/bias_hold_0p8.patch` | `training_margin` (model) | at tt 22.98 mV on the graded tap trees, missed (at least 25), against 37.08 mV on the clean tree (runs `g1_fault_model_tt` and `g4_model_tt`); at ss the model stopped in a delay fixture of die 6 before the fixtures' latch-released retry (run `g1_fault_model_ss`), which is no catch |
 | Plate driver's final pull-up entered with 136 fins in place of 236 | `tests/faults/plate_pullup_fins.patch` | `plate_edge` (tx) | at ss 18.98 ps, missed (at most 15), against 12.63 ps on the clean tree (runs `cross_fault_tx_patched` and `cross_fault_tx_clean`) |
 | BIST rows all swept in the same direction | `tests/faults/bist_row_direction.patch` | `logic_bench` | 4 failed cases against 0 (runs `bist_fault_logic` and `bist_logic_1`) |
 | TX derate written on cell delays only | `tests/faults/flow_constraints_cell_derate.patch` | `flow_derate` (flow) | the flow on a patched copy of `tx_logic` wrote the derate on cell delays only, and the bench's reader gave 0 % against 5.00 % (run `flow_fault_copy`) |
 
 The layout fault of the specification is the flow constraints fault, because
-nothing analog is drawn. The bias hold fault cannot be counted as caught
-while `training_margin` misses at ss on the clean tree, because the faults
-check only counts a row that passes without the fault. It is planted only
-by `signoff run --release`, since its three model benches would add about
-80 CPU-minutes to the end of every CI run for a known result, and it stands
-in `signoff/pending` (`bias_hold_fault`) until that row is met. The model fault reruns three model benches, whose
-runs that the patch does not reach come from the store of ngspice runs, and
-the flow fault reroutes only the TX top, whose constraints it changes, and
-takes the RX top's reports from the flow store.
+nothing analog is drawn. The bias hold fault is planted in every `signoff
+run`, now that `training_margin` holds at every corner on the clean tree.
+It reruns three model benches, whose runs that the patch does not reach come
+from the store of ngspice runs, and the flow fault reroutes only the TX top,
+whose constraints it changes, and takes the RX top's reports from the flow
+store.
 
 ## Documents
 
