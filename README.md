@@ -120,37 +120,40 @@ it.
 ### Training on the model
 
 The model bench trains the logic on the nominal die's windows, on 8 dies
-with drawn detector offsets (14.4 mV rise and 13.3 mV fall sigma, the
-larger of the trim bench's ss and ff figures with the falling copy as 8
-one-fin devices) and on a
-received step of 28 mV. The row figures are the worst over the nominal die
-and the 8 dies.
+with drawn detector offsets (14.4 mV rise and 14.2 mV fall sigma, the
+larger of the trim bench's ss and ff figures on the graded tap trees) and
+on a received step of 28 mV. The row figures are the worst over the nominal
+die and the 8 dies.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Every die trained, nominal and 8 with offsets | 1 | 1 | 1 | 1 | `model` |
-| Longest training, every die | 1648 word clocks | 1648 word clocks | 1616 word clocks | at most 2048 | `model` |
-| Least margin at the trained codes, every die | 32.1 mV (die 2) | 21.6 mV (die 2) | 46.4 mV (die 2) | at least 25 mV | `model` |
-| Nominal die: training time | 1616 word clocks | 1648 word clocks | 1616 word clocks | | `model` |
-| Nominal die: margin at the trained and at the best codes | 36.7, 43.1 mV | 24.0, 29.0 mV | 49.2, 59.1 mV | | `model` |
-| Nominal die: sampling margin at the trained strobe code | 53.0 ps | 47.5 ps | 55.9 ps | | `model` |
-| Weak step of 28 mV ends in `TIMEOUT` | 1 | 1 | 1 | 1 | `model` |
+| Every die trained, nominal and 8 with offsets | 1 | 1 | FF_TRAINED | 1 | `model` |
+| Longest training, every die | 1520 word clocks | 1584 word clocks | FF_WORDS | at most 2048 | `model` |
+| Least margin at the trained codes, every die | 37.4 mV (die 3) | 26.9 mV (die 5) | FF_MARGIN | at least 25 mV | `model` |
+| Nominal die: training time | 1520 word clocks | 1552 word clocks | FF_NOMWORDS | | `model` |
+| Nominal die: margin at the trained and at the best codes | 38.5, 43.6 mV | 28.6, 29.2 mV | FF_NOMMARGIN | | `model` |
+| Nominal die: sampling margin at the trained strobe code | 52.5 ps | 46.9 ps | FF_SAMPLING | | `model` |
+| Weak step of 28 mV ends in `TIMEOUT` | 1 | 1 | FF_WEAK | 1 | `model` |
 
 Every figure is from the model benches of the `.ci/run` on a clean clone
-of commit f913e6d (the present circuits, the offset dies at 14.4 and
-13.3 mV sigma), from the model.
+of commit 774f83b (run T), from the model. Training now starts its first
+coarse trial 160 word clocks after reset, which covers the bias hold's
+settling from power-up (117 word clocks at ss in run T, 108 at ss and
+-20 degC in run `powerup_det_ss_cold`), confirms the trained detector codes
+with a full trial, and retests a coarse strobe code that bounds a window.
 
-Training centres each window in codes. Below 30 mV the string trim's steps
-at ss are 5 to 8 mV against about 3 mV above, so the centre in codes lies one
-code above the centre in volts for the data pair and up to five for the
-clock pair, whose window starts below 0 mV. A die whose window moves into
-those codes can also hold fewer codes than the floor of 12 though it is over
-30 mV wide. A nominal threshold table in the logic that centres and judges
-each window in millivolts was tried and not adopted (`doc/failures.rst`).
-`make retrain` trains at ss and -20 degC and at 0.735 V and gives the margin
-those codes leave at the corner. With the 2 pF hold it gave 12.5 mV and
-20.6 mV, which is why the user must retrain after a change of temperature or
-supply (`doc/training.rst`); it has not been run with the 8 pF hold.
+Training centres each window in codes. The graded tap tree of each detector
+steps the codes next to its rest-firing edge by about 2.4 to 3 mV at ss, so
+the centre in codes lies within about one code of the centre in millivolts:
+the nominal die keeps 28.6 mV at its trained codes against 29.2 mV at its
+best at ss, where it kept 24.0 against 29.0 mV with the uniform trees. The
+model's offset dies shift the nominal table by one offset in mV, while a
+real die's rest-firing edge moves in code, so the figure for a real die can
+be lower (`signoff/pending`, `review_offset_die_shape`). `make retrain`
+trains at ss and -20 degC and at 0.735 V and gives the margin those codes
+leave at the corner; it has not been run since the 2 pF hold, which is why
+the user must retrain after a change of temperature or supply
+(`doc/training.rst`).
 
 ![Training trace at typical](doc/img/training_tt.png)
 
@@ -206,32 +209,30 @@ row, and is left out at tt. To chase one die, `TRIM_ONLY_SEEDS=19` trims
 only the listed seeds and leaves out the chain stress, so its `seeds` figure
 fails the row.
 
-The figures below are from the trim benches of the `.ci/run` on a clean
-clone of commit f913e6d, with the needs taken from the model with the wander
-bound. The chain stress does not run at tt.
+The figures below are from the trim benches of run T (`.ci/run` on a clean
+clone of commit 774f83b), with the needs taken from the model with the
+wander bound. The chain stress does not run at tt.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Seeds completed, of 20 | 20 | 20 | 20 | at least 20 |
-| Worst residual after trim to 60 mV | 1.52 mV | 1.33 mV | 1.61 mV | at most 15 mV |
-| Worst step, 30 to 90 mV, 3 swept seeds | 5.57 mV | 5.39 mV | 7.20 mV | at most 8 mV |
-| Step margin, mean less 4 sigma over the swept seeds | 2.11 mV | 1.28 mV | -0.10 mV | |
+| Worst residual after trim to 60 mV | 1.96 mV | 2.14 mV | 1.68 mV | at most 15 mV |
+| Worst step, 30 to 90 mV, 3 swept seeds | 5.98 mV | 5.70 mV | 7.03 mV | at most 8 mV |
+| Step margin, mean less 4 sigma over the swept seeds | 0.91 mV | 1.51 mV | 0.20 mV | |
 | Monotonic on the swept seeds | yes | yes | yes | yes |
-| Need, largest unwanted and weakest wanted excursion (model) | 21.1, 108.4 mV | 19.9, 79.7 mV | 21.3, 141.0 mV | |
-| Span margin against the need, worst seed | 33.7 mV | 0.03 mV | 42.3 mV | at least 0 mV |
-| Span margin, mean less 4 sigma over 20 seeds | -69.1 mV | -95.8 mV | -86.8 mV | |
-| Chain weak: code 63, rise and fall | | 143.4, 172.0 mV | 157.2, 148.1 mV | |
-| Chain strong: code 0, rise and fall | | 17.3, -182.6 mV | -29.2, -95.7 mV | |
-| Span margin with the chain three sigma weak or strong | | 2.56 mV | 7.15 mV | at least 0 mV at ss and ff |
-| Offset sigma at the RX node, rise and fall | 12.8, 13.2 mV | 10.5, 13.0 mV | 14.4, 13.7 mV | about 15 mV |
-| Worst offset at the RX node | 42.9 mV | 33.1 mV | 50.8 mV | |
+| Need, largest unwanted and weakest wanted excursion (model) | 21.0, 108.4 mV | 19.9, 79.7 mV | 21.3, 140.9 mV | |
+| Span margin against the need, worst seed | 4.90 mV | 0.27 mV | 11.8 mV | at least 0 mV |
+| Span margin, mean less 4 sigma over 20 seeds | -66.9 mV | -103.8 mV | -41.6 mV | |
+| Chain weak: code 63, rise and fall | | 142.0, 168.0 mV | 155.3, 144.9 mV | |
+| Chain strong: code 0, rise and fall | | 16.8, -154.6 mV | -30.4, -58.7 mV | |
+| Span margin with the chain three sigma weak or strong | | 3.05 mV | 4.01 mV | at least 0 mV at ss and ff |
+| Offset sigma at the RX node, rise and fall | 12.8, 14.2 mV | 10.5, 13.4 mV | 14.4, 14.2 mV | about 15 mV |
+| Worst offset at the RX node | 42.9 mV | 32.5 mV | 50.7 mV | |
 
-The span row's worst seed at ss clears its need by 0.03 mV. Its code 0 on
-the rising detector of seed 13 reads 19.9 mV against the largest unwanted
-excursion of 19.89 mV. The row is met with no margin to spare, so a small
-change of the front end can move it either way. With every chain group at three
-sigma of its own mean at once, the margin is 24.3 mV at ss and -61.2 mV at
-ff, printed for information only.
+The span row's worst seed at ss clears its need by 0.27 mV, on the rising
+detector's code 0, so a small change of the front end can move it either
+way. With every chain group at three sigma of its own mean at once, the
+margin is 22.1 mV at ss and -62.5 mV at ff, printed for information only.
 
 The need comes from the model in the same run. The bench measures the edge
 responses at the RX node, the nominal die's thresholds at all 64 codes and
