@@ -229,9 +229,8 @@ wander bound. The chain stress does not run at tt.
 | Offset sigma at the RX node, rise and fall | 12.8, 14.2 mV | 10.5, 13.4 mV | 14.4, 14.2 mV | about 15 mV |
 | Worst offset at the RX node | 42.9 mV | 32.5 mV | 50.7 mV | |
 
-The span row's worst seed at ss clears its need by 0.27 mV, on the rising
-detector's code 0, so a small change of the front end can move it either
-way. With every chain group at three sigma of its own mean at once, the
+The span row's worst seed at ss clears its need by 0.27 mV, so a small
+change of the front end can move it either way. With every chain group at three sigma of its own mean at once, the
 margin is 22.1 mV at ss and -62.5 mV at ff, printed for information only.
 
 The need comes from the model in the same run. The bench measures the edge
