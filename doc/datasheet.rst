@@ -660,7 +660,36 @@ puts the trained codes above the centre in millivolts.
 The logic bench's rows (failures, cases and unknown outputs after reset, held
 at tt) are not recorded in a result table. The most word clocks that a
 training of the logic bench took is 1,840, in the recheck case, with the
-start-up wait of 160 (run logic_bench, ``doc/training.rst``).
+start-up wait of 160 (run logic_bench, ``doc/training.rst``). Run T gave
+145 cases, no failure and no unknown output after reset. The cases below
+cover the start-up wait, the confirming trial and the strobe retests (run
+logic_bench, Icarus on the RTL against the model's window files).
+
+.. list-table:: Logic bench cases of the start-up and the confirming trials
+   :header-rows: 1
+   :widths: 46 34 20
+
+   * - Case
+     - Result
+     - Word clocks
+   * - ss windows 16 codes up at reset, settling like the bias hold
+     - trains on the settled centres
+     - 1,552
+   * - data rise adds a pulse at its centre code 21 (tt)
+     - ``TIMEOUT``, step 10, cause 13, pair named
+     - 1,507
+   * - clock fall misses a pulse at its centre code 25 (tt)
+     - ``TIMEOUT``, step 10, cause 13, pair named
+     - 1,507
+   * - 16 word clocks of errors at the ff strobe window's lower edge
+     - trains on the centre
+     - 1,712
+   * - 16 word clocks of errors in the ff strobe window's middle
+     - trains on the centre
+     - 1,776
+
+The power-up case of the ``detector`` bench gave 117 word clocks at ss in
+run T, with the graded tap trees, under the 160 of the wait.
 
 Both logic tops pass the stock OpenROAD flow on ASAP7 with every flow row
 met (run flow2_flow). The worst setup slack is 0.042 ns (``rx_logic``) and
