@@ -206,14 +206,20 @@ def held_states(circuit):
 
 
 def released_point(circuit, name, folder, free=()):
-    """operating_point with the latch's initial conditions taken out, kept only where the latch settles
-    within a quarter of the supply of the state they hold.
+    """operating_point with the latch's initial conditions replaced by 1 kohm pins to the same voltages.
+
+    A fixture whose latch is held by .ic can have no operating point that ngspice finds, and left free
+    its latch can settle in the other state. Pinned, the latch takes the held state with every inner
+    node consistent, and the nodesets serve the held decks that follow. A held node more than a quarter
+    of the supply from its value fails.
     """
     held = held_states(circuit)
     if not held:
         raise spice.SimulationError(f"{name}: no initial condition to release")
-    released = "".join(line + "\n" for line in circuit.splitlines() if not line.startswith(".ic "))
-    values = point_values(released, name, folder)
+    pinned = "".join(line + "\n" for line in circuit.splitlines() if not line.startswith(".ic "))
+    for index, (node, value) in enumerate(held.items()):
+        pinned += f"rpin{index} {node} pin{index} 1k\nvpin{index} pin{index} 0 {value}\n"
+    values = point_values(pinned, name, folder)
     vdd = spice.corner_params()["vdd"]
     for node, value in held.items():
         if node not in values:
@@ -221,7 +227,7 @@ def released_point(circuit, name, folder, free=()):
         if abs(values[node] - value) > vdd / 4:
             raise spice.SimulationError(f"{name}: {node} settled at {values[node]:.3f} V against the "
                                         f"{value:.3f} V it is held at")
-    return rest_nodesets(values, free)
+    return rest_nodesets({node: value for node, value in values.items() if not node.startswith("pin")}, free)
 
 
 def settled_point(circuit, name, folder, free=()):
@@ -230,9 +236,9 @@ def settled_point(circuit, name, folder, free=()):
 
     Neither shunt setting converges everywhere. At ss a rising fixture at code 16 found its point only with
     the shunt, and at ss and -20 C a rising fixture at code 32 found its point only without it. With the
-    graded tap trees, a delay fixture at ff found none either way while its latch was held, and found the
-    held state at once when released; the decks that follow converge from those nodesets with the hold
-    in place.
+    graded tap trees, delay fixtures at ff found none either way while the latch was held, and left free
+    the latch could settle in the other state; pinned to the held state they converge, and the held decks
+    that follow converge from those nodesets.
     """
     try:
         return operating_point(circuit, name, folder, free)
@@ -242,8 +248,8 @@ def settled_point(circuit, name, folder, free=()):
     try:
         return operating_point(other, f"{name}_{suffix}", folder, free)
     except spice.SimulationError as error:
-        print(f"  {name}_{suffix}: {str(error).splitlines()[0]}; retrying with the latch released", flush=True)
-    return released_point(circuit, f"{name}_released", folder, free)
+        print(f"  {name}_{suffix}: {str(error).splitlines()[0]}; retrying with the latch pinned", flush=True)
+    return released_point(circuit, f"{name}_pinned", folder, free)
 
 
 def toggled_shunt(circuit):

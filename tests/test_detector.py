@@ -408,30 +408,31 @@ def released_fixture(monkeypatch, q, qb):
 
     def point_values(circuit, name, folder):
         seen.append(circuit)
-        return {"q_r": q, "qb_r": qb, "rx_r": 0.31, "xnrz_r.s": 0.7}
+        return {"q_r": q, "qb_r": qb, "rx_r": 0.31, "xnrz_r.s": 0.7, "pin0": 0.0, "pin1": 0.735}
     monkeypatch.setattr(detector, "point_values", point_values)
     return seen
 
 
 def test_released_point_keeps_the_held_latch_state(monkeypatch, tmp_path):
-    print("the released latch settles where it was held: nodesets without the latch state, and no .ic")
+    print("the pinned latch settles where it was held: nodesets without the latch state or pins, and no .ic")
     seen = released_fixture(monkeypatch, 0.0, 0.735)
     circuit = "* fixture r\n.ic v(q_r)=0 v(qb_r)=0.735\n"
     found = detector.released_point(circuit, "delay_op_r_released", tmp_path)
     assert found == ".nodeset v(rx_r)=0.31\n.nodeset v(xnrz_r.s)=0.7\n"
     assert ".ic" not in seen[0] and seen[0].startswith("* fixture r\n")
+    assert "rpin0 q_r pin0 1k\nvpin0 pin0 0 0.0\n" in seen[0] and "vpin1 pin1 0 0.735\n" in seen[0]
 
 
 @pytest.mark.parametrize("q, qb", [(0.735, 0.0), (0.0, 0.4), (0.4, 0.735)])
 def test_released_point_fails_on_another_latch_state(monkeypatch, tmp_path, q, qb):
-    print(f"the released latch settles at q {q} V, qb {qb} V against 0 and 0.735 V held: a failure")
+    print(f"the pinned latch reads q {q} V, qb {qb} V against 0 and 0.735 V held: a failure")
     released_fixture(monkeypatch, q, qb)
     with pytest.raises(spice.SimulationError, match="settled at"):
         detector.released_point("* r\n.ic v(q_r)=0 v(qb_r)=0.735\n", "op_released", tmp_path)
 
 
 def test_settled_point_releases_the_latch_last(monkeypatch, tmp_path):
-    print("no operating point with or without the shunt: the released latch gives the nodesets")
+    print("no operating point with or without the shunt: the pinned latch gives the nodesets")
     calls = []
 
     def operating_point(circuit, name, folder, free=()):
