@@ -414,7 +414,12 @@ Fixtures without an operating point after the graded tap trees
    the 1 Tohm shunt except the shape fits. Fix: the draw check and the noise
    run retry with the shunt (noise within 0.01 % of the run without it on the
    old cells), and a shape-fit code without an operating point gives way to
-   the next code up, which the bench reports.
+   the next code up, which the bench reports. Delay fixtures at ff then
+   failed with and without the shunt while their latch was held by .ic, and
+   with the latch left free it settled in the other state (run T, model at
+   ff). Fix: a fixture that fails both ways is solved with its latch pinned
+   through 1 kohm to the held voltages, and its held decks start from those
+   nodesets.
 
 Trim seed without a rest point with doubled wire loads
    Cause: seed 10's rising detector stopped with timestep too small at the RX
