@@ -92,30 +92,27 @@ switching. The model evaluates the same codes beside it.
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, both aggressors switching | 0 | 0 | 0 | 0 | `lane` |
-| Bits compared | 304 | 296 | 304 | at least 254 | `lane` |
-| Eye width at the sampler input | 0.936 UI | 0.892 UI | 0.953 UI | at least 0.55 UI at ss | `lane` |
-| Eye width with the detector pair's wire loads doubled | | 0.790 UI | | at least 0.45 UI at ss (stretch) | `lane_wire2x` |
-| Sampling margin, strobe edge to the nearest data crossing | 54.4 ps | 50.8 ps | 56.5 ps | at least 31.25 ps | `lane` |
-| Model's sampling margin at the same codes | 53.0 ps | 47.5 ps | 55.9 ps | | `lane`, model |
-| Model eye at the same codes | 0.902 UI | 0.845 UI | 0.938 UI | | `lane`, model |
-| Eye agreement, model against transistors | 3.7 % | 5.3 % | 1.6 % | at most 20 % | `lane` |
+| Bits compared | 304 | 304 | 304 | at least 254 | `lane` |
+| Eye width at the sampler input | 0.934 UI | 0.861 UI | 0.951 UI | at least 0.55 UI at ss | `lane` |
+| Eye width with the detector pair's wire loads doubled | | not measured | | at least 0.45 UI at ss (stretch) | `lane_wire2x` |
+| Sampling margin, strobe edge to the nearest data crossing | 53.9 ps | 49.6 ps | 56.1 ps | at least 31.25 ps | `lane` |
+| Model's sampling margin at the same codes | 52.5 ps | 46.9 ps | 55.9 ps | | `lane`, model |
+| Model eye at the same codes | 0.903 UI | 0.854 UI | 0.938 UI | | `lane`, model |
+| Eye agreement, model against transistors | 3.3 % | 0.9 % | 1.5 % | at most 20 % | `lane` |
 | Lane energy, IP supplies | 0.139 pJ/bit | 0.109 pJ/bit | 0.186 pJ/bit | at most 0.8 pJ/bit at tt | `lane` |
-| Capture margin at 2 GHz | 111 ps | 102 ps | 114 ps | at least 60 ps | `lane` |
-| Capture margin at 1 GHz | 239 ps | 233 ps | 242 ps | | `lane` |
-| Trained codes: data rise, data fall, clock rise, clock fall, strobe | 21, 26, 20, 25, 54 | 15, 21, 15, 20, 37 | 24, 33, 23, 32, 69 | | `lane`, logic |
+| Capture margin at 2 GHz | 111 ps | 100 ps | 114 ps | at least 60 ps | `lane` |
+| Capture margin at 1 GHz | 239 ps | 232 ps | 242 ps | | `lane` |
+| Trained codes: data rise, data fall, clock rise, clock fall, strobe | 22, 26, 19, 24, 54 | 15, 21, 14, 19, 37 | 26, 32, 24, 29, 69 | | `lane`, logic |
 
-Every column is from `signoff sim signoff/clune.toml lane --corner C` on
-this tree's circuits (runs `pre_lane_tt`, `pre_lane_ss` and `pre_lane_ff`),
-with the pulse stretchers, the overlap flag's new stack and the falling
-detector's local supply. The doubled-load row is from the `lane_wire2x`
-bench of the `.ci/run` on a clean clone of commit f913e6d, which also ran 0
-errors in 304 bits (`doc/doubled_loads.rst`). The eye grew by 0.013
-to 0.031 UI with those changes. The stretcher loads each detector output
-less than the toggle buffer did, so the NRZ latch switches 4.6 to 6.7 ps
-earlier at ss (scratch deck), which is the likely cause, but no run
-separates the three changes. The lane's sampling margin is taken from the raw strobe
-edge, and the model's from the sampler's decision point, 7 to 9 ps after
-it.
+Every column is from the lane benches of the `.ci/run` on a clean clone of
+commit 774f83b (run T), with the graded tap trees and the training's
+start-up wait. The lane's energy by block group is in the datasheet. In that
+run the doubled-load lane stopped in its model part, where the rising
+detector's shape-fit fixtures at codes 1 to 3 found no operating point,
+before the fixtures' pinned retry; its last eye, 0.790 UI, is from the run
+of f913e6d, before the graded tap trees (`doc/doubled_loads.rst`). The
+lane's sampling margin is taken from the raw strobe edge, and the model's
+from the sampler's decision point, 7 to 9 ps after it.
 
 ### Training on the model
 
