@@ -501,42 +501,42 @@ a corner in their limit hold at all three corners.
      - 0
      - 0
      - schematic
-     - S
+     - T
    * - Bits compared
      - at least 254
      - 304
-     - 296
+     - 304
      - 304
      - schematic
-     - S
+     - T
    * - Eye width at the sampler input
      - at least 0.55 UI at ss
-     - 0.936 UI
-     - 0.892 UI
-     - 0.953 UI
+     - 0.934 UI
+     - 0.861 UI
+     - 0.951 UI
      - schematic
-     - S
+     - T
    * - Eye agreement, model against transistors
      - at most 20 %
-     - 3.7 %
-     - 5.3 %
-     - 1.6 %
+     - 3.3 %
+     - 0.9 %
+     - 1.5 %
      - both
-     - S
+     - T
    * - Lane energy, IP supplies
      - at most 0.8 pJ/bit at tt (0.5 stretch)
      - 0.139 pJ/bit
      - 0.109 pJ/bit
      - 0.186 pJ/bit
      - schematic
-     - S
+     - T
    * - Sampling margin, strobe edge to the nearest data crossing
      - at least 31.25 ps
-     - 54.4 ps
-     - 50.8 ps
-     - 56.5 ps
+     - 53.9 ps
+     - 49.6 ps
+     - 56.1 ps
      - schematic
-     - S
+     - T
    * - Lowest threshold at or above 0 mV
      - at most 30 mV
      - 10.6 mV
