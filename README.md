@@ -152,6 +152,9 @@ leave at the corner; it has not been run since the 2 pF hold, which is why
 the user must retrain after a change of temperature or supply
 (`doc/training.rst`).
 
+The training trace at typical, from the nominal die of the model bench at tt
+in run T (`make training-trace` draws it from a model run):
+
 ![Training trace at typical](doc/img/training_tt.png)
 
 ### Blocks
