@@ -632,14 +632,14 @@ a corner in their limit hold at all three corners.
      - at most 2,048 word clocks
      - 1,520
      - 1,584
-     - FF_WORDS
+     - 1,552
      - model
      - T
    * - Least margin at the trained codes, every die
      - at least 25 mV
      - 37.4 mV
      - 26.9 mV
-     - FF_MARGIN
+     - 52.5 mV
      - model
      - T
    * - Received step of 28 mV ends in ``TIMEOUT``
@@ -658,7 +658,10 @@ The training margin holds at every corner. At ss the worst of the 8 offset
 dies keeps 26.9 mV at its trained codes (die 5), and the nominal die
 28.6 mV against 29.2 mV at its best codes, because the graded tap trees
 step the codes next to each detector's rest-firing edge by about 2.4 to
-3 mV (run T). The model's offset dies shift the nominal threshold table in
+3 mV (run T). At ff every die keeps at least 52.5 mV (run
+``final_model_ff``, the model bench on commit de66e30, since the model bench
+of run T stopped in a delay fixture before the pinned latch retry). The
+model's offset dies shift the nominal threshold table in
 millivolts, and a real die's rest-firing edge moves in code, so this figure
 can be optimistic for a real die (``signoff/pending``).
 

@@ -124,16 +124,21 @@ die and the 8 dies.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Every die trained, nominal and 8 with offsets | 1 | 1 | FF_TRAINED | 1 | `model` |
-| Longest training, every die | 1520 word clocks | 1584 word clocks | FF_WORDS | at most 2048 | `model` |
-| Least margin at the trained codes, every die | 37.4 mV (die 3) | 26.9 mV (die 5) | FF_MARGIN | at least 25 mV | `model` |
-| Nominal die: training time | 1520 word clocks | 1552 word clocks | FF_NOMWORDS | | `model` |
-| Nominal die: margin at the trained and at the best codes | 38.5, 43.6 mV | 28.6, 29.2 mV | FF_NOMMARGIN | | `model` |
-| Nominal die: sampling margin at the trained strobe code | 52.5 ps | 46.9 ps | FF_SAMPLING | | `model` |
-| Weak step of 28 mV ends in `TIMEOUT` | 1 | 1 | FF_WEAK | 1 | `model` |
+| Every die trained, nominal and 8 with offsets | 1 | 1 | 1 | 1 | `model` |
+| Longest training, every die | 1520 word clocks | 1584 word clocks | 1552 word clocks | at most 2048 | `model` |
+| Least margin at the trained codes, every die | 37.4 mV (die 3) | 26.9 mV (die 5) | 52.5 mV (nominal die and die 7) | at least 25 mV | `model` |
+| Nominal die: training time | 1520 word clocks | 1552 word clocks | 1520 word clocks | | `model` |
+| Nominal die: margin at the trained and at the best codes | 38.5, 43.6 mV | 28.6, 29.2 mV | 52.5, 58.5 mV | | `model` |
+| Nominal die: sampling margin at the trained strobe code | 52.5 ps | 46.9 ps | 55.9 ps | | `model` |
+| Weak step of 28 mV ends in `TIMEOUT` | 1 | 1 | 1 | 1 | `model` |
 
-Every figure is from the model benches of the `.ci/run` on a clean clone
-of commit 774f83b (run T), from the model. Training now starts its first
+Every figure at tt and ss is from the model benches of the `.ci/run` on a
+clean clone of commit 774f83b (run T), from the model. At ff the model
+bench of run T stopped in a delay fixture that found no operating point
+with its latch held or free, and the ff column is from `signoff sim
+signoff/clune.toml model --corner ff` on commit de66e30 (run
+`final_model_ff`), whose fixtures retry with the latch pinned to its held
+state. Training now starts its first
 coarse trial 160 word clocks after reset, which covers the bias hold's
 settling from power-up (117 word clocks at ss in run T, 108 at ss and
 -20 degC in run `powerup_det_ss_cold`), confirms the trained detector codes
