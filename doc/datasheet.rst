@@ -634,14 +634,14 @@ a corner in their limit hold at all three corners.
      - 1,584
      - 1,552
      - model
-     - T
+     - T, final_model_ff at ff
    * - Least margin at the trained codes, every die
      - at least 25 mV
      - 37.4 mV
      - 26.9 mV
      - 52.5 mV
      - model
-     - T
+     - T, final_model_ff at ff
    * - Received step of 28 mV ends in ``TIMEOUT``
      - 1
      - 1
