@@ -562,36 +562,21 @@ folder under `build/sweeps`:
 ### CI time
 
 CI aims at 30 minutes on 8 cores and about 200 CPU-minutes, and is far from
-both. The last whole `.ci/run` on a clean clone here, of commit 3478243 with
-an empty HOME on 8 cores, took 44.7 minutes of wall time and 306
-CPU-minutes (user and system, under `/usr/bin/time`), with a trim bench of 3
-workers running beside it for its first 20 minutes. It ended SIGNOFF OPEN
-with exit 0: 33 of 34 spec items passed, `training_margin` at ss was the one
-open, and the three faults that CI plants were all caught. The run before
-it, of commit f913e6d with nothing else running, took 52.3 minutes and 351
-CPU-minutes with the same result, and one of commit d93daa6 took 84.6
-minutes and 580 CPU-minutes. `signoff run` starts 8 bench corners at once
-and plants the faults after every other check. The bench corners started
-and ended at these minutes of the run of 3478243:
-
-| Bench | tt | ss | ff | Other |
-|---|---|---|---|---|
-| `detector` | 0 to 5 | 0 to 13 | 0 to 5 | |
-| `lane` | 0 to 31 | 0 to 30 | 0 to 32 | |
-| `trim` | 0 to 24 | 0 to 25 | 5 to 26 | |
-| `delay` | | 5 to 14 | 13 to 20 | |
-| `model` | 14 to 16 | 16 to 19 | 19 to 25 | |
-| `logic` | 20 to 25 | | | |
-| `flow` | | | | 24 to 42 |
-| `lane_wire2x` | | 25 to 41 | | |
-| `tx` | | 25 to 26 | | 25 to 26 at ss and -20 degC |
-
-The faults took the last 3 minutes. The flow and the doubled-load lane set
-the end of the run, because they come late in the order of the rows and
-wait for a free slot. Between the runs of d93daa6 and f913e6d the CPU time
-fell from 580 to 351 minutes and the flow from 33 to 21 minutes, with no cut
-to the benches in between. The cause has not been traced, so the lower
-figures may not repeat on another machine.
+both. The last whole `.ci/run` on a clean clone here (run T, commit 774f83b,
+with an empty HOME on 8 cores, and a model bench of 3 workers beside it for
+its last 20 minutes) spent 3,386 s (56 minutes) in the specification check
+alone, with the load near 16 for most of it. It ended without a verdict of
+PASS or OPEN: 31 of 35 spec items passed, and the four rows of the model
+bench at ff gave no value, because a delay fixture of one offset die found
+no operating point with its latch held or free. The retry with the latch
+pinned to its held state came after that run (commit de66e30), and the
+model bench at ff on it met all four rows (run `final_model_ff`). The
+wall time and CPU time of a whole run on the present tree have not been
+measured. The previous whole runs, before the graded tap trees and the
+bias hold fault in every run, took 44.7 minutes and 306 CPU-minutes (commit
+3478243) and 52.3 minutes and 351 CPU-minutes (commit f913e6d). `signoff
+run` starts 8 bench corners at once and plants the faults after every
+other check; the bias hold fault now adds three model benches at the end.
 
 These cuts were made after the run that did not finish:
 
