@@ -166,13 +166,13 @@ in run T (`make training-trace` draws it from a model run):
 
 | Figure | tt | ss | ff | Limit or budget | Run |
 |---|---|---|---|---|---|
-| Lowest threshold at or above 0 mV | 9.3 mV | 13.3 mV | 9.1 mV | at most 30 mV | `detector` |
-| Lowest code's threshold, rise and fall | -69.9, -147.9 mV | -61.8 mV, below -305 mV | -93.1, -188.6 mV | | `detector` |
-| Highest threshold, the lower of the pair | 249.0 mV | 216.2 mV | 270.1 mV | at least 90 mV | `detector` |
-| Largest threshold step, 30 to 90 mV | 5.2 mV | 4.9 mV | 6.1 mV | at most 8 mV | `detector` |
-| Rise and fall detector delay at an 85 mV pulse | 17.8, 13.7 ps | 23.4, 18.7 ps | 13.8, 10.2 ps | within 8 ps of each other | `detector` |
+| Lowest threshold at or above 0 mV | 10.6 mV | 12.8 mV | 10.7 mV | at most 30 mV | `detector` |
+| Lowest code's threshold, rise and fall | -71.5, -124.1 mV | -62.7 mV, below -300 mV | -94.9, -155.7 mV | | `detector` |
+| Highest threshold, the lower of the pair | 246.0 mV | 214.1 mV | 264.3 mV | at least 90 mV | `detector` |
+| Largest threshold step, 30 to 90 mV | 6.0 mV | 5.4 mV | 6.5 mV | at most 8 mV | `detector` |
+| Rise and fall detector delay at an 85 mV pulse | 17.8, 13.6 ps | 23.5, 18.7 ps | 13.8, 10.5 ps | within 8 ps of each other | `detector` |
 | Node time constant | 31.9 ps | 39.1 ps | 26.2 ps | 25 to 45 ps | `detector` |
-| Bias and one detector pair, supply current | 67 uA | 58 uA | 81 uA | | `detector` |
+| Bias and one detector pair, supply current | 68 uA | 58 uA | 81 uA | | `detector` |
 | Strobe step | 3.6 ps | 3.9 ps | 4.1 ps | at most 5 ps at ss | `delay` |
 | Strobe range, codes 0 to 127 | 301 ps | 385 ps | 255 ps | at least 125 ps at ff | `delay` |
 | Strobe line duty error | 2.9 ps | 4.8 ps | 2.6 ps | at most 5 ps | `delay` |
@@ -183,6 +183,9 @@ in run T (`make training-trace` draws it from a model run):
 | Flat divider, settled step over the swing | 0.250 | 0.214 | 0.288 | about 0.25 | `pulse` |
 | RX node load, electrode, ESD and receivers | 60.1 fF | 66.0 fF | 54.3 fF | 60 fF ±10 % | `pulse` |
 | Receiver input capacitance, bias and pair | 1.14 fF | 1.10 fF | 1.21 fF | at most 4 fF a detector | `pulse` |
+
+The detector rows are from the detector benches of run T, with the graded
+tap trees.
 
 The detector rows, the delay rows at ss and ff and the plate edge at ss are
 from the benches of the `.ci/run` on a clean clone of commit f913e6d. The
