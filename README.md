@@ -185,11 +185,9 @@ in run T (`make training-trace` draws it from a model run):
 | Receiver input capacitance, bias and pair | 1.14 fF | 1.10 fF | 1.21 fF | at most 4 fF a detector | `pulse` |
 
 The detector rows are from the detector benches of run T, with the graded
-tap trees.
-
-The detector rows, the delay rows at ss and ff and the plate edge at ss are
-from the benches of the `.ci/run` on a clean clone of commit f913e6d. The
-other delay and TX figures come from earlier runs of the same cells. The
+tap trees. The delay rows at ss and ff and the plate edge at ss are from the
+benches of the `.ci/run` on a clean clone of commit f913e6d. The other delay
+and TX figures come from earlier runs of the same cells. The
 pulse rows are from `signoff sim
 signoff/clune.toml pulse --corner C` before the falling detector's local
 supply and the pulse stretchers, and were not run again.
