@@ -205,7 +205,7 @@ def held_states(circuit):
     return held
 
 
-def released_point(circuit, name, folder, free=()):
+def pinned_point(circuit, name, folder, free=()):
     """operating_point with the latch's initial conditions replaced by 1 kohm pins to the same voltages.
 
     A fixture whose latch is held by .ic can have no operating point that ngspice finds, and left free
@@ -215,7 +215,7 @@ def released_point(circuit, name, folder, free=()):
     """
     held = held_states(circuit)
     if not held:
-        raise spice.SimulationError(f"{name}: no initial condition to release")
+        raise spice.SimulationError(f"{name}: no initial condition to pin")
     pinned = "".join(line + "\n" for line in circuit.splitlines() if not line.startswith(".ic "))
     for index, (node, value) in enumerate(held.items()):
         pinned += f"rpin{index} {node} pin{index} 1k\nvpin{index} pin{index} 0 {value}\n"
@@ -232,7 +232,7 @@ def released_point(circuit, name, folder, free=()):
 
 def settled_point(circuit, name, folder, free=()):
     """operating_point of one fixture, retried with the 1 Tohm shunt added or taken out, and then with the
-    latch's initial condition released, when it finds none.
+    latch pinned to its held state, when it finds none.
 
     Neither shunt setting converges everywhere. At ss a rising fixture at code 16 found its point only with
     the shunt, and at ss and -20 C a rising fixture at code 32 found its point only without it. With the
@@ -249,7 +249,7 @@ def settled_point(circuit, name, folder, free=()):
         return operating_point(other, f"{name}_{suffix}", folder, free)
     except spice.SimulationError as error:
         print(f"  {name}_{suffix}: {str(error).splitlines()[0]}; retrying with the latch pinned", flush=True)
-    return released_point(circuit, f"{name}_pinned", folder, free)
+    return pinned_point(circuit, f"{name}_pinned", folder, free)
 
 
 def toggled_shunt(circuit):

@@ -413,22 +413,22 @@ def released_fixture(monkeypatch, q, qb):
     return seen
 
 
-def test_released_point_keeps_the_held_latch_state(monkeypatch, tmp_path):
+def test_pinned_point_keeps_the_held_latch_state(monkeypatch, tmp_path):
     print("the pinned latch settles where it was held: nodesets without the latch state or pins, and no .ic")
     seen = released_fixture(monkeypatch, 0.0, 0.735)
     circuit = "* fixture r\n.ic v(q_r)=0 v(qb_r)=0.735\n"
-    found = detector.released_point(circuit, "delay_op_r_released", tmp_path)
+    found = detector.pinned_point(circuit, "delay_op_r_pinned", tmp_path)
     assert found == ".nodeset v(rx_r)=0.31\n.nodeset v(xnrz_r.s)=0.7\n"
     assert ".ic" not in seen[0] and seen[0].startswith("* fixture r\n")
     assert "rpin0 q_r pin0 1k\nvpin0 pin0 0 0.0\n" in seen[0] and "vpin1 pin1 0 0.735\n" in seen[0]
 
 
 @pytest.mark.parametrize("q, qb", [(0.735, 0.0), (0.0, 0.4), (0.4, 0.735)])
-def test_released_point_fails_on_another_latch_state(monkeypatch, tmp_path, q, qb):
+def test_pinned_point_fails_on_another_latch_state(monkeypatch, tmp_path, q, qb):
     print(f"the pinned latch reads q {q} V, qb {qb} V against 0 and 0.735 V held: a failure")
     released_fixture(monkeypatch, q, qb)
     with pytest.raises(spice.SimulationError, match="settled at"):
-        detector.released_point("* r\n.ic v(q_r)=0 v(qb_r)=0.735\n", "op_released", tmp_path)
+        detector.pinned_point("* r\n.ic v(q_r)=0 v(qb_r)=0.735\n", "op_pinned", tmp_path)
 
 
 def test_settled_point_releases_the_latch_last(monkeypatch, tmp_path):
