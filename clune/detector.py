@@ -758,11 +758,13 @@ def code_for(kind, target_mv, folder=None):
     return min(zip(near, levels), key=lambda pair: abs(pair[1] - target_mv))[0]
 
 
-def delays(peak_mv, rise_code, fall_code, folder=None):
+def delays(peak_mv, rise_code, fall_code, folder=None, allow_missed=False):
     """Delays, node time constant, latch delays and pair current at a received peak of peak_mv.
 
     The latch's set and reset delays run to the crossing of q and qb, which the samplers compare.
     q_set_ps and q_reset_ps run to q alone crossing half the supply, which is what the strobe line reads.
+    fired_rise and fired_fall are 1 where the detector's output crossed half the supply. A detector
+    that stays under its threshold is an error, or with allow_missed its timings read NaN.
     """
     folder = folder or spice.run_dir()
     vdd = spice.corner_params()["vdd"]
@@ -804,36 +806,54 @@ def delays(peak_mv, rise_code, fall_code, folder=None):
         "meas tran peak_f min v(rx_f)",
         f"meas tran pad_r when v(pad_r)={half} rise=1",
         f"meas tran pad_f when v(pad_f)={half} fall=1",
-        f"meas tran out_r when v(set_r)={half} rise=1",
-        f"meas tran out_f when v(reset_f)={half} rise=1",
-        f"meas tran q_set when v(q_r)={half} rise=1",
-        f"meas tran q_reset when v(q_f)={half} fall=1",
-        "let pair_r = v(q_r) - v(qb_r)",
-        "let pair_f = v(q_f) - v(qb_f)",
-        "meas tran pair_set when pair_r=0 rise=1",
-        "meas tran pair_reset when pair_f=0 fall=1",
         "let level_half = base_r + 0.5*(peak_r-base_r)",
         "let level_quarter = base_r + 0.25*(peak_r-base_r)",
         "meas tran t_half when v(rx_r)=level_half fall=1",
         "meas tran t_quarter when v(rx_r)=level_quarter fall=1",
         f"meas tran i_pair find i(vdet) at={REST_AT * 1e12:g}p",
-        "let delay_rise_ps = (out_r-pad_r)*1e12",
-        "let delay_fall_ps = (out_f-pad_f)*1e12",
-        "let latch_set_ps = (pair_set-out_r)*1e12",
-        "let latch_reset_ps = (pair_reset-out_f)*1e12",
-        "let q_set_ps = (q_set-out_r)*1e12",
-        "let q_reset_ps = (q_reset-out_f)*1e12",
         "let tau_ps = (t_quarter-t_half)*1e12/ln(2)",
         "let peak_rise_mv = (peak_r-base_r)*1e3",
         "let peak_fall_mv = (base_f-peak_f)*1e3",
         "let pair_ua = -i_pair*1e6",
+        "let pair_r = v(q_r) - v(qb_r)",
+        "let pair_f = v(q_f) - v(qb_f)",
     ]
-    names = ["delay_rise_ps", "delay_fall_ps", "latch_set_ps", "latch_reset_ps", "q_set_ps", "q_reset_ps", "tau_ps", "peak_rise_mv", "peak_fall_mv", "pair_ua"]
-    control += [f"echo {vector} = $&{vector}" for vector in names]
+    common = ["tau_ps", "peak_rise_mv", "peak_fall_mv", "pair_ua"]
+    control += [f"echo {vector} = $&{vector}" for vector in common]
+
+    # Time each side only once its output has crossed, because a failed measure aborts the deck.
+    # The control language reads > as an output redirection, so the comparison is gt.
+    sides = {
+        "rise": ("set_r", [("out_r", f"v(set_r)={half} rise=1"), ("q_set", f"v(q_r)={half} rise=1"),
+                            ("pair_set", "pair_r=0 rise=1")],
+                 {"delay_rise_ps": "out_r-pad_r", "latch_set_ps": "pair_set-out_r", "q_set_ps": "q_set-out_r"}),
+        "fall": ("reset_f", [("out_f", f"v(reset_f)={half} rise=1"), ("q_reset", f"v(q_f)={half} fall=1"),
+                              ("pair_reset", "pair_f=0 fall=1")],
+                 {"delay_fall_ps": "out_f-pad_f", "latch_reset_ps": "pair_reset-out_f", "q_reset_ps": "q_reset-out_f"}),
+    }
+    for kind, (output, crossings, timings) in sides.items():
+        control += [f"meas tran top_{output} max v({output})",
+                    f"let fired_{kind} = top_{output} gt {half}",
+                    f"echo fired_{kind} = $&fired_{kind}",
+                    f"if fired_{kind}"]
+        control += [f"meas tran {name} when {condition}" for name, condition in crossings]
+        control += [f"let {name} = ({difference})*1e12" for name, difference in timings.items()]
+        control += [f"echo {name} = $&{name}" for name in timings]
+        control.append("end")
     control += [".endc", ".end"]
     deck = "* detector delays at one pulse\n" + circuit + nodesets + "\n".join(control) + "\n"
     log = spice.run(deck, "delay", folder)
-    return spice.measures(log, names)
+
+    found = spice.measures(log, common + [f"fired_{kind}" for kind in sides])
+    for kind, (_, _, timings) in sides.items():
+        if found[f"fired_{kind}"] > 0.5:
+            found.update(spice.measures(log, list(timings)))
+        elif allow_missed:
+            found.update({name: math.nan for name in timings})
+        else:
+            raise spice.SimulationError(f"delay: the {kind} detector did not fire on the {peak_mv:.1f} mV pulse "
+                                        f"at codes {rise_code} and {fall_code}, see {folder}")
+    return found
 
 
 def window_rows(codes, rise, fall):

@@ -871,7 +871,8 @@ def delay_timings(peaks, rise_code, fall_code, folder, workers, delay_runs=None,
     if len(missing) < len(keys):
         report(f"delay runs: {len(keys) - len(missing)} of {len(keys)} taken from an earlier evaluation")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {index: pool.submit(detector.delays, keys[index][0], rise_code, fall_code, Path(folder) / f"delay_{index}")
+        jobs = {index: pool.submit(detector.delays, keys[index][0], rise_code, fall_code, Path(folder) / f"delay_{index}",
+                                   allow_missed=True)
                 for index in missing}
         for index, job in jobs.items():
             delay_runs[keys[index]] = job.result()
@@ -994,6 +995,22 @@ def evaluate(measured, folder, codes=None, offsets_mv=None, step_mv=None, report
     nominal = {kind: float(levels[kind][chosen[f"data_{kind}"]]) for kind in KINDS}
     peaks = delay_peaks(excursion, nominal, shifted)
     timings = delay_timings(peaks, chosen["data_rise"], chosen["data_fall"], folder, workers, delay_runs, report)
+
+    # A received peak that leaves the transistor fixture under its threshold at the data code, though
+    # the threshold table puts it above, is a wanted edge that the lane misses, so the eye is closed.
+    unfired = [(kind, float(peak)) for peak, timing in zip(peaks, timings) for kind in KINDS
+               if not timing[f"fired_{kind}"] > 0.5]
+    figures["eye_closed"] = int(bool(unfired))
+    if unfired:
+        report("eye closed: the delay fixture at codes "
+               f"{chosen['data_rise']} and {chosen['data_fall']} did not fire on "
+               + ", ".join(f"the {peak:.1f} mV {kind} pulse" for kind, peak in unfired)
+               + ", which the threshold tables put above their thresholds")
+        write_table(folder, "window_strobe", {"status": np.ones(len(strobe["codes"]), int)}, ["status"])
+        figures["window_strobe_codes"], figures["window_strobe_run"] = 0, 0
+        if tables is not None:
+            tables["strobe_margin"] = np.full(len(strobe["codes"]), np.nan)
+        return figures
     points = {kind: [] for kind in KINDS}
     for peak, timing in zip(peaks, timings):
         points["rise"].append((timing["peak_rise_mv"], timing["delay_rise_ps"] * 1e-12))

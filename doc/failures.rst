@@ -826,3 +826,13 @@ Probe train read the power-up threshold 1 mV low
    fired. Fix: the bias line is recorded from power-up and mapped to the
    threshold through the latch-judged searches with the line held at offsets
    from its rest value.
+
+Bias hold fault gave no value at ss
+   Cause: with the hold capacitor at 0.8 pF, offset die 6 at its best codes
+   asked the delay fixture for a 67.8 mV rising pulse, which the threshold
+   table puts above rising code 24, and the transistor fixture never fired,
+   so its timing measures failed and the model bench stopped. The faults
+   check counts a row with no value as an error, not a catch. Fix: the
+   delay run times a detector only once its output has crossed half the
+   supply, and the model reads a pulse that the fixture does not fire, though
+   the table says it should, as a missed wanted edge and closes the eye.

@@ -443,3 +443,48 @@ def test_settled_point_releases_the_latch_last(monkeypatch, tmp_path):
     found = detector.settled_point("* r\n.ic v(q_r)=0 v(qb_r)=0.735\n", "delay_op_r", tmp_path)
     assert calls == ["delay_op_r", "delay_op_r_shunt"]
     assert found.startswith(".nodeset v(rx_r)=0.31\n")
+
+
+def delay_log(fired_fall):
+    """A delay run's log with the rising side timed and the falling side timed only if it fired."""
+    lines = ["tau_ps = 4.1", "peak_rise_mv = 60.2", "peak_fall_mv = 59.8", "pair_ua = 41.0",
+             "fired_rise = 1", "delay_rise_ps = 21.5", "latch_set_ps = 9.5", "q_set_ps = 12.0",
+             f"fired_fall = {int(fired_fall)}"]
+    if fired_fall:
+        lines += ["delay_fall_ps = 25.5", "latch_reset_ps = 8.0", "q_reset_ps = 6.5"]
+    return "\n".join(lines) + "\n"
+
+
+def fake_delay_run(monkeypatch, log):
+    monkeypatch.setattr(detector.spice, "preamble", lambda *args, **kwargs: "* head\n")
+    monkeypatch.setattr(detector.spice, "corner_params", lambda: {"vdd": 0.7, "cc_scale": 1.0, "c_scale": 1.0})
+    monkeypatch.setattr(detector, "settled_point", lambda circuit, name, folder: ".nodeset v(rx_r)=0.3\n")
+    decks = []
+    monkeypatch.setattr(detector.spice, "run", lambda deck, name, folder: decks.append(deck) or log)
+    return decks
+
+
+def test_delays_read_both_sides(monkeypatch, tmp_path):
+    print("delay run: both detectors fired, every timing read")
+    decks = fake_delay_run(monkeypatch, delay_log(True))
+    found = detector.delays(60.0, 20, 28, tmp_path)
+    assert "let fired_rise = top_set_r gt 0.35" in decks[0] and " > " not in decks[0]
+    assert found["delay_rise_ps"] == pytest.approx(21.5) and found["q_reset_ps"] == pytest.approx(6.5)
+    assert found["latch_set_ps"] == pytest.approx(9.5) and found["delay_fall_ps"] == pytest.approx(25.5)
+
+
+def test_delays_side_that_never_fired(monkeypatch, tmp_path):
+    print("delay run: a detector under its threshold fails, or reads NaN when allowed")
+    fake_delay_run(monkeypatch, delay_log(False))
+    with pytest.raises(spice.SimulationError, match="fall detector did not fire"):
+        detector.delays(60.0, 20, 28, tmp_path)
+    found = detector.delays(60.0, 20, 28, tmp_path, allow_missed=True)
+    assert found["fired_fall"] == 0 and math.isnan(found["delay_fall_ps"]) and math.isnan(found["q_reset_ps"])
+    assert found["delay_rise_ps"] == pytest.approx(21.5)
+
+
+def test_delays_fired_side_without_its_timing_fails(monkeypatch, tmp_path):
+    print("delay run: a side that fired must give its timings")
+    fake_delay_run(monkeypatch, delay_log(False).replace("fired_fall = 0", "fired_fall = 1"))
+    with pytest.raises(spice.SimulationError, match="delay_fall_ps"):
+        detector.delays(60.0, 20, 28, tmp_path, allow_missed=True)

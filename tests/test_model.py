@@ -611,7 +611,7 @@ def test_delay_runs_reused_only_for_the_same_run(tmp_path, monkeypatch):
     print("delay runs taken from an earlier evaluation only at the same peak and codes")
     calls = []
 
-    def fake_delays(peak_mv, rise_code, fall_code, folder):
+    def fake_delays(peak_mv, rise_code, fall_code, folder, allow_missed=False):
         calls.append((peak_mv, rise_code, fall_code))
         return {"delay_rise_ps": peak_mv / 10, "rise_code": rise_code, "fall_code": fall_code}
 

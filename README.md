@@ -655,7 +655,7 @@ other checks have ended. Each was run by hand as below before it was listed.
 
 | Fault | Patch | Row that must fail | Run by hand |
 |---|---|---|---|
-| Bias hold capacitor of `rx_bias` typed as 0.8 pF in place of 8 pF | `tests/faults/bias_hold_0p8.patch` | `training_margin` (model) | at tt 21.74 mV in run T, missed (at least 25), against 37.39 mV on the clean tree; at ss the model stopped in a delay run, which is no catch (run T's fault run) |
+| Bias hold capacitor of `rx_bias` typed as 0.8 pF in place of 8 pF | `tests/faults/bias_hold_0p8.patch` | `training_margin` (model) | at tt 21.74 mV in run T's fault run, missed (at least 25), against 37.39 mV on the clean tree; at ss -2.24 mV, missed, with the nominal die in `TIMEOUT` (run `bias_hold_fault_ss`, a patched copy of the tree) |
 | Plate driver's final pull-up entered with 136 fins in place of 236 | `tests/faults/plate_pullup_fins.patch` | `plate_edge` (tx) | at ss 18.98 ps, missed (at most 15), against 12.63 ps on the clean tree (runs `cross_fault_tx_patched` and `cross_fault_tx_clean`) |
 | BIST rows all swept in the same direction | `tests/faults/bist_row_direction.patch` | `logic_bench` | 4 failed cases against 0 (runs `bist_fault_logic` and `bist_logic_1`) |
 | TX derate written on cell delays only | `tests/faults/flow_constraints_cell_derate.patch` | `flow_derate` (flow) | the flow on a patched copy of `tx_logic` wrote the derate on cell delays only, and the bench's reader gave 0 % against 5.00 % (run `flow_fault_copy`) |
