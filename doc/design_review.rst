@@ -776,8 +776,9 @@ findings 48 to 51 of this round concern the benches and the model.
      - The offset dies were drawn at 13.3 mV falling sigma, where the trim
        bench gives 13.7 mV at ff.
      - offset dies slightly optimistic
-     - The dies are drawn at 14.4 mV (rising) and 13.7 mV (falling), the
-       larger of the trim bench's ss and ff figures.
+     - The dies are drawn at 14.4 mV (rising) and 14.2 mV (falling), the
+       larger of the trim bench's ss and ff figures on the graded tap trees
+       (trim runs g4_trim_ss and g4_trim_ff).
      - ``model`` bench
    * - 51
      - The ``lane`` bench at ss and -20 degC stops in its model part, because
