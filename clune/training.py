@@ -22,7 +22,8 @@ CAUSES = {0: "none", 1: "time-out expired", 2: "no coarse pass of a detector", 3
           4: "window under the floor", 5: "no bounded strobe run", 6: "strobe edge not found",
           7: "data window under the floor at the strobe", 8: "no marker", 9: "errors after alignment",
           10: "no detector pulse in the coarse scan", 11: "forwarded clock lost after training",
-          12: "FIFO underrun or overflow after training", 13: "a trained detector code failed its confirming trial"}
+          12: "FIFO underrun or overflow after training",
+          13: "a trained detector code failed its confirming trial and the retry"}
 
 # a whole training run is about 4 us of simulated time, a few seconds of CPU
 RUN_TIMEOUT = 600

@@ -175,6 +175,7 @@ module train_seq (
   logic            recheck_upper;
   logic            recheck_moved;
   logic            confirm_passed;
+  logic            confirm_retried;
   logic [3:0]      align_position;
   logic [3:0]      slips_left;
   logic [8:0]      align_errors;
@@ -423,6 +424,7 @@ module train_seq (
       recheck_upper       <= 1'b0;
       recheck_moved       <= 1'b0;
       confirm_passed      <= 1'b0;
+      confirm_retried     <= 1'b0;
       align_position      <= '0;
       slips_left          <= '0;
       align_errors        <= '0;
@@ -1074,9 +1076,16 @@ module train_seq (
             aligned = 1'b0;
             if (checked && align_phase == CHECK)
               align_errors <= align_errors + 9'(errors);
+            // Run a failed confirming trial once more, because a burst of errors can fail a good
+            // code once. Only a second failure stops training.
             if (trial_done) begin
               if (data_passed && clock_passed) begin
                 confirm_passed <= 1'b1;
+              end else if (!confirm_retried) begin
+                confirm_retried <= 1'b1;
+                trial_running   <= 1'b1;
+                trial_data      <= 1'b0;
+                trial_time      <= '0;
               end else begin
                 step       <= TIMEOUT;
                 fail_step  <= ALIGN;
@@ -1227,18 +1236,19 @@ module train_seq (
 
         // Alignment slips at once when steps 7 to 9 saw the marker twice at one offset. No search
         // tries a trained detector code itself, so a detector trial at the trained codes runs beside
-        // the alignment and must pass before TRAINED.
+        // the alignment and must pass, on its first or second run, before TRAINED.
         if (align_begin) begin
-          step           <= ALIGN;
-          align_phase    <= FIND;
+          step            <= ALIGN;
+          align_phase     <= FIND;
           if (seen_count == 2'd2 && step != BIST_RESTORE)
             align_phase <= SLIP;
-          slips_left     <= seen_position;
-          wait_time      <= '0;
-          confirm_passed <= 1'b0;
-          trial_running  <= 1'b1;
-          trial_data     <= 1'b0;
-          trial_time     <= '0;
+          slips_left      <= seen_position;
+          wait_time       <= '0;
+          confirm_passed  <= 1'b0;
+          confirm_retried <= 1'b0;
+          trial_running   <= 1'b1;
+          trial_data      <= 1'b0;
+          trial_time      <= '0;
         end
       end
     end

@@ -81,6 +81,11 @@ module lane_standin (
   // sampler errors for burst_left more UIs, whatever the codes
   integer burst_left;
 
+  // every toggle misses one pulse in MISS_EVERY for toggle_burst_left more UIs, while the NRZ latches
+  // take every pulse
+  integer toggle_burst_left;
+  integer toggle_burst_count [4];
+
   // BIST grid points answered from a margin map table: trained data and strobe codes, 1 where a point passes
   bit     map_answers;
   integer map_codes [3];
@@ -130,7 +135,9 @@ module lane_standin (
     settle_shift = 0;
     settle_start = 0;
     burst_left   = 0;
+    toggle_burst_left = 0;
     for (int k = 0; k < 4; k++) begin
+      toggle_burst_count[k] = 0;
       hole_code[k]    = -1;
       hole_adds[k]    = 0;
       hole_count[k]   = 0;
@@ -369,7 +376,7 @@ module lane_standin (
         else if (fires_unwanted(3, m))
           reset_clock = 1;
       end
-      // toggles, with a hole code's missing or added pulse
+      // toggles, with a hole code's missing or added pulse and the toggle burst's missed ones
       begin
         bit fired [4];
         bit toggles [4];
@@ -386,7 +393,14 @@ module lane_standin (
                 toggles[k] = 0;
             end
           end
+          if (fired[k] && toggle_burst_left > 0) begin
+            toggle_burst_count[k] = toggle_burst_count[k] + 1;
+            if (toggle_burst_count[k] % MISS_EVERY == 0)
+              toggles[k] = 0;
+          end
         end
+        if (toggle_burst_left > 0)
+          toggle_burst_left = toggle_burst_left - 1;
         if (toggles[0]) -> fire_data_rise;
         if (toggles[1]) -> fire_data_fall;
         if (toggles[2]) -> fire_clk_rise;

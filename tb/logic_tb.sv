@@ -199,6 +199,25 @@ module logic_tb;
       burst_code      = -1;
     end
 
+  // A toggle burst of 16 word clocks over the counts of the first confirming trial, armed by
+  // confirm_burst. Every confirming trial's end is counted, with the result of the first.
+  bit     confirm_burst;
+  bit     confirm_burst_required;
+  integer confirm_trials;
+  bit     first_confirm_passed;
+  always @(posedge ref_clk) begin
+    if (confirm_burst && rx.sequencer.step == ALIGN_STEP && rx.sequencer.trial_running
+        && rx.sequencer.trial_time == rx.sequencer.DET_LEAD) begin
+      lane.toggle_burst_left = 16 * 16;
+      confirm_burst          = 0;
+    end
+    if (rx.sequencer.step == ALIGN_STEP && rx.sequencer.trial_end) begin
+      if (confirm_trials == 0)
+        first_confirm_passed = rx.sequencer.data_pass && rx.sequencer.clock_pass;
+      confirm_trials = confirm_trials + 1;
+    end
+  end
+
   integer cases, failures;
 
   // word clocks of each step, printed while step_log is set
@@ -347,6 +366,11 @@ module logic_tb;
     lane.burst_left   = 0;
     burst_code        = -1;
     burst_slots       = 0;
+    lane.toggle_burst_left = 0;
+    confirm_burst          = 0;
+    confirm_burst_required = 0;
+    confirm_trials         = 0;
+    first_confirm_passed   = 0;
     for (int k = 0; k < 4; k++) begin
       lane.hole_code[k]   = -1;
       lane.hole_adds[k]   = 0;
@@ -559,6 +583,14 @@ module logic_tb;
       $display("    the burst failed %0d passing coarse strobe codes", burst_slots);
       if (burst_slots < 2)
         reason = {reason, $sformatf(" the burst failed %0d coarse strobe codes;", burst_slots)};
+    end
+
+    // the toggle burst must have failed the first confirming trial, and the second must have passed
+    if (confirm_burst_required) begin
+      $display("    %0d confirming trials, the first %s", confirm_trials, first_confirm_passed ? "passed" : "failed");
+      if (confirm_trials != 2 || first_confirm_passed)
+        reason = {reason, $sformatf(" %0d confirming trials, the first %s;", confirm_trials,
+                                    first_confirm_passed ? "passed" : "failed")};
     end
 
     if (!trained) begin
@@ -1292,8 +1324,8 @@ module logic_tb;
 
   // A code at a window's centre whose toggle misses or adds one pulse a trial while the latch takes
   // every pulse, so only the pair rule sees it. No scan or search tries that code, and the
-  // confirming trial during alignment must stop training with the pair's detectors named.
-  task automatic case_hole(input integer k, input bit adds);
+  // confirming trial during alignment and its retry must stop training with the pair's detectors named.
+  task automatic case_hole(input string corner, input integer k, input bit adds, input string finding);
     integer words, centre;
     string  name, reason, action;
     string  names [4];
@@ -1303,15 +1335,16 @@ module logic_tb;
       action = "adds";
     reason = "";
     default_lane();
-    load_windows({windows_root, "/tt"});
+    load_windows({windows_root, "/", corner});
     lane.find_upper();
     centre = detector_centre(k);
-    name   = $sformatf("tt_%s_%s_a_pulse_at_its_centre_code_%0d (finding 46)", names[k], action, centre);
+    name   = $sformatf("%s_%s_%s_a_pulse_at_its_centre_code_%0d (%s)", corner, names[k], action, centre, finding);
     lane.hole_code[k] = centre;
     lane.hole_adds[k] = adds;
     reset_lane(0, 0, 0);
     train(words);
-    $display("  %s: %s, failing codes %b", name, status_text(), rx.sequencer.fail_codes);
+    $display("  %s: %s, failing codes %b, %0d confirming trials", name, status_text(), rx.sequencer.fail_codes,
+             confirm_trials);
     if (centre % rx.sequencer.DET_STRIDE == 0)
       reason = {reason, $sformatf(" centre %0d is a coarse code;", centre)};
     if (!timed_out)
@@ -1323,6 +1356,8 @@ module logic_tb;
       reason = {reason, $sformatf(" failing codes %b;", rx.sequencer.fail_codes)};
     if (code_out(k) != centre)
       reason = {reason, $sformatf(" detector at %0d, not on the centre;", code_out(k))};
+    if (confirm_trials != 2)
+      reason = {reason, $sformatf(" %0d confirming trials, expected 2;", confirm_trials)};
     report(name, reason);
   endtask
 
@@ -1335,6 +1370,18 @@ module logic_tb;
     burst_required = 1;
     reset_lane(0, 0, 0);
     expect_trained($sformatf("ff_burst_of_16_word_clocks_from_coarse_strobe_code_%0d_%s (finding 47)", code, where), 0);
+  endtask
+
+  // A burst of 16 word clocks in which every toggle misses one pulse in 8 while the NRZ latches take
+  // every pulse, over the counts of the first confirming trial, which fails both pairs' bounds. The
+  // retry must pass and the lane train onto the window centres.
+  task automatic case_confirm_burst(input string corner);
+    default_lane();
+    load_windows({windows_root, "/", corner});
+    confirm_burst          = 1;
+    confirm_burst_required = 1;
+    reset_lane(0, 0, 0);
+    expect_trained($sformatf("%s_toggle_burst_of_16_word_clocks_on_the_confirming_trial (finding 54)", corner), 0);
   endtask
 
   function automatic bit off_range(input integer rise, input integer fall, input integer strobe_code);
@@ -1703,10 +1750,14 @@ module logic_tb;
     if (chosen("bist")) case_bist("ss", 8, -30, 4, 9, 1);
     if (chosen("bist_map")) case_bist_margin_map();
     if (chosen("settling")) case_settling();
-    if (chosen("hole")) case_hole(0, 1);
-    if (chosen("hole")) case_hole(3, 0);
+    if (chosen("hole")) case_hole("tt", 0, 1, "finding 46");
+    if (chosen("hole")) case_hole("tt", 3, 0, "finding 46");
     if (chosen("burst")) case_burst("at_the_lower_edge", 48);
     if (chosen("burst")) case_burst("in_the_middle", 68);
+    if (chosen("confirm")) case_confirm_burst("tt");
+    if (chosen("confirm")) case_confirm_burst("ss");
+    if (chosen("confirm")) case_confirm_burst("ff");
+    if (chosen("confirm")) case_hole("ss", 1, 0, "finding 54");
 
     $display("  most word clocks: %0d in %s", worst_words, worst_case);
     $display("cases = %0d", cases);
