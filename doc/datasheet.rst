@@ -666,12 +666,14 @@ millivolts, and a real die's rest-firing edge moves in code, so this figure
 can be optimistic for a real die (``signoff/pending``).
 
 The logic bench's rows (failures, cases and unknown outputs after reset, held
-at tt) are not recorded in a result table. The most word clocks that a
-training of the logic bench took is 1,840, in the recheck case, with the
-start-up wait of 160 (run logic_bench, ``doc/training.rst``). Run T gave
-145 cases, no failure and no unknown output after reset. The cases below
-cover the start-up wait, the confirming trial and the strobe retests (run
-logic_bench, Icarus on the RTL against the model's window files).
+at tt) are not recorded in a result table. Run retry_logic gave 149 cases,
+no failure and no unknown output after reset, and the most word clocks that
+a training took is 1,840, in the recheck case, with the start-up wait of 160
+(``doc/training.rst``). The cases below cover the start-up wait, the
+confirming trial and its retry, and the strobe retests (run retry_logic,
+Icarus on the RTL against the model's window files). A confirming trial that
+fails is run once more, and only a second failure stops training with
+cause 13.
 
 .. list-table:: Logic bench cases of the start-up and the confirming trials
    :header-rows: 1
@@ -684,11 +686,23 @@ logic_bench, Icarus on the RTL against the model's window files).
      - trains on the settled centres
      - 1,552
    * - data rise adds a pulse at its centre code 21 (tt)
-     - ``TIMEOUT``, step 10, cause 13, pair named
-     - 1,507
+     - ``TIMEOUT``, step 10, cause 13, pair named, after the retry
+     - 1,530
    * - clock fall misses a pulse at its centre code 25 (tt)
-     - ``TIMEOUT``, step 10, cause 13, pair named
-     - 1,507
+     - ``TIMEOUT``, step 10, cause 13, pair named, after the retry
+     - 1,530
+   * - data fall misses a pulse at its centre code 21 (ss)
+     - ``TIMEOUT``, step 10, cause 13, pair named, after the retry
+     - 1,562
+   * - 16 word clocks of missed toggle pulses on the confirming trial (tt)
+     - first trial fails, the retry passes, trains on the centres
+     - 1,531
+   * - the same at ss
+     - first trial fails, the retry passes, trains on the centres
+     - 1,563
+   * - the same at ff
+     - first trial fails, the retry passes, trains on the centres
+     - 1,522
    * - 16 word clocks of errors at the ff strobe window's lower edge
      - trains on the centre
      - 1,712
@@ -700,14 +714,12 @@ The power-up case of the ``detector`` bench gave 117 word clocks at ss in
 run T, with the graded tap trees, under the 160 of the wait.
 
 Both logic tops pass the stock OpenROAD flow on ASAP7 with every flow row
-met (run flow2_flow). The worst setup slack is 0.042 ns (``rx_logic``) and
-the worst hold slack 0.023 ns (``rx_logic``), both over the slow and fast
-libraries with the 5 % derate, and detailed route ends with no violation.
-With the alternation flags in the toggle clocks, a run of ``rx_logic`` alone
-(run s20 pairflag_flow2) gave 0.029 ns of setup slack, on the half-cycle path
-from a partner sample to its flag, 0.020 ns of hold slack and no violation.
-``rx_logic`` has 20,685 cells after routing, without fill and taps, and
-``tx_logic`` 224.
+met (run retry_flow, the flow's final reports on the routed layout). The
+worst setup slack is 0.026 ns (``rx_logic``), on the half-cycle path from a
+partner sample to its alternation flag, and the worst hold slack 0.019 ns
+(``rx_logic``), both over the slow and fast libraries with the 5 % derate,
+and detailed route ends with no violation. ``rx_logic`` has 21,278 cells
+after routing, without fill and taps, and ``tx_logic`` 224.
 
 Lane and model
 ~~~~~~~~~~~~~~

@@ -832,5 +832,10 @@ just under its graded codes, removes (trim runs ``g4_trim_ss`` and
      - The detector trial that confirms the trained codes has no retry, so
        a burst of errors on it ends training in ``TIMEOUT`` with cause 13.
      - training fails on a transient
-     - Retry the confirm trial once. Not built.
-     - open (``signoff/pending``)
+     - A confirming trial that fails runs once more at the same codes, and
+       only a failed retry stops training with cause 13. A code that fails
+       every trial still ends in ``TIMEOUT``.
+     - ``logic`` bench, a 16-word-clock toggle burst on the confirming
+       trial at tt, ss and ff (trained in 1,531, 1,563 and 1,522 word
+       clocks) and three codes that fail every trial (run retry_logic,
+       149 cases, no failure)

@@ -772,6 +772,15 @@ Coarse strobe code that passed on four words set an edge
    run of the logic before these changes (run logic_base). That is not
    fixed.
 
+A burst on the confirming trial stopped training
+   Cause: the detector trial that confirms the trained codes during
+   alignment had no retry. With every toggle missing one pulse in 8 for 16
+   word clocks over its counts, the toggle burst cases at tt, ss and ff
+   stopped with step 10 and cause 13 on lanes that train without the burst
+   (run retry_scratch). Fix: a failed confirming trial runs once more, and
+   only a failed retry stops training. The three cases then trained in
+   1,531, 1,563 and 1,522 word clocks (run retry_logic).
+
 Benches
 -------
 

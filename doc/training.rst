@@ -381,7 +381,8 @@ Sequence
      - not run
    * - 10
      - Word alignment, with the confirming detector trial beside it
-     - up to 48 for a marker, and 15; the detector trial takes 23
+     - up to 48 for a marker, and 15; the detector trial takes 23, and 23
+       more when it is retried
      - 38
      - 37
      - 46
@@ -393,7 +394,7 @@ Sequence
      - 1,521
 
 The last three columns are word clocks of the logic bench on the model's
-windows at each corner (run logic_bench). A detector trial takes 23 word
+windows at each corner (run retry_logic). A detector trial takes 23 word
 clocks and a data trial 32 once the strobe has reached its code, each
 including the word clock in which its registered result is used. A coarse
 detector trial takes 22, because the next coarse code is written in the word
@@ -420,15 +421,17 @@ Otherwise the data codes are those at which step 7 found the strobe edges,
 and a repeated search would repeat the same trials. In the logic bench's
 recheck case, where step 8 moves the rising data detector's lower edge by 3
 codes, step 9 took 151 word clocks (a traced run of that case alone, run
-logic_proof) and training 1,840 (run logic_bench).
+logic_proof) and training 1,840 (run retry_logic).
 
 The logic bench also moves the falling windows of both pairs from 8 codes
 below to 20 codes above the rising ones at several strobe phases, and the most
 word clocks of those cases is 1,680. The most of any training in the bench is
 1,840, in the recheck case. Of the special cases, a burst of errors in the
 middle of the ff strobe window during the coarse sweep costs the most, 1,776
-(run logic_bench, Icarus on the RTL against the model's windows). A case's
-count can move by a marker period with the time at which it starts, because
+(run retry_logic, Icarus on the RTL against the model's windows). A retry
+of the confirming trial adds at most 23 word clocks, and less where the
+alignment outlasts the first trial: 10 in the tt and ss toggle burst cases
+(1,531 and 1,563 word clocks) and 1 at ff (1,522). A case's count can move by a marker period with the time at which it starts, because
 the bench runs its cases in four parts and the stand-in's random errors carry
 over from case to case.
 
@@ -613,11 +616,14 @@ window that fails on its own (a pulse missed or added there and nowhere
 else) would otherwise be trained on. A detector trial with all four
 detectors at their trained codes therefore starts with the alignment and
 runs beside it. Both pairs must pass it by the pair rule before the lane is
-trained. When alignment ends first, the logic waits for the trial. When a
-pair fails it, training stops with step 10 and cause 13, and the failing
-codes register names both detectors of that pair, because the pair rule
-cannot say which one failed. The same trial runs when alignment is repeated
-after BIST.
+trained. When alignment ends first, the logic waits for the trial. A trial
+that fails is run once more at the same codes, because a burst of errors can
+fail a good code once, and the retry takes another 23 word clocks. When a
+pair fails the retry as well, training stops with step 10 and cause 13, and
+the failing codes register names both detectors of the pair that failed the
+retry, because the pair rule cannot say which one failed. A code that fails
+every trial therefore never reaches ``TRAINED``. The same trial, and its
+retry, run when alignment is repeated after BIST.
 
 Special cases
 -------------
@@ -657,7 +663,7 @@ Special cases
      - the FIFO ran empty or held more than 8 words after ``TRAINED``
    * - 13
      - a detector pair failed the confirming trial at its trained codes
-       during alignment
+       during alignment, and failed its retry
 
 A received step too weak for any window stops in the coarse detector scan
 with cause 2, and a lane with no pulses at all with cause 10. A window narrower than the floor stops after the falling edges
@@ -814,9 +820,9 @@ the trained codes and the repeated alignment as the other BIST cases do.
 Because the model's timing margin changes from row to row, this map's
 strobe edges differ from those of the strobe window file.
 
-Three cases cover the start-up wait, the confirming trial and the soft
-strobe bounds. In ``ss_windows_settling_from_16_codes_up_at_reset`` the
-stand-in moves every detector window 16 codes up at the RX reset release,
+Further cases cover the start-up wait, the confirming trial and its retry,
+and the soft strobe bounds. In
+``ss_windows_settling_from_16_codes_up_at_reset`` the stand-in moves every detector window 16 codes up at the RX reset release,
 and the shift decays as exp(-t/35 word clocks), rounded to whole codes, so
 it is gone after 121 word clocks. The windows are still 7 codes up at word
 clock 26, where the first coarse count started without the wait, and the
@@ -831,10 +837,20 @@ rising detector, code 21) or misses one (clock falling detector, code 25)
 per trial, the ``ONCE_AT``-th after ``clr``, while the NRZ latch takes every
 pulse. Only the pair rule can see such a code, and neither centre is a
 coarse code. Both cases must stop with step 10, cause 13 and the failing
-pair named. The two ``ff_burst_of_16_word_clocks`` cases make the sampler
-flip about one bit in 8 for 16 word clocks from the moment the coarse sweep
-sets code 48 (the lower edge of the ff window of codes 46 to 92) or code 68
-(its middle). Each must fail at least 2 passing coarse codes and still train
+pair named after exactly two confirming trials, and so must
+``ss_data_fall_misses_a_pulse_at_its_centre_code_21``. In the three
+``*_toggle_burst_of_16_word_clocks_on_the_confirming_trial`` cases (tt, ss
+and ff) every toggle misses one pulse in 8 for 16 word clocks from the first
+count of the confirming trial, while the NRZ latches take every pulse, so
+the first trial fails both pairs' bounds and the words stay clean. Each case
+requires that the first trial failed, that a second one ran, and that the
+lane trained onto the window centres. Against the RTL without the retry, all
+three stopped with step 10 and cause 13, and the four pulse cases after one
+trial (run retry_scratch, the ``confirm`` and ``hole`` case groups alone).
+The two ``ff_burst_of_16_word_clocks`` cases make the sampler flip about one
+bit in 8 for 16 word clocks from the moment the coarse sweep sets code 48
+(the lower edge of the ff window of codes 46 to 92) or code 68 (its
+middle). Each must fail at least 2 passing coarse codes and still train
 onto the window's centre within the bench's limit.
 
 Each case prints ``PASS`` or ``FAIL`` with the review finding it covers, and

@@ -433,24 +433,24 @@ Yosys). A later run whose top has the same key takes the reports from there,
 so a copy of the project with one top's constraints changed reruns only that
 top. `make clean` empties the store.
 
-The last run of the bench alone is `signoff sim signoff/clune.toml flow
---corner tt --out /work/runs/flow2_flow`, on 3 threads (`NUM_CORES=3` passed
-to make in `MAKEFLAGS`, against the 8 of `flow/common.mk` now) beside other
-runs, with the tops one after the other (the bench now runs them side by
-side). It took 59.8 minutes and 143
-CPU-minutes (user and system). `tx_logic` finished in 260 s and `rx_logic` in
-55.5 minutes: synthesis 2 minutes, floorplan 1, placement 4, clock tree
-1.5, global route 5 (of which pin access 3) and detailed route 38 (pin access
-4, then four iterations with 4,619, 369, 117 and 0 violations), and the final
-report 3.
+The last run of the bench is `signoff sim signoff/clune.toml flow --out
+/work/runs/retry_flow`, held at tt, on 3 threads pinned to 3 cores
+(`NUM_CORES=3` passed to make in `MAKEFLAGS`, against the 8 of
+`flow/common.mk`) beside other runs, with the two tops side by side. It took
+28.8 minutes and 71 CPU-minutes (user and system, summed over the flow's
+stages). `tx_logic` finished in 140 s and `rx_logic` in 1,729 s: synthesis
+1 minute, floorplan 0.7, placement 2.9, clock tree 0.8, global route 2.7 and
+detailed route 19.3 (pin access 1.5, then four iterations with 4,824, 475,
+223 and 0 violations), and the final report 1.1. The figures below are from
+the flow's final reports on the routed layout of that run.
 
 | Figure | `tx_logic` | `rx_logic` |
 |---|---|---|
-| Cells after synthesis | 160 | 19,255 |
-| Cells after routing, without fill and taps | 224 | 20,685 |
-| Standard-cell area after routing | 31.4 µm² | 2,775.8 µm² |
-| Worst setup slack, slow and fast libraries | 0.257 ns | 0.042 ns, 0.029 ns with the alternation flags (run s20 pairflag_flow2) |
-| Worst hold slack, slow and fast libraries | 0.024 ns | 0.023 ns, 0.020 ns with the alternation flags |
+| Cells after synthesis | 160 | 19,778 |
+| Cells after routing, without fill and taps | 224 | 21,278 |
+| Standard-cell area after routing | 31.4 µm² | 2,860.8 µm² |
+| Worst setup slack, slow and fast libraries | 0.257 ns | 0.026 ns |
+| Worst hold slack, slow and fast libraries | 0.024 ns | 0.019 ns |
 | Detailed-route violations | 0 | 0 |
 | Derate as applied | 5.00 % | 5.00 % |
 
@@ -460,9 +460,12 @@ the 16-way slip shifter behind that register has a whole period up to the
 FIFO's slot registers. The FIFO's slots take the shifted word without a
 register in the gearbox, so a byte reaches its slot on the same edge as
 before and the words in flight are unchanged. The worst setup path of
-`rx_logic` is now the recovery of the FIFO's slots from the `rx_clk` reset
-synchroniser. The BIST map's 1,024 flip-flops have no reset. `signoff/pending`
-lists the open rows.
+`rx_logic` is the half-cycle path from the falling-edge partner sample to
+the rising clock detector's alternation flag (25.8 ps, slow library). The
+worst hold path is the second stage of a toggle count's synchroniser
+(19.4 ps, fast library), just under the 20 ps to which hold is repaired,
+because the routed parasitics replace the placement estimate. The BIST
+map's 1,024 flip-flops have no reset. `signoff/pending` lists the open rows.
 
 The `flow_constraints_cell_derate` fault sets the TX derate on cell delays
 only. Net delays then keep a factor of 1, so `flow_derate` reads 0 %.
@@ -587,7 +590,7 @@ These cuts were made after the run that did not finish:
 | `detector` | The supply step runs at ss only, where its figure is held. | 9 CPU-minutes at ff (run detector_fast_slow_passives), about 31 before |
 | `model` | The margin map moved to its own bench, which `make margin-map` runs, and the offset dies and the weak step train side by side. | 2 to 7 minutes a corner in the run of d93daa6, 8 to 10 before |
 | `logic` | The case groups run in four Icarus runs side by side. | 7 minutes of wall time (run s18 logic), 15 before |
-| `flow` | The two tops run side by side, and the RX top's detailed route on every core. | 33 minutes in the run of d93daa6, 60 on 3 threads alone (run flow2_flow) |
+| `flow` | The two tops run side by side, and the RX top's detailed route on every core. | 33 minutes in the run of d93daa6, 28.8 on 3 cores beside other runs (run retry_flow) |
 | faults | The bias hold fault, which its open row keeps from being caught, is planted only at a release. | 5.5 minutes in the run of d93daa6, about 80 CPU-minutes more before |
 
 In a CI run the store measures each shared block once a corner, whichever
