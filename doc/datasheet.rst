@@ -454,10 +454,15 @@ the only error rate given is the model's estimate.
    * - Run
      - Command
      - Cells
-   * - T
-     - ``.ci/run`` on a clean clone of commit 774f83b, the last sign-off run
-       (every bench at every corner of its rows)
+   * - U
+     - ``.ci/run`` on a clean clone of commit 0fc9fc1, the last sign-off run
+       (every bench at every corner of its rows, and all four faults), which
+       ended ``SIGNOFF PASS``
      - as in this tree
+   * - T
+     - ``.ci/run`` on a clean clone of commit 774f83b (every bench at every
+       corner of its rows)
+     - as in this tree, before the confirming trial's retry
    * - S
      - ``.ci/run`` on a clean clone of commit f913e6d
      - before the graded tap trees and the training's start-up wait
@@ -658,9 +663,10 @@ The training margin holds at every corner. At ss the worst of the 8 offset
 dies keeps 26.9 mV at its trained codes (die 5), and the nominal die
 28.6 mV against 29.2 mV at its best codes, because the graded tap trees
 step the codes next to each detector's rest-firing edge by about 2.4 to
-3 mV (run T). At ff every die keeps at least 52.5 mV (run
-``final_model_ff``, the model bench on commit de66e30, since the model bench
-of run T stopped in a delay fixture before the pinned latch retry). The
+3 mV (runs T and U). At ff every die keeps at least 52.5 mV (run U, and
+run ``final_model_ff`` before it). In run U the bias hold fault took the
+row to 21.74 mV at tt and -2.24 mV at ss, where the nominal die ended in
+``TIMEOUT``, so the fault is caught. The
 model's offset dies shift the nominal threshold table in
 millivolts, and a real die's rest-firing edge moves in code, so this figure
 can be optimistic for a real die (``signoff/pending``).
@@ -988,9 +994,9 @@ are below, all from the schematic unless marked as the model's.
      - 19.9 mV
      - ``model``, sign-off run and ``wire_model_2x_ss_b``
    * - Lane at ss on its trained codes: errors, eye width
-     - 0 in 296 bits, 0.892 UI
-     - 0 in 304 bits, 0.790 UI
-     - ``lane`` and ``lane_wire2x``, run S
+     - 0 in 304 bits, 0.861 UI
+     - 0 in 296 bits, 0.765 UI
+     - ``lane`` and ``lane_wire2x``, run U
    * - Trim at tt and ff: worst residual and step on the swept seeds
      - 1.52, 5.57 mV; 1.61, 7.20 mV
      - 2.92, 6.72 mV; 2.06, 7.78 mV

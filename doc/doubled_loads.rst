@@ -460,10 +460,17 @@ clone of commit f913e6d, with all three, the lane at ss counted 0 errors in
 296 bits with an eye of 0.892 UI at 1x, and ``lane_wire2x`` 0 errors in 304
 bits with an eye of 0.790 UI, 48.4 ps of sampling margin, 0.110 pJ/bit and
 the same trained codes (12, 18, 12, 18, 37), against a model eye of
-0.810 UI (2.5 %).
+0.810 UI (2.5 %). In the ``.ci/run`` on a clean clone of commit 0fc9fc1
+(run U), on the graded tap trees, the lane at ss counted 0 errors in 304
+bits with an eye of 0.861 UI at 1x, and ``lane_wire2x`` trained to codes
+11, 18, 11, 17 and 37 and counted 0 errors in 296 bits with an eye of
+0.765 UI (0.828 UI for the even samples), 44.7 ps of sampling margin and
+0.110 pJ/bit, against a model eye of 0.828 UI (8.2 %) and a model margin
+of 23.8 mV at those codes.
 
 The lane keeps its eye above the stretch row's 0.45 UI with 0.31 UI to
-spare in the table above, and 0.34 UI in the later run. The odd samples lose most (0.760 against 0.822 UI for the even
+spare in the table above, 0.34 UI in the run of f913e6d and 0.32 UI in
+run U. The odd samples lose most (0.760 against 0.822 UI for the even
 ones). The model's eye is now 6.7 % wider than the lane's, where at 1x it
 was 1.7 % narrower, which agrees with the poor shape fit above.
 

@@ -94,7 +94,7 @@ switching. The model evaluates the same codes beside it.
 | PRBS7 errors, both aggressors switching | 0 | 0 | 0 | 0 | `lane` |
 | Bits compared | 304 | 304 | 304 | at least 254 | `lane` |
 | Eye width at the sampler input | 0.934 UI | 0.861 UI | 0.951 UI | at least 0.55 UI at ss | `lane` |
-| Eye width with the detector pair's wire loads doubled | | not measured | | at least 0.45 UI at ss (stretch) | `lane_wire2x` |
+| Eye width with the detector pair's wire loads doubled | | 0.765 UI | | at least 0.45 UI at ss (stretch) | `lane_wire2x` |
 | Sampling margin, strobe edge to the nearest data crossing | 53.9 ps | 49.6 ps | 56.1 ps | at least 31.25 ps | `lane` |
 | Model's sampling margin at the same codes | 52.5 ps | 46.9 ps | 55.9 ps | | `lane`, model |
 | Model eye at the same codes | 0.903 UI | 0.854 UI | 0.938 UI | | `lane`, model |
@@ -105,13 +105,13 @@ switching. The model evaluates the same codes beside it.
 | Trained codes: data rise, data fall, clock rise, clock fall, strobe | 22, 26, 19, 24, 54 | 15, 21, 14, 19, 37 | 26, 32, 24, 29, 69 | | `lane`, logic |
 
 Every column is from the lane benches of the `.ci/run` on a clean clone of
-commit 774f83b (run T), with the graded tap trees and the training's
-start-up wait. The lane's energy by block group is in the datasheet. In that
-run the doubled-load lane stopped in its model part, where the rising
-detector's shape-fit fixtures at codes 1 to 3 found no operating point,
-before the fixtures' pinned retry; its last eye, 0.790 UI, is from the run
-of f913e6d, before the graded tap trees (`doc/doubled_loads.rst`). The
-lane's sampling margin is taken from the raw strobe edge, and the model's
+commit 0fc9fc1 (run U), with the graded tap trees, the training's start-up
+wait and the confirming trial's retry; run T (commit 774f83b) gave the same
+figures. The lane's energy by block group is in the datasheet. The
+doubled-load lane of run U at ss trained to codes 11, 18, 11, 17 and 37 and
+counted 0 errors in 296 bits, with an eye of 0.765 UI, 44.7 ps of sampling
+margin and 0.110 pJ/bit; the model gave 0.828 UI and 23.8 mV at the same
+codes. The lane's sampling margin is taken from the raw strobe edge, and the model's
 from the sampler's decision point, 7 to 9 ps after it.
 
 ### Training on the model
@@ -132,13 +132,8 @@ die and the 8 dies.
 | Nominal die: sampling margin at the trained strobe code | 52.5 ps | 46.9 ps | 55.9 ps | | `model` |
 | Weak step of 28 mV ends in `TIMEOUT` | 1 | 1 | 1 | 1 | `model` |
 
-Every figure at tt and ss is from the model benches of the `.ci/run` on a
-clean clone of commit 774f83b (run T), from the model. At ff the model
-bench of run T stopped in a delay fixture that found no operating point
-with its latch held or free, and the ff column is from `signoff sim
-signoff/clune.toml model --corner ff` on commit de66e30 (run
-`final_model_ff`), whose fixtures retry with the latch pinned to its held
-state. Training now starts its first
+Every figure is from the model benches of the `.ci/run` on a clean clone
+of commit 0fc9fc1 (run U), from the model. Training now starts its first
 coarse trial 160 word clocks after reset, which covers the bias hold's
 settling from power-up (117 word clocks at ss in run T, 108 at ss and
 -20 degC in run `powerup_det_ss_cold`), confirms the trained detector codes
@@ -566,21 +561,20 @@ folder under `build/sweeps`:
 ### CI time
 
 CI aims at 30 minutes on 8 cores and about 200 CPU-minutes, and is far from
-both. The last whole `.ci/run` on a clean clone here (run T, commit 774f83b,
-with an empty HOME on 8 cores, and a model bench of 3 workers beside it for
-its last 20 minutes) spent 3,386 s (56 minutes) in the specification check
-alone, with the load near 16 for most of it. It ended without a verdict of
-PASS or OPEN: 31 of 35 spec items passed, and the four rows of the model
-bench at ff gave no value, because a delay fixture of one offset die found
-no operating point with its latch held or free. The retry with the latch
-pinned to its held state came after that run (commit de66e30), and the
-model bench at ff on it met all four rows (run `final_model_ff`). The
-wall time and CPU time of a whole run on the present tree have not been
-measured. The previous whole runs, before the graded tap trees and the
-bias hold fault in every run, took 44.7 minutes and 306 CPU-minutes (commit
-3478243) and 52.3 minutes and 351 CPU-minutes (commit f913e6d). `signoff
-run` starts 8 bench corners at once and plants the faults after every
-other check; the bias hold fault now adds three model benches at the end.
+both. The last whole `.ci/run` on a clean clone here (run U, commit 0fc9fc1,
+with an empty HOME on 8 cores and nothing else running) ended `SIGNOFF
+PASS`, exit 0, after 60.7 minutes and 391 CPU-minutes (user and system,
+under `/usr/bin/time`). Its specification check took 2,787 s and passed all
+35 items; its fault check took 816 s and caught all four faults. The run
+before it on record, the landing CI of commit c2cfd02, took 5,095 s on its
+own machine and failed only in the fault check, where the bias hold fault's
+model bench at ss stopped on a delay pulse that never fired its fixture;
+such a pulse now reads as a closed eye (`doc/failures.rst`). Earlier whole
+runs took 44.7 minutes and 306 CPU-minutes (commit 3478243) and 52.3 minutes
+and 351 CPU-minutes (commit f913e6d), before the graded tap trees and the
+bias hold fault in every run. `signoff run` starts 8 bench corners at once
+and plants the faults after every other check; the bias hold fault adds
+three model benches at the end.
 
 These cuts were made after the run that did not finish:
 
@@ -591,7 +585,7 @@ These cuts were made after the run that did not finish:
 | `model` | The margin map moved to its own bench, which `make margin-map` runs, and the offset dies and the weak step train side by side. | 2 to 7 minutes a corner in the run of d93daa6, 8 to 10 before |
 | `logic` | The case groups run in four Icarus runs side by side. | 7 minutes of wall time (run s18 logic), 15 before |
 | `flow` | The two tops run side by side, and the RX top's detailed route on every core. | 33 minutes in the run of d93daa6, 28.8 on 3 cores beside other runs (run retry_flow) |
-| faults | The bias hold fault, which its open row keeps from being caught, is planted only at a release. | 5.5 minutes in the run of d93daa6, about 80 CPU-minutes more before |
+| faults | The bias hold fault was planted only at a release while its row was open; it is planted in every run again since the row holds. | 13.6 minutes in run U with all four faults, 5.5 minutes with three in the run of d93daa6 |
 
 In a CI run the store measures each shared block once a corner, whichever
 bench asks first, and the other benches wait for it or copy it. What
@@ -658,7 +652,7 @@ other checks have ended. Each was run by hand as below before it was listed.
 
 | Fault | Patch | Row that must fail | Run by hand |
 |---|---|---|---|
-| Bias hold capacitor of `rx_bias` typed as 0.8 pF in place of 8 pF | `tests/faults/bias_hold_0p8.patch` | `training_margin` (model) | at tt 21.74 mV in run T's fault run, missed (at least 25), against 37.39 mV on the clean tree; at ss -2.24 mV, missed, with the nominal die in `TIMEOUT` (run `bias_hold_fault_ss`, a patched copy of the tree) |
+| Bias hold capacitor of `rx_bias` typed as 0.8 pF in place of 8 pF | `tests/faults/bias_hold_0p8.patch` | `training_margin` (model) | at tt 21.74 mV, missed (at least 25), against 37.39 mV on the clean tree (fault runs of run T and run U); at ss -2.24 mV, missed, with the nominal die in `TIMEOUT` (run `bias_hold_fault_ss`, a patched copy of the tree, and run U's fault run), against 26.92 mV; at ff it keeps 34.19 mV (run U) |
 | Plate driver's final pull-up entered with 136 fins in place of 236 | `tests/faults/plate_pullup_fins.patch` | `plate_edge` (tx) | at ss 18.98 ps, missed (at most 15), against 12.63 ps on the clean tree (runs `cross_fault_tx_patched` and `cross_fault_tx_clean`) |
 | BIST rows all swept in the same direction | `tests/faults/bist_row_direction.patch` | `logic_bench` | 4 failed cases against 0 (runs `bist_fault_logic` and `bist_logic_1`) |
 | TX derate written on cell delays only | `tests/faults/flow_constraints_cell_derate.patch` | `flow_derate` (flow) | the flow on a patched copy of `tx_logic` wrote the derate on cell delays only, and the bench's reader gave 0 % against 5.00 % (run `flow_fault_copy`) |
