@@ -879,6 +879,17 @@ def delay_timings(peaks, rise_code, fall_code, folder, workers, delay_runs=None,
     return [delay_runs[key] for key in keys]
 
 
+def close_eye(folder, strobe, figures, tables, report, why):
+    """Record an eye that no strobe code opens, for the reason why: every strobe code fails and no timing is given."""
+    report(f"eye closed: {why}")
+    figures["eye_closed"] = 1
+    write_table(folder, "window_strobe", {"status": np.ones(len(strobe["codes"]), int)}, ["status"])
+    figures["window_strobe_codes"], figures["window_strobe_run"] = 0, 0
+    if tables is not None:
+        tables["strobe_margin"] = np.full(len(strobe["codes"]), np.nan)
+    return figures
+
+
 def evaluate(measured, folder, codes=None, offsets_mv=None, step_mv=None, report=print, workers=None, timing=True,
              delay_runs=None, tables=None):
     """Margins, eye and window tables from measured blocks, at the given codes.
@@ -982,14 +993,10 @@ def evaluate(measured, folder, codes=None, offsets_mv=None, step_mv=None, report
     # A detector whose wanted edges stay under its threshold has no crossing to time,
     # so no strobe code can pass and the timing figures are left out.
     missed = [name for name in DETECTORS if excursion[name]["wanted"] * 1e3 <= shifted[name]]
-    figures["eye_closed"] = int(bool(missed))
+    figures["eye_closed"] = 0
     if missed:
-        report(f"eye closed: the wanted edges of {', '.join(missed)} never reach the threshold at the code")
-        write_table(folder, "window_strobe", {"status": np.ones(len(strobe["codes"]), int)}, ["status"])
-        figures["window_strobe_codes"], figures["window_strobe_run"] = 0, 0
-        if tables is not None:
-            tables["strobe_margin"] = np.full(len(strobe["codes"]), np.nan)
-        return figures
+        return close_eye(folder, strobe, figures, tables, report,
+                         f"the wanted edges of {', '.join(missed)} never reach the threshold at the code")
 
     # detector delay against overdrive, at the data pair's codes
     nominal = {kind: float(levels[kind][chosen[f"data_{kind}"]]) for kind in KINDS}
@@ -1000,17 +1007,11 @@ def evaluate(measured, folder, codes=None, offsets_mv=None, step_mv=None, report
     # the threshold table puts it above, is a wanted edge that the lane misses, so the eye is closed.
     unfired = [(kind, float(peak)) for peak, timing in zip(peaks, timings) for kind in KINDS
                if not timing[f"fired_{kind}"] > 0.5]
-    figures["eye_closed"] = int(bool(unfired))
     if unfired:
-        report("eye closed: the delay fixture at codes "
-               f"{chosen['data_rise']} and {chosen['data_fall']} did not fire on "
-               + ", ".join(f"the {peak:.1f} mV {kind} pulse" for kind, peak in unfired)
-               + ", which the threshold tables put above their thresholds")
-        write_table(folder, "window_strobe", {"status": np.ones(len(strobe["codes"]), int)}, ["status"])
-        figures["window_strobe_codes"], figures["window_strobe_run"] = 0, 0
-        if tables is not None:
-            tables["strobe_margin"] = np.full(len(strobe["codes"]), np.nan)
-        return figures
+        return close_eye(folder, strobe, figures, tables, report,
+                         f"the delay fixture at codes {chosen['data_rise']} and {chosen['data_fall']} did not fire on "
+                         + ", ".join(f"the {peak:.1f} mV {kind} pulse" for kind, peak in unfired)
+                         + ", which the threshold tables put above their thresholds")
     points = {kind: [] for kind in KINDS}
     for peak, timing in zip(peaks, timings):
         points["rise"].append((timing["peak_rise_mv"], timing["delay_rise_ps"] * 1e-12))
