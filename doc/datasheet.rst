@@ -659,7 +659,7 @@ The TX also ran at ss and -20 °C with no error at the plate (run S). The
 strobe and plate rows at tt are from run B, and those at ss and ff from run
 S, on the same cells.
 
-The training margin holds at every corner. At ss the worst of the 8 offset
+The training margin holds at tt, ss and ff. At ss the worst of the 8 offset
 dies keeps 26.9 mV at its trained codes (die 5), and the nominal die
 28.6 mV against 29.2 mV at its best codes, because the graded tap trees
 step the codes next to each detector's rest-firing edge by about 2.4 to
@@ -1149,7 +1149,7 @@ detector met every row at each (runs ``cross_detector_slow_cold3``,
 ``detector_fast_slow_passives``). The model trained every die at each, and
 its least margin at the trained codes was 20.7 mV at ss and -20 degC
 (``cross_model_slow_cold``, with the offset dies drawn at the earlier
-23.3 mV falling sigma), as at ss, 34.6 mV at ff, 100 degC and 0.665 V, and
+23.3 mV falling sigma), 34.6 mV at ff, 100 degC and 0.665 V, and
 36.0 and 30.0 mV at the two passives crossings. The transistor lane trained
 its own codes at each crossing and counted no error in 304 bits, with eyes
 of 0.894 to 0.935 UI and sampling margins of 51.2 to 54.3 ps (runs
@@ -1157,8 +1157,8 @@ of 0.894 to 0.935 UI and sampling margins of 51.2 to 54.3 ps (runs
 ``lane_fast_slow_passives``, schematic). What failed at the crossings is the
 training margin at ss and -20 degC and the falling detector's supply-step
 shift. Those runs came before the falling detector's local supply, the pulse
-stretchers and the overlap flag's new stack. ``README.md`` gives the
-crossing table.
+stretchers, the overlap flag's new stack and the graded tap trees.
+``README.md`` gives the crossing table.
 
 What was not run
 ----------------
@@ -1184,12 +1184,14 @@ The rows and parts below stay open in ``signoff/pending``.
 
    * - Row
      - Status
-   * - ``training_margin``
-     - unmet at ss, because training centres each window in codes while the
-       string's steps below 30 mV are coarser; met at tt and ff
+   * - ``training_margin_slow_cold``
+     - at ss and -20 degC it failed (20.7 mV against 25 mV,
+       ``cross_model_slow_cold``) in a run that predates the local supply,
+       the pulse stretchers and the graded tap trees. It has not been run on
+       the present circuit.
    * - ``fall_offset``
-     - with the split copy the falling detector's offset is still the larger
-       at ss, by 1.9 mV
+     - on the graded tap trees the falling detector's offset sigma is still
+       the larger at ss, by 2.9 mV, and at tt, by 1.4 mV
    * - ``review_top_jump``
      - with the chain at three sigma, code 55 can fall inside 30 to 90 mV at
        ss, so the jump into the last segment lands in the step window
@@ -1201,3 +1203,11 @@ The rows and parts below stay open in ``signoff/pending``.
    * - ``review_gate_tail``
      - the falling detector's gate, behind 50 kohm, lags the RX node by about
        4 mV at ss after a rising edge, and the model does not carry it
+   * - ``review_offset_die_shape``
+     - the model's offset dies shift the nominal threshold table in mV,
+       while a real die's rest-firing edge moves in code
+   * - ``review_stores``
+     - the ngspice run store and the flow's report store are still in place
+   * - ``review_crossing_fixtures``
+     - the crossing figures predate the local supply, the stretchers and the
+       graded tap trees

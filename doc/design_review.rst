@@ -684,7 +684,7 @@ cases miss one edge at a single position of the trial.
        model builds its responses from the RX node alone and carries about
        1.3 mV of wander.
      - the model is optimistic for the falling detector by up to 4 mV at
-       ss, where the training margin already misses
+       ss, where the training margin keeps 1.9 mV above its limit (run U)
      - Carry the gate's high-pass in the model's falling path, or lengthen
        the gate's time constant. Not built.
      - open (``signoff/pending``)

@@ -337,7 +337,7 @@ Every figure is from the schematic.
 | Supply step, largest threshold shift | 47.9 mV, falling detector fires | 37.6 mV | 55.3 mV, falling detector fires | not run (ff) | `detector` |
 | Model eye, and voltage margin at the best codes | 0.860 UI, 30.3 mV | 0.921 UI, 50.4 mV | 0.896 UI, 47.8 mV | 0.908 UI, 36.0 mV | `model` |
 | Trained, and word clocks | 1, 1550 | 1, 1518 | 1, 1648 | 1, 1616 | `model` |
-| Training margin, worst die | 20.7 mV (die 2) | 34.6 mV (die 2) | 36.0 mV (die 2) | 30.0 mV (die 1) | `model` |
+| Training margin, worst die | 20.7 mV (die 2), missed (at least 25) | 34.6 mV (die 2) | 36.0 mV (die 2) | 30.0 mV (die 1) | `model` |
 | Lane errors in bits compared | 0 in 304 | 0 in 304 | 0 in 304 | 0 in 304 | `lane` |
 | Lane eye, and sampling margin | 0.894 UI, 51.2 ps | 0.929 UI, 53.1 ps | 0.903 UI, 51.9 ps | 0.935 UI, 54.3 ps | `lane` |
 | Lane energy, and eye agreement with the model | 0.104 pJ/bit, 3.8 % | 0.141 pJ/bit, 0.8 % | 0.106 pJ/bit, 0.8 % | 0.183 pJ/bit, 2.9 % | `lane` |
@@ -359,14 +359,14 @@ The lane trained its own codes on the model's windows at every crossing (at slow
 the shunt added.
 
 What failed at the crossings: the training margin at slow and cold (20.7 mV
-on die 2 against 25 mV), as at ss, and the falling detector's supply-step
-shift at every crossing run (`doc/supply_step.rst`). Every other row run at
+on die 2 against 25 mV) and the falling detector's supply-step shift at
+every crossing run (`doc/supply_step.rst`). Every other row run at
 a crossing was met.
 
 The crossing runs above came before the falling detector's local supply,
-the pulse stretchers and the overlap flag's new stack, and have not been
-repeated since, except the detector bench at slow and cold, where the
-largest supply-step shift is now 2.27 mV and nothing fires (run
+the pulse stretchers, the overlap flag's new stack and the graded tap
+trees, and have not been repeated since, except the detector bench at slow
+and cold, where the largest supply-step shift is now 2.27 mV and nothing fires (run
 `supply_a2_cold`, schematic).
 
 The TX bench found no operating point at slow and cold until it was made to
@@ -514,13 +514,14 @@ project against the specification's limits. Only a run whose last line reads
 is listed in `signoff/pending`. The release run, `signoff run
 signoff/clune.toml --release`, allows nothing open and also plants the bias
 hold fault (see Faults). It was run once, on a clean clone of commit af67f9c
-with the shared lock beside it, on 8 cores shared with other simulations. It
-ended `SIGNOFF FAIL` with exit 1 after 80.4 minutes (356 CPU-minutes, user
-and system, under `/usr/bin/time`). The lock comparison passed, 33 of 34 spec
-items passed with `training_margin` at ss failing at 21.43 mV against 25 mV,
-and 3 of 4 faults were caught. The bias hold fault was not, because its row
-fails without it. Both misses are rows of `signoff/pending`, which a release
-does not accept.
+(before the graded tap trees) with the shared lock beside it, on 8 cores
+shared with other simulations. It ended `SIGNOFF FAIL` with exit 1 after
+80.4 minutes (356 CPU-minutes, user and system, under `/usr/bin/time`). The
+lock comparison passed, 33 of 34 spec items passed with `training_margin` at
+ss failing at 21.43 mV against 25 mV, and 3 of 4 faults were caught. The bias
+hold fault was not, because its row failed without it. Both misses were then
+rows of `signoff/pending`, which a release does not accept. The release run
+has not been repeated since; `signoff/pending` still holds open rows.
 
 Run the lane at the typical corner. This builds the netlists and a local
 Python environment, prints the lane's figures and draws its eye:
@@ -659,7 +660,7 @@ other checks have ended. Each was run by hand as below before it was listed.
 
 The layout fault of the specification is the flow constraints fault, because
 nothing analog is drawn. The bias hold fault is planted in every `signoff
-run`, now that `training_margin` holds at every corner on the clean tree.
+run`, now that `training_margin` holds at tt, ss and ff on the clean tree.
 It reruns three model benches, whose runs that the patch does not reach come
 from the store of ngspice runs, and the flow fault reroutes only the TX top,
 whose constraints it changes, and takes the RX top's reports from the flow
