@@ -455,7 +455,7 @@ the only error rate given is the model's estimate.
      - Command
      - Cells
    * - U
-     - ``.ci/run`` on a clean clone of commit 0fc9fc1, the last sign-off run
+     - ``.ci/run`` on a clean clone of commit 0fc9fc1, a sign-off run
        (every bench at every corner of its rows, and all four faults), which
        ended ``SIGNOFF PASS``
      - as in this tree

@@ -562,13 +562,19 @@ folder under `build/sweeps`:
 ### CI time
 
 CI aims at 30 minutes on 8 cores and about 200 CPU-minutes, and is far from
-both. The last whole `.ci/run` on a clean clone here (run U, commit 0fc9fc1,
-with an empty HOME on 8 cores and nothing else running) ended `SIGNOFF
-PASS`, exit 0, after 60.7 minutes and 391 CPU-minutes (user and system,
-under `/usr/bin/time`). Its specification check took 2,787 s and passed all
-35 items; its fault check took 816 s and caught all four faults. The run
-before it on record, the landing CI of commit c2cfd02, took 5,095 s on its
-own machine and failed only in the fault check, where the bias hold fault's
+both. The last whole `.ci/run` on a clean clone here (commit f6512cb, with
+the shared lock beside it, an empty HOME, on 8 cores and nothing else
+running) ended `SIGNOFF PASS`, exit 0, after 123.4 minutes and 839
+CPU-minutes (user and system, under `/usr/bin/time`). Its specification
+check took 5,897 s and passed all 35 items, with each of the three lane
+corners taking about an hour; its fault check took 1,434 s and caught all
+four faults. Run U, on commit 0fc9fc1, whose circuits and benches are the
+same and whose model differs only in how it closes a failed eye, ended
+`SIGNOFF PASS` after 60.7 minutes and 391 CPU-minutes (specification
+2,787 s, faults 816 s) on an earlier machine of the same size; why the
+later run took twice the CPU time has not been found. The run before run U
+on record, the landing CI of commit c2cfd02, took 5,095 s on its own
+machine and failed only in the fault check, where the bias hold fault's
 model bench at ss stopped on a delay pulse that never fired its fixture;
 such a pulse now reads as a closed eye (`doc/failures.rst`). Earlier whole
 runs took 44.7 minutes and 306 CPU-minutes (commit 3478243) and 52.3 minutes
