@@ -1211,3 +1211,6 @@ The rows and parts below stay open in ``signoff/pending``.
    * - ``review_crossing_fixtures``
      - the crossing figures predate the local supply, the stretchers and the
        graded tap trees
+   * - ``ci_time``
+     - the whole ``.ci/run`` takes 123.4 minutes and 839 CPU-minutes on
+       8 cores, against an aim of 30 minutes and about 200 CPU-minutes

@@ -366,8 +366,8 @@ a crossing was met.
 The crossing runs above came before the falling detector's local supply,
 the pulse stretchers, the overlap flag's new stack and the graded tap
 trees, and have not been repeated since, except the detector bench at slow
-and cold, where the largest supply-step shift is now 2.27 mV and nothing fires (run
-`supply_a2_cold`, schematic).
+and cold, where the largest supply-step shift is now 2.27 mV and nothing
+fires (run `supply_a2_cold`, schematic).
 
 The TX bench found no operating point at slow and cold until it was made to
 start from power-up, and that case is now the project row
@@ -562,26 +562,16 @@ folder under `build/sweeps`:
 ### CI time
 
 CI aims at 30 minutes on 8 cores and about 200 CPU-minutes, and is far from
-both. The last whole `.ci/run` on a clean clone here (commit f6512cb, with
-the shared lock beside it, an empty HOME, on 8 cores and nothing else
+both (`ci_time` in `signoff/pending`). The last whole `.ci/run` on a clean
+clone (commit f6512cb, with an empty HOME, on 8 cores and nothing else
 running) ended `SIGNOFF PASS`, exit 0, after 123.4 minutes and 839
 CPU-minutes (user and system, under `/usr/bin/time`). Its specification
-check took 5,897 s and passed all 35 items, with each of the three lane
-corners taking about an hour; its fault check took 1,434 s and caught all
-four faults. Run U, on commit 0fc9fc1, whose circuits and benches are the
-same and whose model differs only in how it closes a failed eye, ended
-`SIGNOFF PASS` after 60.7 minutes and 391 CPU-minutes (specification
-2,787 s, faults 816 s) on an earlier machine of the same size; why the
-later run took twice the CPU time has not been found. The run before run U
-on record, the landing CI of commit c2cfd02, took 5,095 s on its own
-machine and failed only in the fault check, where the bias hold fault's
-model bench at ss stopped on a delay pulse that never fired its fixture;
-such a pulse now reads as a closed eye (`doc/failures.rst`). Earlier whole
-runs took 44.7 minutes and 306 CPU-minutes (commit 3478243) and 52.3 minutes
-and 351 CPU-minutes (commit f913e6d), before the graded tap trees and the
-bias hold fault in every run. `signoff run` starts 8 bench corners at once
-and plants the faults after every other check; the bias hold fault adds
-three model benches at the end.
+check took 5,897 s, with each of the three lane corners taking about an
+hour, and its fault check took 1,434 s. The same circuits and benches took
+60.7 minutes and 391 CPU-minutes on an earlier machine (run U, commit
+0fc9fc1), and the cause of the difference has not been found. `signoff run`
+starts 8 bench corners at once and plants the faults after every other
+check. The bias hold fault adds three model benches at the end.
 
 These cuts were made after the run that did not finish:
 
